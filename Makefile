@@ -1,0 +1,32 @@
+LEAVES := bias pseudores lna_ota lna_cmfb lshift fbarray buf_amp buf_cmfb
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/duiker.toml
+
+.PHONY: all netlists chain test pytest signoff clean
+
+all: chain
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+chain: netlists
+	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) gain --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A figure that cannot be measured from the data at hand."""

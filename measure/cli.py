@@ -1,0 +1,37 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, oplog
+
+
+def run_folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(name)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder} is not a folder")
+    oplog.check(folder)
+    return folder
+
+
+def parser(description):
+    return argparse.ArgumentParser(description=description)
+
+
+def main(measure, arguments):
+    """Print the figures that measure(arguments) returns, or fail with one line and print none."""
+    script = Path(sys.argv[0]).stem
+    try:
+        figures = measure(arguments)
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")

@@ -1,0 +1,20 @@
+import sys
+from pathlib import Path
+
+# run by path from the project root, so the package is found through the parent folder
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import burst, cli, wrdata  # noqa: E402
+from measure.ratio import ratio_db, twenty_db_code  # noqa: E402
+
+
+def measure(arguments):
+    data = wrdata.read(cli.run_folder() / "chain.txt", {"time": "real", "src": "real", "out": "real"})
+    gain_db = burst.burst_gain_db(data["time"], data["src"], data["out"])
+    return {"gain_db": gain_db, "err_db": abs(gain_db - ratio_db(arguments.code))}
+
+
+if __name__ == "__main__":
+    parser = cli.parser("Gain of the echo burst at the test frequency.")
+    parser.add_argument("--code", type=int, choices=range(16), default=twenty_db_code(), help="gain code of the run")
+    cli.main(measure, parser.parse_args())

@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+# run by path from the project root, so the package is found through the parent folder
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import cli, startup, wrdata  # noqa: E402
+from measure.ratio import ratio_db, twenty_db_code  # noqa: E402
+
+
+def one_ramp(path, code):
+    columns = {"time": "real", "vdd": "real", "ref": "real", "src": "real", "out": "real"}
+    data = wrdata.read(path, columns)
+    time = data["time"]
+
+    supply_good = startup.supply_good(time, data["vdd"])
+    settled = startup.reference_settled(time, data["ref"], supply_good)
+    ready = startup.ready(time, data["src"], data["out"], ratio_db(code))
+    return 1e6 * (settled - supply_good), 1e6 * max(0.0, ready - supply_good)
+
+
+def measure(arguments):
+    folder = cli.run_folder()
+    ramps = [one_ramp(folder / name, arguments.code) for name in arguments.files]
+    return {
+        "start_us": max(start for start, _ in ramps),
+        "ready_us": max(ready for _, ready in ramps),
+    }
+
+
+if __name__ == "__main__":
+    parser = cli.parser("Reference start-up time and time to a settled 300 kHz gain after power-on.")
+    parser.add_argument("--code", type=int, choices=range(16), default=twenty_db_code(), help="gain code of the run")
+    parser.add_argument("files", nargs="*", default=["startup.txt"], help="one record per supply ramp; the worst is printed")
+    cli.main(measure, parser.parse_args())

@@ -1,0 +1,48 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError
+from measure.wrdata import check_scale
+
+MIN_SAMPLES_PER_CYCLE = 20
+MIN_FFT_POINTS = 1024
+
+
+def window_start(time, f0, cycles):
+    check_scale("time", time)
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles}")
+    start = time[-1] - cycles / f0
+    if start < time[0]:
+        raise MeasureError(f"record is shorter than {cycles} periods of {f0:g} Hz")
+    inside = np.count_nonzero(time >= start)
+    if inside < MIN_SAMPLES_PER_CYCLE * cycles:
+        raise MeasureError(f"{inside} samples in the last {cycles} periods, at least {MIN_SAMPLES_PER_CYCLE * cycles} needed")
+    return start
+
+
+def coherent_spectrum(time, values, f0, cycles):
+    """FFT of the last whole periods, so bin k * cycles holds harmonic k."""
+    start = window_start(time, f0, cycles)
+    inside = np.count_nonzero(time >= start)
+    points = 2 ** math.ceil(math.log2(max(inside, MIN_FFT_POINTS)))
+    grid = start + np.arange(points) * (cycles / f0) / points
+    return np.fft.rfft(np.interp(grid, time, values)) / points
+
+
+def thd_pct(time, values, f0=300e3, cycles=4, harmonics=range(2, 6)):
+    spectrum = coherent_spectrum(time, values, f0, cycles)
+    if max(harmonics) * cycles >= spectrum.size:
+        raise MeasureError("too few points for the highest harmonic")
+    fundamental = abs(spectrum[cycles])
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(sum(abs(spectrum[k * cycles]) ** 2 for k in harmonics))
+    return 100 * distortion / fundamental
+
+
+def peak_to_peak(time, values, f0=300e3, cycles=4):
+    start = window_start(time, f0, cycles)
+    inside = np.r_[np.interp(start, time, values), values[time > start]]
+    return float(inside.max() - inside.min())

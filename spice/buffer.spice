@@ -1,0 +1,38 @@
+.subckt buffer vdd vss inp inn outp outn ib5 ib6 vcmb vctlb por
+
+* INPUT AND FEEDBACK CAPACITORS
+* 0.25 pF each, equal sizes so the ratio is exactly one
+* Each input feeds the amplifier input of the opposite sign, so the buffer inverts.
+XC1P inp summ cap_cmim w=12.75u l=12.75u m=1
+XC1N inn sump cap_cmim w=12.75u l=12.75u m=1
+XC2P outp summ cap_cmim w=12.75u l=12.75u m=1
+XC2N outn sump cap_cmim w=12.75u l=12.75u m=1
+
+* AMPLIFIER AND CMFB
+XAMP vdd vss sump summ outp outn cmc ib5 buf_amp
+XCMFB vdd vss outp outn vcmb cmc ib6 buf_cmfb
+
+* DC PATH
+* The first pseudo-resistor takes the output swing, so the one on the summing node sees almost none.
+* 1 pF filters the middle node well below 300 kHz.
+XR1P outp dcp vctlb vss pseudores
+XR2P dcp summ vctlb vss pseudores
+XCDP dcp vss cap_cmim w=25.5u l=25.5u m=1
+XR1N outn dcn vctlb vss pseudores
+XR2N dcn sump vctlb vss pseudores
+XCDN dcn vss cap_cmim w=25.5u l=25.5u m=1
+
+* POWER-ON RESET
+* 0.5 um length keeps the off leakage into the pseudo-resistor nodes low.
+XRSP1 summ por outp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP2 dcp por outp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN1 sump por outn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN2 dcn por outn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WIRE ESTIMATES
+CWSP sump vss 5f  ; short runs to the pair gates
+CWSN summ vss 5f
+CWOP outp vss 10f ; outputs also reach C2, the CMFB and the pseudo-resistors
+CWON outn vss 10f
+CWCM cmc vss 3f   ; cmc runs between the two leaves
+.ends

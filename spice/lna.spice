@@ -1,0 +1,50 @@
+.subckt lna vdd vss inp inn outp outn g3 g2 g1 g0 ib1 ib2 ib3 ib4 vbn vcml vctls vctln por
+
+* INPUT CAPACITORS
+* 88.5 units: 80 units of ratio plus the nominal 1 pF pin capacitance that sits in front of them
+XCINP inp sump cap_cmim w=39u l=39u m=1 mm_ok=1
+XCINN inn summ cap_cmim w=39u l=39u m=1 mm_ok=1
+
+* FEEDBACK ARRAYS
+XFBP vdd vss sump outp lsp g3 g2 g1 g0 fbarray
+XFBN vdd vss summ outn lsn g3 g2 g1 g0 fbarray
+
+* CORE
+XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 lna_ota
+XCMFB vdd vss lsp lsn vcml cmc ib2 lna_cmfb
+XLSP vdd vss outp lsp ib3 lshift
+XLSN vdd vss outn lsn ib4 lshift
+
+* NMOS PAIR COUPLING
+* about three times the pair's gate capacitance
+XCCP sump gnp cap_cmim w=18u l=18u m=1 mm_ok=1
+XCCN summ gnm cap_cmim w=18u l=18u m=1 mm_ok=1
+XRGP gnp vbn vctln vss pseudores
+XRGN gnm vbn vctln vss pseudores
+
+* DC PATH
+* The first pseudo-resistor takes the lshift swing, so the one on the summing node sees almost none.
+* 0.1 pF keeps the low-frequency pole pair at Q 0.5 with the smallest C_f.
+XR1P lsp dcp vctls vss pseudores
+XR2P dcp sump vctls vss pseudores
+XCDP dcp vss cap_cmim w=8u l=8u m=1
+XR1N lsn dcn vctls vss pseudores
+XR2N dcn summ vctls vss pseudores
+XCDN dcn vss cap_cmim w=8u l=8u m=1
+
+* POWER-ON RESET
+XRSP1 sump por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP2 dcp por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP3 gnp por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN1 summ por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN2 dcn por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN3 gnm por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WIRE ESTIMATES
+CWSP sump vss 10f
+CWSN summ vss 10f
+CWOP outp vss 20f
+CWON outn vss 20f
+CWLP lsp vss 10f
+CWLN lsn vss 10f
+.ends

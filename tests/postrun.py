@@ -1,0 +1,24 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# what ngspice writes when the operating point is found directly
+CLEAN_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
+
+
+def run_post(script, folder, *options, log=CLEAN_LOG):
+    """Run measure/SCRIPT on FOLDER as signoff does, after writing its run.log (none when log is None)."""
+    if log is not None:
+        (Path(folder) / "run.log").write_text(log)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, f"measure/{script}", *options], cwd=ROOT, env=environment, capture_output=True, text=True
+    )
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}

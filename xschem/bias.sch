@@ -1,0 +1,507 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Placed by tools/draft_schematic.py; this schematic is the source of bias} -400 -320 0 0 0.3 0.3 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {opin.sym} -400 80 0 0 {name=p3 lab=ib1}
+C {opin.sym} -400 120 0 0 {name=p4 lab=ib2}
+C {opin.sym} -400 160 0 0 {name=p5 lab=ib3}
+C {opin.sym} -400 200 0 0 {name=p6 lab=ib4}
+C {opin.sym} -400 240 0 0 {name=p7 lab=ib5}
+C {opin.sym} -400 280 0 0 {name=p8 lab=ib6}
+C {opin.sym} -400 320 0 0 {name=p9 lab=vbn}
+C {opin.sym} -400 360 0 0 {name=p10 lab=vcml}
+C {opin.sym} -400 400 0 0 {name=p11 lab=vcmb}
+C {opin.sym} -400 440 0 0 {name=p12 lab=vctls}
+C {opin.sym} -400 480 0 0 {name=p13 lab=vctln}
+C {opin.sym} -400 520 0 0 {name=p14 lab=vctlb}
+C {opin.sym} -400 560 0 0 {name=p15 lab=por}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {W/L 5 keeps the core in weak inversion at 1 uA} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=2u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {eight times MN1 sets the delta VGS across R1} 580 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1 model=rppd w=0.5e-6 l=150e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 1 {name=l9 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1040 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {rppd, 1 uA at tt, tracks the gm target} 1100 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP1 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 30 0 1 {name=l11 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1580 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {long L for mirror accuracy, no room to cascode} 1620 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MP2 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 30 0 1 {name=l15 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 2060 0 0 0 {name=l16 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2100 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {matches MP1} 2140 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 30 0 1 {name=l19 sig_type=std_logic lab=st}
+C {lab_pin.sym} 2580 0 0 0 {name=l20 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 2620 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
+T {weak pull-up, tens of nA, off once vcml is low enough} 2660 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MS2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=st}
+C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {pulls st low once the core runs} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MS3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 230 0 1 {name=l27 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 500 260 0 0 {name=l28 sig_type=std_logic lab=st}
+C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 540 260 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {kicks vp toward vn, reverse biased when running} 580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MO1 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=ib1}
+C {lab_pin.sym} 1020 260 0 0 {name=l32 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1060 230 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 260 0 1 {name=l34 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 1100 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MO2 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 290 0 1 {name=l35 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 1540 260 0 0 {name=l36 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1580 230 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 260 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 1620 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 260 0 0 {name=MO3 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 290 0 1 {name=l39 sig_type=std_logic lab=ib3}
+C {lab_pin.sym} 2060 260 0 0 {name=l40 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2100 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 260 0 1 {name=l42 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 2140 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 260 0 0 {name=MO4 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 290 0 1 {name=l43 sig_type=std_logic lab=ib4}
+C {lab_pin.sym} 2580 260 0 0 {name=l44 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2620 230 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 260 0 1 {name=l46 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 2660 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MO5 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 550 0 1 {name=l47 sig_type=std_logic lab=ib5}
+C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 490 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MO6 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 550 0 1 {name=l51 sig_type=std_logic lab=ib6}
+C {lab_pin.sym} 500 520 0 0 {name=l52 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 540 490 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 520 0 1 {name=l54 sig_type=std_logic lab=vdd}
+T {copy of MP1, 1 uA output} 580 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MB1 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1020 520 0 0 {name=l56 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1060 490 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 520 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {copy of MP1} 1100 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MB2 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.816p ad=0.816p ps=5.48u pd=5.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 490 0 1 {name=l59 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1540 520 0 0 {name=l60 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 550 0 1 {name=l61 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1580 520 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {pair replica at the pair current density} 1620 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2080 520 0 0 {name=RB model=rhigh w=0.5e-6 l=62e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2080 490 0 1 {name=l63 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2080 550 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {rhigh, about 0.2 V of tail room, rhigh against rppd flattens it over corners} 2140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 520 0 0 {name=RD1 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 490 0 1 {name=l65 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 2600 550 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {rhigh unit of the supply divider} 2660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=RD2 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 0 750 0 1 {name=l67 sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 0 810 0 1 {name=l68 sig_type=std_logic lab=dv1}
+T {rhigh unit of the supply divider} 60 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 780 0 0 {name=RD3 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 520 750 0 1 {name=l69 sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 520 810 0 1 {name=l70 sig_type=std_logic lab=dv2}
+T {rhigh unit of the supply divider} 580 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 780 0 0 {name=RD4 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1040 750 0 1 {name=l71 sig_type=std_logic lab=dv4}
+C {lab_pin.sym} 1040 810 0 1 {name=l72 sig_type=std_logic lab=dv3}
+T {rhigh unit of the supply divider} 1100 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 780 0 0 {name=RD5 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1560 750 0 1 {name=l73 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 1560 810 0 1 {name=l74 sig_type=std_logic lab=dv4}
+T {rhigh unit of the supply divider} 1620 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2080 780 0 0 {name=RD6 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2080 750 0 1 {name=l75 sig_type=std_logic lab=dv6}
+C {lab_pin.sym} 2080 810 0 1 {name=l76 sig_type=std_logic lab=vcmb}
+T {rhigh unit of the supply divider} 2140 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 780 0 0 {name=RD7 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 750 0 1 {name=l77 sig_type=std_logic lab=dv7}
+C {lab_pin.sym} 2600 810 0 1 {name=l78 sig_type=std_logic lab=dv6}
+T {rhigh unit of the supply divider} 2660 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=RD8 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 1 {name=l79 sig_type=std_logic lab=dv8}
+C {lab_pin.sym} 0 1070 0 1 {name=l80 sig_type=std_logic lab=dv7}
+T {rhigh unit of the supply divider} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 1040 0 0 {name=RD9 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 1 {name=l81 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 520 1070 0 1 {name=l82 sig_type=std_logic lab=dv8}
+T {rhigh unit of the supply divider} 580 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 1040 0 0 {name=RD10 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1040 1010 0 1 {name=l83 sig_type=std_logic lab=dv10}
+C {lab_pin.sym} 1040 1070 0 1 {name=l84 sig_type=std_logic lab=vcml}
+T {rhigh unit of the supply divider} 1100 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 1040 0 0 {name=RD11 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1560 1010 0 1 {name=l85 sig_type=std_logic lab=dv11}
+C {lab_pin.sym} 1560 1070 0 1 {name=l86 sig_type=std_logic lab=dv10}
+T {rhigh unit of the supply divider} 1620 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2080 1040 0 0 {name=RD12 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2080 1010 0 1 {name=l87 sig_type=std_logic lab=dv12}
+C {lab_pin.sym} 2080 1070 0 1 {name=l88 sig_type=std_logic lab=dv11}
+T {rhigh unit of the supply divider} 2140 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 1040 0 0 {name=RD13 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 1010 0 1 {name=l89 sig_type=std_logic lab=dv13}
+C {lab_pin.sym} 2600 1070 0 1 {name=l90 sig_type=std_logic lab=dv12}
+T {rhigh unit of the supply divider} 2660 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=RD14 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=l91 sig_type=std_logic lab=dv14}
+C {lab_pin.sym} 0 1330 0 1 {name=l92 sig_type=std_logic lab=dv13}
+T {rhigh unit of the supply divider} 60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 1300 0 0 {name=RD15 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 1 {name=l93 sig_type=std_logic lab=dv15}
+C {lab_pin.sym} 520 1330 0 1 {name=l94 sig_type=std_logic lab=dv14}
+T {rhigh unit of the supply divider} 580 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 1300 0 0 {name=RD16 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1330 0 1 {name=l96 sig_type=std_logic lab=dv15}
+T {rhigh unit of the supply divider} 1100 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1270 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1300 0 0 {name=l98 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 1580 1330 0 1 {name=l99 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 1580 1300 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {lshift follower replica} 1620 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1300 0 0 {name=ML2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1270 0 1 {name=l101 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2060 1300 0 0 {name=l102 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 2100 1330 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1300 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {1 uA sink for the follower replica} 2140 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1300 0 0 {name=MA1 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 1330 0 1 {name=l105 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 2580 1300 0 0 {name=l106 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2620 1270 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 1300 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {long L gives about 50 nA} 2660 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MA2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1530 0 1 {name=l109 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} -20 1560 0 0 {name=l110 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 20 1590 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {narrow and long so the diode stays saturated when hot} 60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1560 0 0 {name=MA3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1530 0 1 {name=l113 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 500 1560 0 0 {name=l114 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 540 1590 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1560 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {copy of MA2} 580 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MA4 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1590 0 1 {name=l117 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 1020 1560 0 0 {name=l118 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 1060 1530 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1560 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {ten units, 5 nA per unit} 1100 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1560 0 0 {name=MRS1 l=4u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1530 0 1 {name=l121 sig_type=std_logic lab=rds}
+C {lab_pin.sym} 1540 1560 0 0 {name=l122 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} 1580 1590 0 1 {name=l123 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 1580 1560 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {sixteen halves at 5 nA, about 0.16 GOhm, for the gate current on the summing node} 1620 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1560 0 0 {name=MRS2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1590 0 1 {name=l125 sig_type=std_logic lab=rds}
+C {lab_pin.sym} 2060 1560 0 0 {name=l126 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 2100 1530 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1560 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 2140 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1560 0 0 {name=MRS3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 1530 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 1560 0 0 {name=l130 sig_type=std_logic lab=rds}
+C {lab_pin.sym} 2620 1590 0 1 {name=l131 sig_type=std_logic lab=rss}
+C {lab_pin.sym} 2620 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {follower at about 45 nA} 2660 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRS4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1790 0 1 {name=l133 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} -20 1820 0 0 {name=l134 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} 20 1850 0 1 {name=l135 sig_type=std_logic lab=rss}
+C {lab_pin.sym} 20 1820 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1820 0 0 {name=MRS5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1850 0 1 {name=l137 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} 500 1820 0 0 {name=l138 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 540 1790 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1820 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 580 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1820 0 0 {name=MRS6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1790 0 1 {name=l141 sig_type=std_logic lab=rss}
+C {lab_pin.sym} 1020 1820 0 0 {name=l142 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 1060 1850 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1820 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {copy of MA2} 1100 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MRN1 l=4u w=0.15u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1790 0 1 {name=l145 sig_type=std_logic lab=rdn}
+C {lab_pin.sym} 1540 1820 0 0 {name=l146 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 1580 1850 0 1 {name=l147 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 1820 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {twenty pseudores halves at 5 nA, so each pseudores is about 0.2 GOhm} 1620 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1820 0 0 {name=MRN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1850 0 1 {name=l149 sig_type=std_logic lab=rdn}
+C {lab_pin.sym} 2060 1820 0 0 {name=l150 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 2100 1790 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1820 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 2140 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1820 0 0 {name=MRN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 1790 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 1820 0 0 {name=l154 sig_type=std_logic lab=rdn}
+C {lab_pin.sym} 2620 1850 0 1 {name=l155 sig_type=std_logic lab=rsn}
+C {lab_pin.sym} 2620 1820 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {follower at about 45 nA} 2660 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MRN4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2050 0 1 {name=l157 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} -20 2080 0 0 {name=l158 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 20 2110 0 1 {name=l159 sig_type=std_logic lab=rsn}
+C {lab_pin.sym} 20 2080 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=MRN5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2110 0 1 {name=l161 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 500 2080 0 0 {name=l162 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 540 2050 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2080 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 580 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MRN6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 2050 0 1 {name=l165 sig_type=std_logic lab=rsn}
+C {lab_pin.sym} 1020 2080 0 0 {name=l166 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 1060 2110 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2080 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {copy of MA2} 1100 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2080 0 0 {name=MRB1 l=4u w=0.15u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2050 0 1 {name=l169 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 1540 2080 0 0 {name=l170 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 1580 2110 0 1 {name=l171 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 1580 2080 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {twenty pseudores halves at 5 nA, so each pseudores is about 0.2 GOhm} 1620 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2080 0 0 {name=MRB2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 2110 0 1 {name=l173 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 2060 2080 0 0 {name=l174 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 2100 2050 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 2080 0 1 {name=l176 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 2140 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2080 0 0 {name=MRB3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 2050 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 2080 0 0 {name=l178 sig_type=std_logic lab=rdb}
+C {lab_pin.sym} 2620 2110 0 1 {name=l179 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 2620 2080 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {follower at about 45 nA} 2660 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MRB4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2310 0 1 {name=l181 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} -20 2340 0 0 {name=l182 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 20 2370 0 1 {name=l183 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 20 2340 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2340 0 0 {name=MRB5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2370 0 1 {name=l185 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 500 2340 0 0 {name=l186 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 540 2310 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2340 0 1 {name=l188 sig_type=std_logic lab=vdd}
+T {one 5 nA unit} 580 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRB6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 2310 0 1 {name=l189 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 1020 2340 0 0 {name=l190 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 1060 2370 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2340 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {copy of MA2} 1100 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2340 0 0 {name=MQ1 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2370 0 1 {name=l193 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1540 2340 0 0 {name=l194 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 1580 2310 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 2340 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {two 5 nA units charge CQ} 1620 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 2340 0 0 {name=CQ model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X mm_ok=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
+C {lab_pin.sym} 2080 2310 0 1 {name=l197 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2080 2370 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {about 10 us from start to the trip point at tt} 2140 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2340 0 0 {name=MQ2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 2370 0 1 {name=l199 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2580 2340 0 0 {name=l200 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2620 2310 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 2340 0 1 {name=l202 sig_type=std_logic lab=vdd}
+T {long devices limit the crowbar current on the slow ramp} 2660 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MQ3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2570 0 1 {name=l203 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -20 2600 0 0 {name=l204 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 20 2630 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {long devices limit the crowbar current on the slow ramp} 60 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MQ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2630 0 1 {name=l207 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 500 2600 0 0 {name=l208 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 540 2570 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2600 0 1 {name=l210 sig_type=std_logic lab=vdd}
+T {minimum inverter} 580 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=MQ5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 2570 0 1 {name=l211 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1020 2600 0 0 {name=l212 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 2630 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2600 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {minimum inverter} 1100 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2600 0 0 {name=MQ6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2630 0 1 {name=l215 sig_type=std_logic lab=por}
+C {lab_pin.sym} 1540 2600 0 0 {name=l216 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1580 2570 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 2600 0 1 {name=l218 sig_type=std_logic lab=vdd}
+T {drives about 50 fF of switch gates} 1620 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2600 0 0 {name=MQ7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 2570 0 1 {name=l219 sig_type=std_logic lab=por}
+C {lab_pin.sym} 2060 2600 0 0 {name=l220 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2100 2630 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2600 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {drives about 50 fF of switch gates} 2140 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2600 0 0 {name=MV1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 2630 0 1 {name=l223 sig_type=std_logic lab=level}
+C {lab_pin.sym} 2580 2600 0 0 {name=l224 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2620 2570 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 2600 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {weak against MV2, so CQ is held until the supply passes about 0.8 to 1 V} 2660 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MV2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2830 0 1 {name=l227 sig_type=std_logic lab=level}
+C {lab_pin.sym} -20 2860 0 0 {name=l228 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 20 2890 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2860 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {copy of MA2} 60 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2860 0 0 {name=MV3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2890 0 1 {name=l231 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 500 2860 0 0 {name=l232 sig_type=std_logic lab=level}
+C {lab_pin.sym} 540 2830 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2860 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {long inverter} 580 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2860 0 0 {name=MV4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 2830 0 1 {name=l235 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1020 2860 0 0 {name=l236 sig_type=std_logic lab=level}
+C {lab_pin.sym} 1060 2890 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2860 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {long inverter} 1100 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2860 0 0 {name=MV5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2830 0 1 {name=l239 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1540 2860 0 0 {name=l240 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 2890 0 1 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 2860 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {holds CQ empty until the supply is up} 1620 2810 0 0 0.2 0.2 {}
