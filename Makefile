@@ -1,6 +1,6 @@
 LEAVES := bias pseudores lna_ota lna_cmfb lshift fbarray buf_amp buf_cmfb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 
 .PHONY: all netlists chain test pytest signoff clean
@@ -15,6 +15,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
+	python3 tools/probe_netlist.py spice $@
 
 chain: netlists
 	signoff sim $(CONFIG) chain --corner tt

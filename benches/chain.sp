@@ -22,7 +22,8 @@ XCODE vdd g3 g2 g1 g0 codepins code={code}
 XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker
 
 * LOAD, 25% FOUR-PHASE LO AT 300 KHZ
-VP0 phase0 0 pulse(0 {vdd} 0 1n 1n {1/1.2meg-2n} {1/300k})
+* phase0 starts high, so the operating point sees a closed I switch as in the other benches
+VP0 phase0 0 pulse({vdd} 0 {1/1.2meg-1n} 1n 1n {3/1.2meg-2n} {1/300k})
 VP1 phase1 0 pulse(0 {vdd} {1/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
 VP2 phase2 0 pulse(0 {vdd} {2/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
 VP3 phase3 0 pulse(0 {vdd} {3/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
@@ -30,6 +31,9 @@ XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
 
 .include $ROOT/benches/nodesets.spice
 
+* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
+* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_vecnames

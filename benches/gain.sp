@@ -51,7 +51,6 @@ let lna_gate = max(abs(v(xdut.xlna.gnp)-v(xdut.vbn)), abs(v(xdut.xlna.gnm)-v(xdu
 let buf_in = max(abs(v(xdut.xbuf.sump)-v(outn)), abs(v(xdut.xbuf.summ)-v(outp)))
 let worst = max($worst_default, max(lna_sum, max(lna_gate, buf_in)))
 echo "gmin 1e-15: summing $&lna_sum, nmos gates $&lna_gate, buffer inputs $&buf_in"
-print v(xdut.xlna.sump) v(xdut.xlna.dcp) v(xdut.xlna.lsp) v(xdut.lnap) v(xdut.vctls) v(xdut.xlna.gnp) v(xdut.vbn) v(xdut.xbuf.summ) v(outp)
 let node_error_mv = 1000*worst
 let tail_n_mv = 1000*v(xdut.xlna.xota.tail_n)
 let tail_p_mv = 1000*(v(vdd)-v(xdut.xlna.xota.tail_p))
@@ -61,11 +60,13 @@ echo "tail_p_mv = $&tail_p_mv"
 option gmin=1e-12
 
 * AC OVER THE CODES
+* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
+* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code=$code
   reset
-  op
-  ac dec 20 100 1e9
+  option rshunt=1e10
+  ac dec 10 100 100meg
   let h = (v(outp)-v(outn))/(v(srcp)-v(srcn))
   wrdata gain_{$code}.txt h
 end

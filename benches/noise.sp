@@ -29,6 +29,9 @@ XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
 
 .include $ROOT/benches/nodesets.spice
 
+* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
+* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_vecnames
@@ -36,11 +39,11 @@ set wr_singlescale
 op
 ac lin 1 300k 300k
 let gain_abs = abs((v(outp)-v(outn))/(v(srcp)-v(srcn)))
-let gain_300k = gain_abs[0]
+let gain_300k = gain_abs
 noise v(outp,outn) VSP lin 1 300k 300k
 setplot noise1
-let vn_nv = 1e9*onoise_spectrum[0]/ac1.gain_300k
-let onoise_nv = 1e9*onoise_spectrum[0]
+let vn_nv = 1e9*onoise_spectrum/ac1.gain_300k
+let onoise_nv = 1e9*onoise_spectrum
 echo "vn_nv = $&vn_nv"
 echo "onoise_nv = $&onoise_nv"
 .endc

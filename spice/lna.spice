@@ -1,7 +1,8 @@
 .subckt lna vdd vss inp inn outp outn g3 g2 g1 g0 ib1 ib2 ib3 ib4 vbn vcml vctls vctln por
 
 * INPUT CAPACITORS
-* 88.5 units: 80 units of ratio plus the nominal 1 pF pin capacitance that sits in front of them
+* about 90 units of area: 80 for the ratio, the rest for the nominal 1 pF of pin capacitance in front
+* of them and the loop error at code 15
 XCINP inp sump cap_cmim w=39u l=39u m=1 mm_ok=1
 XCINN inn summ cap_cmim w=39u l=39u m=1 mm_ok=1
 
@@ -16,9 +17,9 @@ XLSP vdd vss outp lsp ib3 lshift
 XLSN vdd vss outn lsn ib4 lshift
 
 * NMOS PAIR COUPLING
-* about three times the pair's gate capacitance
-XCCP sump gnp cap_cmim w=18u l=18u m=1 mm_ok=1
-XCCN summ gnm cap_cmim w=18u l=18u m=1 mm_ok=1
+* about seven times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
+XCCP sump gnp cap_cmim w=30u l=30u m=1 mm_ok=1
+XCCN summ gnm cap_cmim w=30u l=30u m=1 mm_ok=1
 XRGP gnp vbn vctln vss pseudores
 XRGN gnm vbn vctln vss pseudores
 

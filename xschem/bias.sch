@@ -308,14 +308,14 @@ C {lab_pin.sym} 1020 1820 0 0 {name=l142 sig_type=std_logic lab=nlow}
 C {lab_pin.sym} 1060 1850 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1820 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {copy of MA2} 1100 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MRN1 l=4u w=0.15u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MRN1 l=4u w=0.15u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1790 0 1 {name=l145 sig_type=std_logic lab=rdn}
 C {lab_pin.sym} 1540 1820 0 0 {name=l146 sig_type=std_logic lab=vctln}
 C {lab_pin.sym} 1580 1850 0 1 {name=l147 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 1820 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {twenty pseudores halves at 5 nA, so each pseudores is about 0.2 GOhm} 1620 1770 0 0 0.2 0.2 {}
+T {hundred halves at 5 nA, about 1 GOhm, for low noise on the NMOS gates} 1620 1770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1820 0 0 {name=MRN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -10,10 +10,10 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=sum}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=park}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=g3}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=g2}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=g1}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=g0}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=g3}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=g2}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=g1}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=g0}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF0 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=sum}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {feeds the PMOS reference} 580 -50 0 0 0.2 0.2 {}
+T {feeds the PMOS reference, about 25% high from DIBL} 580 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -39,14 +39,14 @@ C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {unit for every PMOS mirror} 1100 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MB3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MB3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=bias_cascode}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {1 uA into the cascode stack} 1620 -50 0 0 0.2 0.2 {}
+T {half a unit into the cascode stack, for power} 1620 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MB4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 490 0 1 {name=l51 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {7 uA each, small so its gate current stays a few tens of pA} 60 470 0 0 0.2 0.2 {}
+T {7 uA each, area traded between flicker noise and gate current} 60 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPM l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -143,16 +143,16 @@ C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 1580 550 0 1 {name=l63 sig_type=std_logic lab=fold_m}
 C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {matches MCP} 1620 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=MGP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=MGP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 490 0 1 {name=l65 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 2060 520 0 0 {name=l66 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 2100 550 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 520 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {gain boost, holds the folding node} 2140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 520 0 0 {name=MGM l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+T {gain boost, holds the folding node, long for low flicker noise} 2140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 520 0 0 {name=MGM l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 490 0 1 {name=l69 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 2580 520 0 0 {name=l70 sig_type=std_logic lab=fold_m}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l73 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 20 750 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {boost load, 1 uA} 60 730 0 0 0.2 0.2 {}
+T {boost load, one unit, since its noise reaches the output} 60 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MHM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -207,15 +207,15 @@ C {lab_pin.sym} 2580 780 0 0 {name=l94 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 2620 750 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 780 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {matches MLP} 2660 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MCLP l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MCLP l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 1010 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1040 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {common-mode controlled part} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MCLM l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+T {common-mode controlled part, wide enough for the mirror spread} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MCLM l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1070 0 1 {name=l101 sig_type=std_logic lab=load_m}

@@ -7,8 +7,8 @@ E {}
 T {Placed by tools/draft_schematic.py; this schematic is the source of lshift} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=in}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=out}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=in}
+C {opin.sym} -400 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,0 +1,77 @@
+duiker loop gains by Tian probes, every loop at every code
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/benches/probed.spice
+.param code=15
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VLO vlo 0 {vdd}
+VHOLD hold 0 0.36
+
+* SOURCE AND SENSOR
+* no signal, the probes are the only AC sources
+VSP srcp 0 dc 0
+VSN srcn 0 dc 0
+XSENSOR srcp srcn inp inn sensor
+
+* GAIN CODE
+XCODE vdd g3 g2 g1 g0 codepins code={code}
+
+XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker_probed
+
+* LOAD, I PHASE HELD ON
+VP0 phase0 0 {vdd}
+VP1 phase1 0 0
+VP2 phase2 0 0
+VP3 phase3 0 0
+XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
+
+.include $ROOT/benches/nodesets.spice
+
+* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
+* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
+.option rshunt=1e10
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* Each loop is cut at its amplifier's outputs. DM injects in antiphase on the two sides, CM in phase.
+set modes = ( dm cm )
+set phases = ( 180 0 )
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam code=$code
+  reset
+  foreach block lna buf
+    set path = xdut.x$block
+    foreach k 1 2
+      set mode = $modes[$k]
+      set phase = $phases[$k]
+
+      alter @v.{$path}.vprobe_outp[acmag]=1
+      alter @v.{$path}.vprobe_outn[acmag]=1
+      alter @v.{$path}.vprobe_outn[acphase]=$phase
+      ac dec 10 10k 1g
+      let va = (v({$path}.drive_outp) + cos($phase*pi/180)*v({$path}.drive_outn))/2
+      let ia = (i(v.{$path}.vprobe_outp) + cos($phase*pi/180)*i(v.{$path}.vprobe_outn))/2
+      set voltage_run = $curplot
+      alter @v.{$path}.vprobe_outp[acmag]=0
+      alter @v.{$path}.vprobe_outn[acmag]=0
+
+      alter @i.{$path}.iprobe_outp[acmag]=1
+      alter @i.{$path}.iprobe_outn[acmag]=1
+      alter @i.{$path}.iprobe_outn[acphase]=$phase
+      ac dec 10 10k 1g
+      let v1 = {$voltage_run}.va
+      let i1 = {$voltage_run}.ia
+      let v2 = (v({$path}.drive_outp) + cos($phase*pi/180)*v({$path}.drive_outn))/2
+      let i2 = (i(v.{$path}.vprobe_outp) + cos($phase*pi/180)*i(v.{$path}.vprobe_outn))/2
+      wrdata tian_{$block}_{$mode}_{$code}.txt v1 i1 v2 i2
+      alter @i.{$path}.iprobe_outp[acmag]=0
+      alter @i.{$path}.iprobe_outn[acmag]=0
+      destroy all
+    end
+  end
+end
+.endc
+.end

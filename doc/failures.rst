@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+Bias and pseudo-resistors
+-------------------------
+
+- **Reference in strong inversion.** The first core used NMOS of W/L 0.25 and gave 2.16 uA. The
+  core devices are now 10u/2u (W/L 5, K = 8, rppd of 0.5u x 150u), which puts them in weak inversion
+  at 0.98 uA.
+- **Pseudo-resistor replica failed when hot.** At fast_hot the pseudo-resistor needs its gate about
+  60 mV below its terminals, which a diode-connected replica cannot give. The replica drain is now
+  separate, and a follower with a 30-unit diode adds a PTAT shift so that vctl can sit under its level.
+- **vbn tail room spread.** A diode gave 0.08 to 0.27 V of NMOS tail room over the corners and an rppd
+  drop 0.13 to 0.23 V. An rhigh resistor carrying the rppd-set reference current holds 0.18 to 0.20 V.
+- **Weak-inversion mirror off by 2.2 times at fast_hot.** The 50 nA mirror diode sat at 43 mV of V_DS.
+  Narrow, long devices (0.5u/8u) keep it saturated.
+- **Start-up pull-up drew 288 nA.** Its gate now goes to vcml, which brings it to 2 to 40 nA.
+- **Power-on reset fell at 0.34 V on the 1 ms ramp.** The timing capacitor charged as soon as the
+  reference ran. A supply-level detector now holds it empty until vdd passes about 0.8 to 1 V.
+- **Summing node ran away from its level.** With each pseudo-resistor at 1 GOhm, 4 pA of PMOS gate
+  current lifted the LNA summing node by 112 mV at tt. The rise turns the summing-side pseudo-resistor
+  further off, so the error grows on itself. The replicas now set about 0.16 GOhm on the summing
+  path and 0.2 GOhm elsewhere, and the PMOS input pair shrank from 40u/0.5u to 20u/0.35u.
+
+LNA
+---
+
+- **Mirror ratio 50% high.** A 2u single-finger diode against an eight-finger 68u tail gave 52 uA
+  instead of 34 uA. Every mirror now uses one unit device with m.
+- **DC gain stuck near 55 dB.** These NMOS devices have an Early voltage of 1 to 4 V at low V_DS even
+  at long L, so the folding cascode added little. A one-transistor gain boost on each NMOS cascode and
+  a cascoded PMOS load raised the in-place DC gain to 75 to 80 dB at tt and slow_cold.
+- **Common-mode loop out of range.** The NMOS mirror feeding the PMOS reference ran 25% high from
+  DIBL, so the fixed loads alone exceeded the NMOS tail and the CMFB saturated. The fixed load share
+  was cut so that the controlled share covers the spread.
+- **Low-frequency peaking of 4 dB.** The T-network capacitor of 0.6 pF against a 78 fF C_f gave a pole
+  pair with Q of 1.2. It is now 0.1 pF, Q 0.5.
+- **LNA common-mode phase margin of 29 degrees at code 15.** The parked units load the lshift output,
+  which adds a pole inside the common-mode loop. The CMFB tail and its control mirror were halved,
+  which lowers the loop's crossing below that pole.
+
+Buffer
+------
+
+- **Positive feedback at first.** The input pair drains were crossed, so C2 closed a positive loop.
+- **Loop gain stuck near 41 dB.** The input pair's C_gd, multiplied by the first-stage gain, loaded the
+  summing node and cut the feedback factor to about 0.13. Grounded-gate PMOS cascodes on the pair and
+  a narrower pair brought it to about 0.42.
+- **Output CM errors of 50 mV and CM phase margin near 35 degrees.** Degeneration in series with the
+  CMFB tail took its headroom at slow_cold, and long cmc mirror devices put a pole near 10 MHz on cmc.
+  The tail was split with the resistor between the sources, and the mirror shortened to 0.5u/0.5u
+  with a replica cascode.
+- **THD rose to 0.69% when the output sources were cut to 7 uA for power.** The output device then
+  swings over a wider share of its current. The 9 uA sources went back in, and the power was found
+  in the LNA's bias branches and its CMFB tail.
+
+Benches
+-------
+
+- **Tian probes read a loop gain of one.** The stability deck kept the sensor source's AC drive, so
+  every run had two AC sources. The deck now has no AC source but the probes.
+- **Operating points fell back to transient ones at slow_cold.** Dynamic gmin stepping failed for a
+  few codes at random, and the transient fallback left the power-on reset asserted. Node sets from the
+  three corners' operating points and a 10 GOhm shunt on every node in the AC and transient benches
+  made every code converge. The DC node check runs without the shunt.

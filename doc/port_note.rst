@@ -1,0 +1,57 @@
+Port note
+=========
+
+duiker-amp follows the receiver of "A CMOS SoC for Wireless Ultrasonic Power/Data Transfer and SHM
+Measurements on Structures" (X. Tang, S. Mandal and T. Ozdemir, IEEE Access, 2022), section III.F and
+its Fig. 16 to 18, with the constant-Gm reference of section III.A. That design ran from 2 V in a
+180 nm process. The changes below were made to run it on SG13G2 sg13_lv devices from 1.08 to 1.32 V,
+-40 to 85 C. The paper's figures are context only.
+
+Supply and headroom
+-------------------
+
+- The OTA's two input pairs no longer share a gate bias. The summing node drives the PMOS pair
+  directly, and the NMOS pair is AC-coupled through C_c and biased by its own pseudo-resistor to
+  vbn, so the spread of V_GS over the corners does not eat the output swing.
+- The summing node takes its DC through a T network of two pseudo-resistors from an NMOS
+  follower (lshift) one V_GS below the output, which closes the DC loop without a resistor on the
+  summing node.
+- The folding cascode is gain-boosted by one NMOS per side and the PMOS load is cascoded. At these
+  voltages the NMOS output resistance is low (Early voltage 1 to 4 V), and the plain folded cascode
+  stopped near 55 dB.
+- The buffer is a two-stage Miller amplifier with an NMOS common-source output, because a folded
+  cascode cannot swing into the mixer load at 1.08 V. Its input common mode equals its output common
+  mode, about 0.34 to 0.42 V.
+
+Biasing
+-------
+
+- The constant-Gm reference works in weak inversion with an rppd resistor and cannot be cascoded,
+  because its stack of one V_SG and one V_GS leaves no room at 1.08 V. Its current follows n U_T ln K / R,
+  0.65 to 1.37 uA over the corners, which holds gm constant.
+- Every pseudo-resistor is two NMOS in series, sources joined, with its gate set by a replica in
+  bias for each of its three DC levels. The paper's fixed pseudo-resistors would change by six
+  decades over temperature.
+- A power-on reset shorts every pseudo-resistor for about 10 us after the reference settles,
+  because the AC-coupled nodes would otherwise take seconds to reach their DC at slow_cold.
+
+Common-mode loops
+-----------------
+
+- Both CMFB circuits sense passively, through rhigh averaging resistors bypassed by cap_cmim, and
+  compare the average in a small pair. The paper's continuous-time CMFB compared the outputs
+  directly in a pair, which is linear only to about 50 mV in weak inversion.
+- The LNA senses the lshift outputs against an lshift replica of vcml, so the sensed level sits low
+  enough for a PMOS pair at 1.08 V.
+
+Gain and array
+--------------
+
+- C_in is one cap_cmim of 39 x 39 um, about 90 units of area: 80 units for the ratio, and the rest for
+  the nominal 1 pF of pad, ESD and clamp-diode capacitance per pin that sits between C_DUP and C_in
+  and for the loop error at code 15. The paper's
+  C_in was about 2 pF.
+- C_f is 3 fixed units plus a 1, 2, 4, 8 binary array, each unit its own instance so that the
+  mismatch run sees unit mismatch. The switches are NMOS on the summing-node side, because a
+  transmission gate near 0.6 V has a dead zone at slow_cold, and a deselected unit is parked on the
+  lshift output.
