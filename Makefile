@@ -1,6 +1,7 @@
 LEAVES := bias pseudores lna_ota lna_cmfb lshift fbarray buf_amp buf_cmfb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
+CORNERS := tt slow_cold fast_hot
 CONFIG := signoff/duiker.toml
 
 .PHONY: all netlists chain test pytest signoff clean
@@ -19,14 +20,24 @@ build/xschem/%.spice: xschem/%.sch
 build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
 	python3 tools/probe_netlist.py spice $@
 
-chain: netlists
+# The benches start their operating points from the state that a power-up run settles to, because
+# the gigaohm pseudo-resistor nodes defeat ngspice's DC solver from a cold start.
+build/benches/nodesets.spice: $(NETLISTS) benches/settled.sp tools/nodesets.py
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) settled --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/settled/$$corner; \
+	  cp build/signoff/duiker.sim.settled/spec/settled/$$corner/settled.raw build/settled/$$corner/ || exit 1; \
+	done
+	python3 tools/nodesets.py build/settled $@
+
+chain: netlists build/benches/nodesets.spice
 	signoff sim $(CONFIG) chain --corner tt
 	signoff sim $(CONFIG) gain --corner tt
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists build/benches/nodesets.spice
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -27,7 +27,7 @@ VP2 phase2 0 0
 VP3 phase3 0 0
 XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
 
-.include $ROOT/benches/nodesets.spice
+.include $ROOT/build/benches/nodesets.spice
 
 .control
 set num_threads=1
@@ -60,12 +60,9 @@ echo "tail_p_mv = $&tail_p_mv"
 option gmin=1e-12
 
 * AC OVER THE CODES
-* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
-* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code=$code
   reset
-  option rshunt=1e10
   ac dec 10 100 100meg
   let h = (v(outp)-v(outn))/(v(srcp)-v(srcn))
   wrdata gain_{$code}.txt h

@@ -26,11 +26,8 @@ VP2 phase2 0 0
 VP3 phase3 0 0
 XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
 
-.include $ROOT/benches/nodesets.spice
+.include $ROOT/build/benches/nodesets.spice
 
-* ngspice's operating point at slow_cold falls back to a transient one for some codes unless every
-* node has a 10 GOhm shunt. Its 0.1 nA/V is under 2% of a pseudo-resistor's conductance.
-.option rshunt=1e10
 .control
 set num_threads=1
 set wr_vecnames

@@ -22,3 +22,10 @@ def run_post(script, folder, *options, log=CLEAN_LOG):
 def figures(stdout):
     pairs = (line.split(" = ") for line in stdout.splitlines())
     return {name: float(value) for name, value in pairs}
+
+
+def assert_refused(result, reason=""):
+    """A post script that can't measure exits non-zero, prints no figure and says why."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reason in result.stderr

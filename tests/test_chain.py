@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -11,7 +6,6 @@ from tests.postrun import figures
 from measure import MeasureError, burst, wrdata
 from measure.ratio import ratio_db
 
-ROOT = Path(__file__).resolve().parents[1]
 F0 = 300e3
 
 
@@ -102,14 +96,11 @@ def test_post_chain_fails_on_nan(tmp_path):
     data["out"][100] = np.nan
     wrdata.write(tmp_path / "chain.txt", data)
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "NaN" in result.stderr
+    postrun.assert_refused(result, "NaN")
 
 
 def test_post_chain_fails_on_swapped_columns(tmp_path):
     data = record(20.0)
     wrdata.write(tmp_path / "chain.txt", {"time": data["time"], "out": data["out"], "src": data["src"]})
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    postrun.assert_refused(result)

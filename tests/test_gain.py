@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -11,7 +6,6 @@ from tests.postrun import figures
 from measure import MeasureError, gain, wrdata
 from measure.ratio import CODES, ratio_db
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = np.logspace(1, 9, 161)
 
 
@@ -113,8 +107,7 @@ def test_post_gain_fails_on_missing_file(tmp_path):
     write_codes(tmp_path)
     (tmp_path / "gain_07.txt").unlink()
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    postrun.assert_refused(result)
     assert "gain_07.txt" in result.stderr and len(result.stderr.splitlines()) == 1
 
 
@@ -127,14 +120,10 @@ def test_post_gain_fails_on_nan(tmp_path):
     lines[40] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "NaN" in result.stderr
+    postrun.assert_refused(result, "NaN")
 
 
 def test_post_gain_fails_without_lower_edge(tmp_path):
     write_codes(tmp_path, lowers={5: 5.0})
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "lower" in result.stderr
+    postrun.assert_refused(result, "lower")

@@ -39,12 +39,9 @@ def test_post_op_prints_only_on_a_clean_log(tmp_path):
     assert result.returncode == 0
     assert postrun.figures(result.stdout) == {"op_fallbacks": 0.0}
     result = postrun.run_post("post_op.py", tmp_path, log=FALLBACK_LOG)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "not converged" in result.stderr
+    postrun.assert_refused(result, "not converged")
 
 
 def test_every_post_refuses_a_fallback(tmp_path):
     result = postrun.run_post("post_gain.py", tmp_path, log=FALLBACK_LOG)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    postrun.assert_refused(result)

@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -12,7 +7,6 @@ from tests.postrun import figures
 from measure import MeasureError, loop, wrdata
 from measure.ratio import CODES
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = np.logspace(2, 11, 271)
 X, Y = 0, 1
 
@@ -209,9 +203,7 @@ def test_post_stability_fails_on_missing_file(loop_folder, tmp_path):
     copy_loops(loop_folder, tmp_path)
     (tmp_path / "tian_buf_cm_03.txt").unlink()
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "tian_buf_cm_03.txt" in result.stderr
+    postrun.assert_refused(result, "tian_buf_cm_03.txt")
 
 
 def test_post_stability_fails_without_crossing(loop_folder, tmp_path):
@@ -221,9 +213,7 @@ def test_post_stability_fails_without_crossing(loop_folder, tmp_path):
     data = {"frequency": frequency, "v1": v1, "i1": i1, "v2": v2, "i2": i2}
     wrdata.write(tmp_path / "tian_lna_cm_09.txt", data)
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "tian_lna_cm_09.txt" in result.stderr and "never" in result.stderr
+    postrun.assert_refused(result, "tian_lna_cm_09.txt" in result.stderr and "never")
 
 
 def test_post_stability_fails_on_real_current(loop_folder, tmp_path):
@@ -233,6 +223,4 @@ def test_post_stability_fails_on_real_current(loop_folder, tmp_path):
     data["i2"] = data["i2"].real
     wrdata.write(path, data)
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "columns" in result.stderr
+    postrun.assert_refused(result, "columns")

@@ -128,8 +128,7 @@ def test_post_startup_prints_the_worse_ramp_in_either_order(tmp_path, order):
 def test_post_startup_fails_when_one_ramp_is_missing(tmp_path):
     wrdata.write(tmp_path / "fast.txt", startup_record())
     result = run_post(tmp_path, "fast.txt", "slow.txt")
-    assert result.returncode != 0
-    assert result.stdout == ""
+    postrun.assert_refused(result)
 
 
 def test_post_startup_code_option(tmp_path):
@@ -143,9 +142,7 @@ def test_post_startup_code_option(tmp_path):
 def test_post_startup_fails_when_output_never_settles(tmp_path):
     wrdata.write(tmp_path / "startup.txt", startup_record(on=200e-6))
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "never settles" in result.stderr
+    postrun.assert_refused(result, "never settles")
 
 
 def test_post_startup_fails_on_missing_column(tmp_path):
@@ -153,17 +150,13 @@ def test_post_startup_fails_on_missing_column(tmp_path):
     del data["ref"]
     wrdata.write(tmp_path / "startup.txt", data)
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "columns" in result.stderr
+    postrun.assert_refused(result, "columns")
 
 
 def test_post_startup_fails_on_empty_file(tmp_path):
     (tmp_path / "startup.txt").write_text("")
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "empty" in result.stderr
+    postrun.assert_refused(result, "empty")
 
 
 def test_post_without_run_folder_fails():
@@ -171,6 +164,4 @@ def test_post_without_run_folder_fails():
     result = subprocess.run(
         [sys.executable, "measure/post_startup.py"], cwd=ROOT, env=environment, capture_output=True, text=True
     )
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "SIGNOFF_DIR" in result.stderr
+    postrun.assert_refused(result, "SIGNOFF_DIR")

@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -10,7 +5,6 @@ from tests import postrun
 from tests.postrun import figures
 from measure import MeasureError, spectrum, wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 F0 = 300e3
 
 
@@ -107,16 +101,12 @@ def test_post_thd_fails_on_missing_column(tmp_path):
     del record["cm"]
     wrdata.write(tmp_path / "thd.txt", record)
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "columns" in result.stderr
+    postrun.assert_refused(result, "columns")
 
 
 def test_post_thd_fails_on_missing_file(tmp_path):
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "thd.txt" in result.stderr
+    postrun.assert_refused(result, "thd.txt")
 
 
 def test_post_thd_fails_on_garbled_line(tmp_path):
@@ -126,6 +116,4 @@ def test_post_thd_fails_on_garbled_line(tmp_path):
     lines[500] = lines[500].replace("e-0", "x-0", 1)
     path.write_text("\n".join(lines) + "\n")
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "line 501" in result.stderr
+    postrun.assert_refused(result, "line 501")
