@@ -61,7 +61,10 @@ Benches
 
 - **Tian probes read a loop gain of one.** The stability deck kept the sensor source's AC drive, so
   every run had two AC sources. The deck now has no AC source but the probes.
-- **Operating points fell back to transient ones at slow_cold.** Dynamic gmin stepping failed for a
-  few codes at random, and the transient fallback left the power-on reset asserted. Node sets from the
-  three corners' operating points and a 10 GOhm shunt on every node in the AC and transient benches
-  made every code converge. The DC node check runs without the shunt.
+- **Operating points fell back to transient ones.** Dynamic gmin stepping failed for a few codes at
+  random, mostly at slow_cold, and the transient fallback left the power-on reset asserted. Node sets
+  typed in from one corner's operating point went stale with each design change. The build now runs
+  a 150 us power-up transient at each corner (benches/settled.sp) and writes every node's settled
+  voltage as a node set (tools/nodesets.py). A 10 GOhm shunt on every node was tried and dropped,
+  because it pulls the 1 GOhm NMOS gate nodes 10% toward ground. Some slow_cold operating points still
+  fall back, see signoff/pending.

@@ -25,7 +25,30 @@ MOS pseudo-resistor, and a power-on reset shorts them at start-up.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn yet), in the full sign-off run
+`signoff run signoff/duiker.toml` of 2026-12-20 00:01 UTC on this tree. "n/m" marks a corner whose
+run refused its operating point (see `signoff/pending`). THD is taken at 1.08 V at every corner.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| gain error, 16 codes | at most 0.5 dB | 0.02 | n/m | 0.09 | pending |
+| gain at code 15 / code 0 | at least 26 / at most 12 dB | met | n/m | met | pending |
+| upper -3 dB at code 15 | at least 2 MHz | met | n/m | met | pending |
+| lower -3 dB, worst code | at most 30 kHz | met | n/m | met | pending |
+| input-referred noise, code 15 | at most 25 nV/rtHz | 20.6 to 24.5 over the corners, worst at fast_hot | | | met |
+| THD, code 12, 30 mV | at most 1% | 1.06 to 3.56 over the corners, worst at slow_cold | | | pending |
+| phase margin, LNA DM / CM | at least 50 deg | 76 / 52 | n/m | 68 / 39 | pending |
+| phase margin, buffer DM / CM | at least 50 deg | 75 / 69 | n/m | 70 / 64 | pending |
+| mismatch rows, 20 samples | as above | | n/m | | pending |
+| power | at most 100 uW | 98.0 | | | met |
+| chain echo gain error, code 12 | at most 0.5 dB | 0.016 | 0.58 | 0.076 | met at tt, pending at slow_cold |
+| reference start-up | at most 100 us | 0.51 | n/m | 0 | pending |
+| ready after power-up (own row) | at most 200 us | 40 | n/m | 9.1 | pending |
+| OTA DC gain / GBW in place (own rows) | at least 75 dB / 80 MHz | 76.8 to 82.2 dB, 133 to 142 MHz over the corners | | | met |
+| pseudo-resistor node error (own row) | at most 20 mV | 3.7 | n/m | 17.5 | pending |
+| model gain match | at most 0.3 dB | not built | | | pending |
+
+The stretch rows are missed: noise 24.5 nV/rtHz against 15, and THD at code 15 of 12 to 15%.
 
 ## Use
 
@@ -48,7 +71,7 @@ that every failure stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks, the sensor and mixer fixture, node sets |
 | `measure/` | measurement code (THD, burst gain, loop gain, band edges, start-up), run as post scripts |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `tools/` | `draft_schematic.py`, which placed each leaf schematic from its device list, and `probe_netlist.py`, which writes the probed netlists of the stability bench into build/ |
+| `tools/` | `draft_schematic.py`, which placed each leaf schematic from its device list; `probe_netlist.py`, which writes the probed netlists of the stability bench; `nodesets.py`, which writes the benches' node sets from the settled power-up runs (both into build/) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, port note, design failures |
 
