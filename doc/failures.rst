@@ -39,7 +39,14 @@ LNA
   pair with Q of 1.2. It is now 0.1 pF, Q 0.5.
 - **LNA common-mode phase margin of 29 degrees at code 15.** The parked units load the lshift output,
   which adds a pole inside the common-mode loop. The CMFB tail and its control mirror were halved,
-  which lowers the loop's crossing below that pole.
+  which lowers the loop's crossing below that pole. A 200 kOhm degeneration between split tails then
+  gave 52 to 80 degrees at tt and 39 at fast_hot.
+- **THD rose from 0.67% to 3.56% at slow_cold with the degenerated CMFB.** A proportional CMFB leaves
+  the mirror mismatch divided by its transconductance as a static error, and the degeneration cut
+  that transconductance, so the output common mode fell 100 mV under vcml at slow_cold and the
+  folding cascode ran out of room. A cascode on the PMOS reference mirror, to remove the mismatch at
+  its source, left the outputs high at every corner in its first try and was taken out. Open, listed
+  in signoff/pending.
 
 Buffer
 ------

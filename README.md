@@ -25,26 +25,29 @@ MOS pseudo-resistor, and a power-on reset shorts them at start-up.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), in the full sign-off run
-`signoff run signoff/duiker.toml` of 2026-12-20 00:01 UTC on this tree. "n/m" marks a corner whose
-run refused its operating point (see `signoff/pending`). THD is taken at 1.08 V at every corner.
+All figures come from the schematic netlists (no layout is drawn yet), in the clean-clone CI run of
+`bash .ci/run` on 2026-12-20 at 00:26 UTC (`signoff run signoff/duiker.toml`, last line SIGNOFF OPEN).
+"n/m" marks a corner whose run refused its operating point (see `signoff/pending`). THD is taken at
+1.08 V at every corner.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| gain error, 16 codes | at most 0.5 dB | 0.02 | n/m | 0.09 | pending |
-| gain at code 15 / code 0 | at least 26 / at most 12 dB | met | n/m | met | pending |
-| upper -3 dB at code 15 | at least 2 MHz | met | n/m | met | pending |
-| lower -3 dB, worst code | at most 30 kHz | met | n/m | met | pending |
-| input-referred noise, code 15 | at most 25 nV/rtHz | 20.6 to 24.5 over the corners, worst at fast_hot | | | met |
-| THD, code 12, 30 mV | at most 1% | 1.06 to 3.56 over the corners, worst at slow_cold | | | pending |
+| gain error, 16 codes | at most 0.5 dB | 0.022 | n/m | 0.091 | pending |
+| gain at code 15 | at least 26 dB | 26.79 | n/m | 26.86 | pending |
+| gain at code 0 | at most 12 dB | 11.23 | n/m | 11.34 | pending |
+| upper -3 dB at code 15 | at least 2 MHz | 5.42 | n/m | 6.37 | pending |
+| lower -3 dB, worst code | at most 30 kHz | 7.69 | n/m | 1.21 | pending |
+| input-referred noise, code 15 | at most 25 nV/rtHz | 20.6 | 23.0 | 24.5 | met |
+| THD, code 12, 30 mV peak | at most 1% | 2.27 | 3.56 | 1.06 | pending |
 | phase margin, LNA DM / CM | at least 50 deg | 76 / 52 | n/m | 68 / 39 | pending |
 | phase margin, buffer DM / CM | at least 50 deg | 75 / 69 | n/m | 70 / 64 | pending |
 | mismatch rows, 20 samples | as above | | n/m | | pending |
 | power | at most 100 uW | 98.0 | | | met |
-| chain echo gain error, code 12 | at most 0.5 dB | 0.016 | 0.58 | 0.076 | met at tt, pending at slow_cold |
+| chain echo gain error, code 12 | at most 0.5 dB | 0.016 | 0.58 | 0.076 | met at tt, pending |
 | reference start-up | at most 100 us | 0.51 | n/m | 0 | pending |
 | ready after power-up (own row) | at most 200 us | 40 | n/m | 9.1 | pending |
-| OTA DC gain / GBW in place (own rows) | at least 75 dB / 80 MHz | 76.8 to 82.2 dB, 133 to 142 MHz over the corners | | | met |
+| OTA DC gain in place (own row) | at least 75 dB | 80.7 | 82.2 | 76.8 | met |
+| OTA unity-gain frequency (own row) | at least 80 MHz | 142 | 133 | 134 | met |
 | pseudo-resistor node error (own row) | at most 20 mV | 3.7 | n/m | 17.5 | pending |
 | model gain match | at most 0.3 dB | not built | | | pending |
 
