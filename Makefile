@@ -22,7 +22,7 @@ build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spic
 
 # The benches start their operating points from the state that a power-up run settles to, because
 # the gigaohm pseudo-resistor nodes defeat ngspice's DC solver from a cold start.
-build/benches/nodesets.spice: $(NETLISTS) benches/settled.sp tools/nodesets.py
+build/benches/nodesets.spice: $(NETLISTS) $(wildcard spice/*.spice) benches/fixture.spice benches/settled.sp tools/nodesets.py
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) settled --corner $$corner --samples 0 || exit 1; \
 	  mkdir -p build/settled/$$corner; \
@@ -31,8 +31,8 @@ build/benches/nodesets.spice: $(NETLISTS) benches/settled.sp tools/nodesets.py
 	python3 tools/nodesets.py build/settled $@
 
 chain: netlists build/benches/nodesets.spice
-	signoff sim $(CONFIG) chain --corner tt
-	signoff sim $(CONFIG) gain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0
+	signoff sim $(CONFIG) gain --corner tt --samples 0
 
 pytest:
 	python3 -m pytest -q tests
