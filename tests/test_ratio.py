@@ -20,3 +20,8 @@ def test_twenty_db_code():
 def test_code_out_of_range(code):
     with pytest.raises(ValueError):
         ratio.ratio_db(code)
+
+
+@pytest.mark.parametrize("code, units", [(0, 36), (15, 6), (12, 12)])
+def test_feedback_units(code, units):
+    assert ratio.feedback_cap(code) == pytest.approx(units * ratio.UNIT_CAP, rel=1e-9)
