@@ -6,7 +6,11 @@ from pathlib import Path
 from measure import MeasureError, oplog
 
 
-def run_folder():
+NODE_ERRORS = {}
+
+
+def run_folder(operating_point=True):
+    """The run's folder, once its log and, where it has one, its operating point pass the checks."""
     name = os.environ.get("SIGNOFF_DIR")
     if not name:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -14,6 +18,8 @@ def run_folder():
     if not folder.is_dir():
         raise MeasureError(f"{folder} is not a folder")
     oplog.check(folder)
+    if operating_point:
+        NODE_ERRORS[folder] = oplog.check_nodes(folder)
     return folder
 
 
@@ -30,6 +36,8 @@ def main(measure, arguments):
         print(f"{script}: {error}", file=sys.stderr)
         sys.exit(1)
 
+    if NODE_ERRORS:
+        figures.setdefault("node_error_mv", 1e3 * max(NODE_ERRORS.values()))
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -1,7 +1,8 @@
-from measure import MeasureError
+from measure import MeasureError, state
 
 # ngspice's words when gmin and source stepping both failed and a transient stood in
 FALLBACKS = ("Transient op started",)
+OPERATING_POINTS = "op*.ic"
 
 
 def check(folder):
@@ -17,3 +18,17 @@ def check(folder):
         if words in text:
             raise MeasureError(f"run.log: operating point not converged ('{words}')")
     return 0
+
+
+def check_nodes(folder):
+    """Worst pseudo-resistor node error over every recorded operating point, in volts."""
+    paths = sorted(folder.glob(OPERATING_POINTS))
+    if not paths:
+        raise MeasureError("no operating point recorded (op*.ic)")
+    worst = 0.0
+    for path in paths:
+        try:
+            worst = max(worst, state.check(state.read(path)))
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+    return worst
