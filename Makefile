@@ -20,24 +20,14 @@ build/xschem/%.spice: xschem/%.sch
 build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
 	python3 tools/probe_netlist.py spice $@
 
-# The benches start their operating points from the state that a power-up run settles to, because
-# the gigaohm pseudo-resistor nodes defeat ngspice's DC solver from a cold start.
-build/benches/nodesets.spice: $(NETLISTS) $(wildcard spice/*.spice) benches/fixture.spice benches/settled.sp tools/nodesets.py
-	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) settled --corner $$corner --samples 0 || exit 1; \
-	  mkdir -p build/settled/$$corner; \
-	  cp build/signoff/duiker.sim.settled/spec/settled/$$corner/settled.raw build/settled/$$corner/ || exit 1; \
-	done
-	python3 tools/nodesets.py build/settled $@
-
-chain: netlists build/benches/nodesets.spice
+chain: netlists
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 	signoff sim $(CONFIG) gain --corner tt --samples 0
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists build/benches/nodesets.spice
+signoff: netlists
 	signoff run $(CONFIG)
 
 test: pytest signoff

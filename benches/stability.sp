@@ -1,35 +1,16 @@
 duiker loop gains by Tian probes, every loop at every code
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/testbed.spice
 .include $ROOT/build/benches/probed.spice
+.include state.spice
 .param code=15
 
-* SUPPLIES
-VDD vdd 0 {vdd}
-VLO vlo 0 {vdd}
-VHOLD hold 0 0.36
-
-* SOURCE AND SENSOR
 * no signal, the probes are the only AC sources
 VSP srcp 0 dc 0
 VSN srcn 0 dc 0
-XSENSOR srcp srcn inp inn sensor
-
-* GAIN CODE
-XCODE vdd g3 g2 g1 g0 codepins code={code}
-
 XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker_probed
-
-* LOAD, I PHASE HELD ON
-VP0 phase0 0 {vdd}
-VP1 phase1 0 0
-VP2 phase2 0 0
-VP3 phase3 0 0
-XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
-
-.include $ROOT/build/benches/nodesets.spice
+XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 
 .control
-set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
@@ -39,6 +20,8 @@ set phases = ( 180 0 )
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code=$code
   reset
+  op
+  wrnodev op_{$code}.ic
   foreach block lna buf
     set path = xdut.x$block
     foreach k 1 2

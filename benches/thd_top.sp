@@ -1,40 +1,22 @@
 duiker THD at the highest-gain code, 30 mV peak
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/testbed.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/buffer.spice
 .include $ROOT/spice/duiker.spice
+.include state.spice
 .param code=15
 
-* SUPPLIES
-VDD vdd 0 {vdd}
-VLO vlo 0 {vdd}
-VHOLD hold 0 0.36
-
-* SOURCE AND SENSOR
-* 30 mV peak differential at 300 kHz
-VSP srcp 0 dc 0 sin(0 15m 300k)
-VSN srcn 0 dc 0 sin(0 -15m 300k)
-XSENSOR srcp srcn inp inn sensor
-
-* GAIN CODE
-XCODE vdd g3 g2 g1 g0 codepins code={code}
-
+* 30 mV peak differential at 300 kHz, silent in the power-up pass
+VSP srcp 0 dc 0 sin(0 {15m*(1-powerup)} 300k)
+VSN srcn 0 dc 0 sin(0 {-15m*(1-powerup)} 300k)
 XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker
-
-* LOAD, I PHASE HELD ON
-VP0 phase0 0 {vdd}
-VP1 phase1 0 0
-VP2 phase2 0 0
-VP3 phase3 0 0
-XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
-
-.include $ROOT/build/benches/nodesets.spice
+XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 
 .control
-set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
+wrnodev op.ic
 tran 5n 26.667u 0 16n
 let vd = v(outp)-v(outn)
 let bb = v(bbip)-v(bbin)

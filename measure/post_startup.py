@@ -20,7 +20,7 @@ def one_ramp(path, code):
 
 
 def measure(arguments):
-    folder = cli.run_folder()
+    folder = cli.run_folder(operating_point=False)
     ramps = [one_ramp(folder / name, arguments.code) for name in arguments.files]
     return {
         "start_us": max(start for start, _ in ramps),

@@ -131,8 +131,9 @@ def main():
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        # A failed DC solve must stop the run, not turn into ngspice's transient operating point.
-        fallback_off = ["optran 0 0 0 100n 10u 0"]
+        # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
+        # DC solve ends quickly, and the post refuses it by its log line.
+        fallback_off = ["optran 1 1 1 1n 1n 0"]
         print(run_ngspice(folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"])))
     except MeasureError as error:
         print(f"twopass: {error}", file=sys.stderr)

@@ -100,7 +100,8 @@ def test_post_gain_prints_figures(tmp_path):
     assert values["bw_mhz"] == pytest.approx(5.0, rel=0.01)
     assert values["flow_khz"] == pytest.approx(12.0, rel=0.01)
     assert values["gain_12_db"] == pytest.approx(20.79, abs=0.02)
-    assert len(values) == 6 + 16
+    assert len(values) == 6 + 16 + 1
+    assert values["node_error_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_post_gain_fails_on_missing_file(tmp_path):

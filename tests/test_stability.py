@@ -191,7 +191,7 @@ def test_post_stability_prints_worst_per_loop(loop_folder):
         assert int(values[f"{name}_worst_code"]) == code
         expected = exact_margin(two_pole(second_pole(name, code))[1])
         assert float(values[f"{name}_pm_deg"]) == pytest.approx(expected, abs=0.5)
-    assert len(values) == 8
+    assert len(values) == 8 + 1
 
 
 def copy_loops(source, target):

@@ -84,7 +84,7 @@ def test_post_thd_prints_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values == pytest.approx({"thd_pct": 1.0, "bb_thd_pct": 2.0, "cm_excursion_mv": 8.0}, abs=0.01)
+    assert values == pytest.approx({"thd_pct": 1.0, "bb_thd_pct": 2.0, "cm_excursion_mv": 8.0, "node_error_mv": 0.3}, abs=0.01)
 
 
 def test_post_thd_options(tmp_path):

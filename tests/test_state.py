@@ -1,0 +1,141 @@
+import pytest
+
+from measure import MeasureError, state, twopass
+from tests.postrun import ROOT, SETTLED
+
+CASES = ROOT / "tests" / "cases"
+
+
+def settled():
+    return state.read(SETTLED)
+
+
+# READING WRNODEV FILES
+
+def test_read_known_values():
+    nodes = settled()
+    assert nodes["vdd"] == pytest.approx(1.0795)
+    assert nodes["xdut.xlna.sump"] == pytest.approx(0.1574)
+    assert len(nodes) == 19
+
+
+@pytest.mark.parametrize("name, reason", [("op_garbled.ic", "not a .ic line"), ("op_nan.ic", "NaN"),
+                                          ("empty.txt", "no node voltages"), ("absent.ic", "missing")])
+def test_read_refuses_bad_files(name, reason):
+    with pytest.raises(MeasureError, match=reason):
+        state.read(CASES / name)
+
+
+# CHECKS OF AN OPERATING POINT
+
+def test_check_gives_worst_node_error():
+    assert state.check(settled()) == pytest.approx(0.3e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.012), (0.012, 0.005)])
+def test_check_picks_worst_in_either_order(first, second):
+    nodes = settled()
+    nodes["xdut.xlna.gnp"] = nodes["xdut.vbn"] + first
+    nodes["xdut.xbuf.dcn"] = nodes["outn"] - second
+    assert state.check(nodes) == pytest.approx(0.012, abs=1e-9)
+
+
+def test_check_refuses_node_past_limit_but_not_under_it():
+    nodes = settled()
+    nodes["xdut.xlna.dcp"] = nodes["xdut.xlna.lsp"] + 0.019
+    assert state.check(nodes) == pytest.approx(0.019, abs=1e-9)
+    nodes["xdut.xlna.dcp"] = nodes["xdut.xlna.lsp"] + 0.040
+    with pytest.raises(MeasureError, match="xdut.xlna.dcp is 40.0 mV"):
+        state.check(nodes)
+
+
+def test_check_refuses_asserted_reset():
+    nodes = settled()
+    nodes["xdut.por"] = nodes["vdd"]
+    with pytest.raises(MeasureError, match="reset still asserted"):
+        state.check(nodes)
+    nodes["xdut.por"] = 0.05
+    assert state.check(nodes) > 0
+
+
+def test_check_refuses_missing_node():
+    nodes = settled()
+    del nodes["xdut.xbuf.sump"]
+    with pytest.raises(MeasureError, match="lacks xdut.xbuf.sump"):
+        state.check(nodes)
+
+
+# NODE SETS
+
+def test_source_driven_nodes_are_dropped():
+    driven = state.source_nodes(["VSP srcp 0 dc 0 ac 0.5", "XDUT vdd 0 inp duiker", "BSN srcn 0 v = 0"])
+    driven |= state.source_nodes(["VSUPPLY supply 0 1.2", "RSUPPLY supply vdd 10"], "xbench.")
+    assert driven == {"srcp", "srcn", "xbench.supply"}
+    kept = state.settable(settled(), driven)
+    assert "srcp" not in kept and "xbench.supply" not in kept
+    assert kept["vdd"] == pytest.approx(1.0795)
+
+
+def test_settable_needs_dut_nodes():
+    with pytest.raises(MeasureError, match="no node of xdut"):
+        state.settable({"vdd": 1.2, "xdut.x1.a#int": 0.3}, set())
+
+
+def test_nodesets_choose_by_code():
+    lines = state.nodeset_lines({3: {"a": 0.25, "b": 1.0}, 12: {"a": 0.5, "b": 2.0}})
+    assert lines == [".nodeset v(a)={code == 3 ? 0.25 : 0.5}", ".nodeset v(b)={code == 3 ? 1 : 2}"]
+    assert state.nodeset_lines({12: {"a": 0.5}}) == [".nodeset v(a)={0.5}"]
+
+
+def test_nodesets_refuse_unequal_node_lists():
+    with pytest.raises(MeasureError, match="other nodes"):
+        state.nodeset_lines({3: {"a": 0.25}, 12: {"a": 0.5, "b": 2.0}})
+    with pytest.raises(MeasureError, match="no states"):
+        state.nodeset_lines({})
+
+
+# DECK HANDLING OF THE TWO PASSES
+
+DECK = """duiker test deck
+.include state.spice
+.param code=15
+VSP srcp 0 dc 0
+.control
+foreach code 00 07 15
+  alterparam code=$code
+end
+.endc
+.end
+"""
+
+
+def test_split_deck_and_codes():
+    title, circuit, control = twopass.split_deck(DECK)
+    assert title == "duiker test deck"
+    assert circuit == [".include state.spice", ".param code=15", "VSP srcp 0 dc 0"]
+    assert twopass.codes(circuit, control) == [0, 7, 15]
+    assert twopass.codes([".param code=12"], ["op"]) == [12]
+
+
+@pytest.mark.parametrize("deck, reason", [(".param code=1\n.control\nop\n.endc\n", "title"),
+                                          ("title\n.param code=1\n", "no .control"),
+                                          ("title\n.param gain=1\n.control\nop\n.endc\n", "no gain code"),
+                                          ("title\n.param code=16\n.control\nop\n.endc\n", "outside 0 to 15")])
+def test_bad_decks_fail(deck, reason):
+    with pytest.raises(MeasureError, match=reason):
+        title, circuit, control = twopass.split_deck(deck)
+        twopass.codes(circuit, control)
+
+
+def test_powerup_records_each_code_after_its_own_settling():
+    lines = twopass.powerup_control([3, 12], 150, 10)
+    assert lines[1] == "stop when time = 150u"
+    assert lines[2] == "tran 50n 160u 0 200n uic"
+    assert lines[3] == "wrnodev state_03.ic"
+    # code 12 is 1100 in binary: bits 3 and 2 to vdd, bits 1 and 0 to vss
+    assert "alter @r.xbench.xcode.rh3[resistance] = 1e4" in lines
+    assert "alter @r.xbench.xcode.rl2[resistance] = 1e13" in lines
+    assert "alter @r.xbench.xcode.rh0[resistance] = 1e13" in lines
+    assert "alter @r.xbench.xcode.rl1[resistance] = 1e4" in lines
+    assert lines.index("resume") < lines.index("wrnodev state_12.ic")
+    assert lines.count("resume") == 1 and lines[-1] == ".endc"
