@@ -80,4 +80,6 @@ def summary(responses):
     }
     for code in CODES:
         figures[f"gain_{code:02d}_db"] = responses[code].gain_db
+    for code in CODES:
+        figures[f"excess_{code:02d}_db"] = responses[code].gain_db - ratio_db(code)
     return figures

@@ -5,6 +5,7 @@ from tests import postrun
 from tests.postrun import figures
 from measure import MeasureError, gain, wrdata
 from measure.ratio import CODES, ratio_db
+from tests.test_stability import first_order, probe_runs
 
 FREQUENCY = np.logspace(1, 9, 161)
 
@@ -19,7 +20,20 @@ def run_post(folder):
 
 
 
+def loop_gm(code):
+    return 2e-3 if code == 5 else 1e-3
+
+
+def write_loops(folder):
+    point = np.array([300e3])
+    for code in CODES:
+        admittance, _ = first_order(gm=loop_gm(code))
+        v1, i1, v2, i2 = probe_runs(admittance, point)
+        wrdata.write(folder / f"loop_{code:02d}.txt", {"frequency": point, "v1": v1, "i1": i1, "v2": v2, "i2": i2})
+
+
 def write_codes(folder, offsets=None, lowers=None):
+    write_loops(folder)
     for code in CODES:
         offset = (offsets or {}).get(code, 0.0)
         lower = (lowers or {}).get(code, 2e3)
@@ -100,8 +114,31 @@ def test_post_gain_prints_figures(tmp_path):
     assert values["bw_mhz"] == pytest.approx(5.0, rel=0.01)
     assert values["flow_khz"] == pytest.approx(12.0, rel=0.01)
     assert values["gain_12_db"] == pytest.approx(20.79, abs=0.02)
-    assert len(values) == 6 + 16 + 1
+    assert values["excess_11_db"] == pytest.approx(-0.35 + shape_db, abs=0.005)
+    assert values["excess_04_db"] == pytest.approx(0.2 + shape_db, abs=0.005)
+    assert len(values) == 6 + 4 * 16 + 1
     assert values["node_error_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_post_gain_prints_loop_gain_at_300khz(tmp_path):
+    write_codes(tmp_path)
+    values = figures(run_post(tmp_path).stdout)
+    for code in (0, 5):
+        _, exact = first_order(gm=loop_gm(code))
+        expected = exact(2j * np.pi * 300e3)
+        assert values[f"loop_{code:02d}_mag"] == pytest.approx(abs(expected), rel=1e-3)
+        assert values[f"loop_{code:02d}_deg"] == pytest.approx(np.degrees(np.angle(expected)), abs=0.05)
+    assert values["loop_05_mag"] == pytest.approx(2 * values["loop_00_mag"], rel=1e-3)
+
+
+def test_post_gain_fails_on_missing_or_wrong_loop_file(tmp_path):
+    write_codes(tmp_path)
+    (tmp_path / "loop_09.txt").unlink()
+    postrun.assert_refused(run_post(tmp_path), "loop_09.txt")
+    point = np.array([1e6])
+    v1, i1, v2, i2 = probe_runs(first_order()[0], point)
+    wrdata.write(tmp_path / "loop_09.txt", {"frequency": point, "v1": v1, "i1": i1, "v2": v2, "i2": i2})
+    postrun.assert_refused(run_post(tmp_path), "one point at 300000 Hz")
 
 
 def test_post_gain_fails_on_missing_file(tmp_path):
