@@ -16,7 +16,8 @@ op
 wrnodev op.ic
 ac lin 1 300k 300k
 let gain_300k = abs((v(outp)-v(outn))/(v(srcp)-v(srcn)))
-noise v(outp,outn) VSP lin 1 300k 300k
+noise v(outp,outn) VSP lin 1 300k 300k 1
+print all > contributions.txt
 setplot noise1
 let vn_nv = 1e9*onoise_spectrum/ac1.gain_300k
 let onoise_nv = 1e9*onoise_spectrum

@@ -15,19 +15,26 @@ set wr_vecnames
 set wr_singlescale
 
 * Each loop is cut at its amplifier's outputs. DM injects in antiphase on the two sides, CM in phase.
+* The CM loops run with 0.16 V of differential DC on the amplifier outputs, set by the probes' own DC.
 set modes = ( dm cm )
 set phases = ( 180 0 )
+set offsets = ( 0 0.16 )
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  alterparam code=$code
-  reset
-  op
-  wrnodev op_{$code}.ic
-  foreach block lna buf
-    set path = xdut.x$block
-    foreach k 1 2
-      set mode = $modes[$k]
-      set phase = $phases[$k]
+  foreach k 1 2
+    set mode = $modes[$k]
+    set phase = $phases[$k]
+    alterparam code=$code
+    alterparam probe_offset=$offsets[$k]
+    reset
+    op
+    wrnodev op_{$mode}_{$code}.ic
+    let lna_split_mv = 1000*(v(xdut.xlna.drive_outp)-v(xdut.xlna.drive_outn))
+    let buf_split_mv = 1000*(v(xdut.xbuf.drive_outp)-v(xdut.xbuf.drive_outn))
+    echo "{$mode}_lna_split_mv = $&lna_split_mv"
+    echo "{$mode}_buf_split_mv = $&buf_split_mv"
 
+    foreach block lna buf
+      set path = xdut.x$block
       alter @v.{$path}.vprobe_outp[acmag]=1
       alter @v.{$path}.vprobe_outn[acmag]=1
       alter @v.{$path}.vprobe_outn[acphase]=$phase
