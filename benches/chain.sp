@@ -16,7 +16,7 @@ XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 set wr_vecnames
 set wr_singlescale
 op
-wrnodev op.ic
+wrnodev op_10mv.ic
 tran 5n 40u 0 20n
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
@@ -24,5 +24,15 @@ wrdata chain.txt src out
 meas tran supply_avg avg i(v.xbench.vsupply) from=0 to=40u
 let power_uw = -1e6*supply_avg*v(vdd)[0]
 echo "power_uw = $&power_uw"
+
+* 30 MV ECHO
+alterparam echo=30m
+reset
+op
+wrnodev op_30mv.ic
+tran 5n 40u 0 20n
+let src = v(srcp)-v(srcn)
+let out = v(outp)-v(outn)
+wrdata chain_30mv.txt src out
 .endc
 .end

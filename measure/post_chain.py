@@ -8,10 +8,18 @@ from measure import burst, cli, wrdata  # noqa: E402
 from measure.ratio import ratio_db, twenty_db_code  # noqa: E402
 
 
+COLUMNS = {"time": "real", "src": "real", "out": "real"}
+
+
 def measure(arguments):
-    data = wrdata.read(cli.run_folder() / "chain.txt", {"time": "real", "src": "real", "out": "real"})
-    gain_db = burst.burst_gain_db(data["time"], data["src"], data["out"])
-    return {"gain_db": gain_db, "err_db": abs(gain_db - ratio_db(arguments.code))}
+    folder = cli.run_folder()
+    figures = {}
+    for suffix, name in (("", "chain.txt"), ("_30mv", "chain_30mv.txt")):
+        data = wrdata.read(folder / name, COLUMNS)
+        gain_db = burst.burst_gain_db(data["time"], data["src"], data["out"])
+        figures[f"gain{suffix}_db"] = gain_db
+        figures[f"err{suffix}_db"] = abs(gain_db - ratio_db(arguments.code))
+    return figures
 
 
 if __name__ == "__main__":

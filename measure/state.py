@@ -84,6 +84,23 @@ def settable(nodes, driven):
     return kept
 
 
+def overrides(pairs, nodes):
+    """{node: volts} from NODE=VOLTS words, for nodes that the state holds."""
+    chosen = {}
+    for pair in pairs:
+        name, equals, value = pair.partition("=")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError(f"node set '{pair}' is not NODE=VOLTS") from None
+        if not equals or not math.isfinite(volts):
+            raise MeasureError(f"node set '{pair}' is not NODE=VOLTS")
+        if name.lower() not in nodes:
+            raise MeasureError(f"node set on {name}, which the state does not hold")
+        chosen[name.lower()] = volts
+    return chosen
+
+
 def nodeset_lines(states):
     """.nodeset lines from {code: {node: volts}}, each node's value chosen by the deck's parameter code."""
     if not states:

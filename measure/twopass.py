@@ -108,6 +108,10 @@ def main():
     parser.add_argument("deck", help="bench deck, which includes state.spice")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time at the first code")
     parser.add_argument("--step-us", type=float, default=10, help="time at each further code")
+    parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
+                        help="a node set that replaces the recorded state of that node")
+    parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
+                        help="give no node set to the nodes under this instance path, bar those of --nodeset")
     parser.add_argument("--post", help="measurement script run on the folder afterwards")
     arguments = parser.parse_args()
 
@@ -130,6 +134,11 @@ def main():
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
+        for code in simulated:
+            chosen = state.overrides(arguments.nodeset, states[code])
+            states[code] = {name: value for name, value in states[code].items()
+                            if not any(name.startswith(prefix.lower()) for prefix in arguments.release)}
+            states[code].update(chosen)
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
         # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
         # DC solve ends quickly, and the post refuses it by its log line.

@@ -77,15 +77,24 @@ def test_sparse_record_fails():
 
 def test_post_chain_default_code(tmp_path):
     wrdata.write(tmp_path / "chain.txt", record(ratio_db(12) + 0.2))
+    wrdata.write(tmp_path / "chain_30mv.txt", record(ratio_db(12) - 0.4))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["gain_db"] == pytest.approx(20.99, abs=0.01)
     assert values["err_db"] == pytest.approx(0.2, abs=0.01)
+    assert values["gain_30mv_db"] == pytest.approx(20.39, abs=0.01)
+    assert values["err_30mv_db"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_post_chain_needs_the_30mv_run(tmp_path):
+    wrdata.write(tmp_path / "chain.txt", record(ratio_db(12)))
+    postrun.assert_refused(run_post(tmp_path), "chain_30mv.txt")
 
 
 def test_post_chain_other_code_low_gain(tmp_path):
     wrdata.write(tmp_path / "chain.txt", record(ratio_db(15) - 0.3))
+    wrdata.write(tmp_path / "chain_30mv.txt", record(ratio_db(15) - 0.3))
     result = run_post(tmp_path, "--code", "15")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["err_db"] == pytest.approx(0.3, abs=0.01)
