@@ -101,6 +101,13 @@ def overrides(pairs, nodes):
     return chosen
 
 
+def started(nodes, pairs=(), released=()):
+    """The state to start from: nodes under a released prefix dropped, then the NODE=VOLTS pairs put in."""
+    chosen = overrides(pairs, nodes)
+    kept = {name: value for name, value in nodes.items() if not any(name.startswith(prefix.lower()) for prefix in released)}
+    return kept | chosen
+
+
 def nodeset_lines(states):
     """.nodeset lines from {code: {node: volts}}, each node's value chosen by the deck's parameter code."""
     if not states:

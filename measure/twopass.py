@@ -134,11 +134,7 @@ def main():
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
-        for code in simulated:
-            chosen = state.overrides(arguments.nodeset, states[code])
-            states[code] = {name: value for name, value in states[code].items()
-                            if not any(name.startswith(prefix.lower()) for prefix in arguments.release)}
-            states[code].update(chosen)
+        states = {code: state.started(nodes, arguments.nodeset, arguments.release) for code, nodes in states.items()}
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
         # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
         # DC solve ends quickly, and the post refuses it by its log line.

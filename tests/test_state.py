@@ -139,3 +139,19 @@ def test_powerup_records_each_code_after_its_own_settling():
     assert "alter @r.xbench.xcode.rl1[resistance] = 1e4" in lines
     assert lines.index("resume") < lines.index("wrnodev state_12.ic")
     assert lines.count("resume") == 1 and lines[-1] == ".endc"
+
+
+# STARTING STATES OTHER THAN THE RECORDED ONE
+
+def test_started_replaces_and_releases():
+    nodes = {"outp": 0.35, "xdut.xbuf.sump": 0.34, "xdut.xbuf.xamp.first": 0.5, "xdut.xlna.sump": 0.16}
+    start = state.started(nodes, ["outp=0.8", "xdut.xbuf.sump=0.8"], ["xdut.xbuf."])
+    assert start == {"outp": 0.8, "xdut.xbuf.sump": 0.8, "xdut.xlna.sump": 0.16}
+    assert state.started(nodes) == nodes
+
+
+@pytest.mark.parametrize("pair, reason", [("outp", "NODE=VOLTS"), ("outp=high", "NODE=VOLTS"), ("outp=nan", "NODE=VOLTS"),
+                                          ("nowhere=0.8", "does not hold")])
+def test_started_refuses_bad_node_sets(pair, reason):
+    with pytest.raises(MeasureError, match=reason):
+        state.started({"outp": 0.35}, [pair])
