@@ -1,8 +1,8 @@
 LEAVES := bias pseudores lna_ota lna_cmfb lshift fbarray buf_amp buf_cmfb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
-CORNERS := tt slow_cold fast_hot
 CONFIG := signoff/duiker.toml
+CORNER := slow_cold
 
 .PHONY: all netlists chain test pytest signoff clean
 
@@ -23,6 +23,10 @@ build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spic
 chain: netlists
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 	signoff sim $(CONFIG) gain --corner tt --samples 0
+
+# one bench at one corner while designing, as in make bench-gain CORNER=tt
+bench-%: netlists
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 pytest:
 	python3 -m pytest -q tests
