@@ -37,7 +37,9 @@ def main(measure, arguments):
         sys.exit(1)
 
     if NODE_ERRORS:
-        figures.setdefault("node_error_mv", 1e3 * max(NODE_ERRORS.values()))
+        error, where = max(NODE_ERRORS.values())
+        print(f"largest pseudo-resistor node error: {where}", file=sys.stderr)
+        figures.setdefault("node_error_mv", 1e3 * error)
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -14,21 +14,26 @@ def check(folder):
         raise MeasureError("run.log: file missing") from None
     if not text.strip():
         raise MeasureError("run.log: file is empty")
-    for words in FALLBACKS:
-        if words in text:
-            raise MeasureError(f"run.log: operating point not converged ('{words}')")
+    refuse_fallback(text, "run.log")
     return 0
 
 
+def refuse_fallback(text, name):
+    for words in FALLBACKS:
+        if words in text:
+            raise MeasureError(f"{name}: operating point not converged ('{words}')")
+
+
 def check_nodes(folder):
-    """Worst pseudo-resistor node error over every recorded operating point, in volts."""
+    """(volts, where) of the worst pseudo-resistor node error over every recorded operating point."""
     paths = sorted(folder.glob(OPERATING_POINTS))
     if not paths:
         raise MeasureError("no operating point recorded (op*.ic)")
-    worst = 0.0
+    worst = (-1.0, "")
     for path in paths:
         try:
-            worst = max(worst, state.check(state.read(path)))
-        except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from None
+            error, node = state.check(state.read(path))
+        except MeasureError as problem:
+            raise MeasureError(f"{path.name}: {problem}") from None
+        worst = max(worst, (error, f"{node} in {path.name}"))
     return worst

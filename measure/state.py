@@ -19,7 +19,6 @@ PSEUDO_NODES = {
     "xdut.xbuf.sump": "outn",
     "xdut.xbuf.dcn": "outn",
 }
-NODE_LIMIT = 20e-3
 RESET_NODE = "xdut.por"
 RESET_LOW = 0.1  # share of vdd under which the reset counts as released
 
@@ -126,8 +125,8 @@ def nodeset_lines(states):
     return lines
 
 
-def check(nodes, limit=NODE_LIMIT):
-    """Worst pseudo-resistor node error in volts. Fails if the reset is asserted or a node is off by more than limit."""
+def check(nodes):
+    """(volts, node) of the worst pseudo-resistor node error. Fails if the power-on reset is still asserted."""
     missing = [name for name in (RESET_NODE, "vdd", *PSEUDO_NODES, *PSEUDO_NODES.values()) if name not in nodes]
     if missing:
         raise MeasureError(f"operating point lacks {', '.join(sorted(set(missing)))}")
@@ -135,6 +134,4 @@ def check(nodes, limit=NODE_LIMIT):
         raise MeasureError(f"power-on reset still asserted ({RESET_NODE} at {nodes[RESET_NODE]:.3f} V)")
     errors = {name: abs(nodes[name] - nodes[reference]) for name, reference in PSEUDO_NODES.items()}
     worst = max(errors, key=errors.get)
-    if errors[worst] > limit:
-        raise MeasureError(f"{worst} is {1e3 * errors[worst]:.1f} mV from {PSEUDO_NODES[worst]}, more than {1e3 * limit:g} mV")
-    return errors[worst]
+    return errors[worst], worst

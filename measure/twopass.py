@@ -8,7 +8,7 @@ from pathlib import Path
 # run by path from the project root, so the package is found through the parent folder
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, state  # noqa: E402
+from measure import MeasureError, oplog, state  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STATE_FILE = "state.spice"
@@ -85,6 +85,13 @@ def powerup_control(codes, settle_us, step_us):
     return lines
 
 
+def dc_control(codes, preamble):
+    lines = [".control", *preamble]
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset", "op", f"wrnodev dc_{code:02d}.ic"]
+    return lines + [".endc"]
+
+
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -104,7 +111,7 @@ def compose(title, header, netlist, circuit, control, extra=()):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Power-up transient to the state of each code, then the deck from that state.")
+    parser = argparse.ArgumentParser(description="Power-up transient to the state of each code, its DC point from there, then the deck from that point.")
     parser.add_argument("deck", help="bench deck, which includes state.spice")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time at the first code")
     parser.add_argument("--step-us", type=float, default=10, help="time at each further code")
@@ -130,15 +137,23 @@ def main():
         powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
         print(run_ngspice(folder, "powerup", powerup))
 
-        # DECK FROM THE RECORDED STATES
+        # DC POINT OF EACH CODE FROM ITS RECORDED STATE
+        # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
+        # DC solve ends quickly and is refused by its log line.
+        fallback_off = ["optran 1 1 1 1n 1n 0"]
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
         states = {code: state.started(nodes, arguments.nodeset, arguments.release) for code, nodes in states.items()}
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
-        # DC solve ends quickly, and the post refuses it by its log line.
-        fallback_off = ["optran 1 1 1 1n 1n 0"]
+        text = run_ngspice(folder, "dc", compose(title, header, netlist, circuit, dc_control(simulated, fallback_off)))
+        print(text)
+        oplog.refuse_fallback(text, "dc.log")
+
+        # DECK FROM THE DC POINTS
+        # The deck solves each DC point again, now from its converged value, so Newton needs no stepping.
+        states = {code: state.settable(state.read(folder / f"dc_{code:02d}.ic"), driven) for code in simulated}
+        (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
         print(run_ngspice(folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"])))
     except MeasureError as error:
         print(f"twopass: {error}", file=sys.stderr)

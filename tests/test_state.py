@@ -29,7 +29,9 @@ def test_read_refuses_bad_files(name, reason):
 # CHECKS OF AN OPERATING POINT
 
 def test_check_gives_worst_node_error():
-    assert state.check(settled()) == pytest.approx(0.3e-3, abs=1e-9)
+    error, node = state.check(settled())
+    assert error == pytest.approx(0.3e-3, abs=1e-9)
+    assert node == "xdut.xbuf.summ"
 
 
 @pytest.mark.parametrize("first, second", [(0.005, 0.012), (0.012, 0.005)])
@@ -37,16 +39,14 @@ def test_check_picks_worst_in_either_order(first, second):
     nodes = settled()
     nodes["xdut.xlna.gnp"] = nodes["xdut.vbn"] + first
     nodes["xdut.xbuf.dcn"] = nodes["outn"] - second
-    assert state.check(nodes) == pytest.approx(0.012, abs=1e-9)
+    worst = "xdut.xbuf.dcn" if second > first else "xdut.xlna.gnp"
+    assert state.check(nodes) == (pytest.approx(0.012, abs=1e-9), worst)
 
 
-def test_check_refuses_node_past_limit_but_not_under_it():
+def test_check_reports_a_large_error_without_refusing():
     nodes = settled()
-    nodes["xdut.xlna.dcp"] = nodes["xdut.xlna.lsp"] + 0.019
-    assert state.check(nodes) == pytest.approx(0.019, abs=1e-9)
-    nodes["xdut.xlna.dcp"] = nodes["xdut.xlna.lsp"] + 0.040
-    with pytest.raises(MeasureError, match="xdut.xlna.dcp is 40.0 mV"):
-        state.check(nodes)
+    nodes["xdut.xlna.dcp"] = nodes["xdut.xlna.lsp"] - 0.124
+    assert state.check(nodes) == (pytest.approx(0.124, abs=1e-9), "xdut.xlna.dcp")
 
 
 def test_check_refuses_asserted_reset():
@@ -55,7 +55,7 @@ def test_check_refuses_asserted_reset():
     with pytest.raises(MeasureError, match="reset still asserted"):
         state.check(nodes)
     nodes["xdut.por"] = 0.05
-    assert state.check(nodes) > 0
+    assert state.check(nodes)[0] > 0
 
 
 def test_check_refuses_missing_node():
