@@ -133,16 +133,19 @@ def test_post_startup_fails_when_one_ramp_is_missing(tmp_path):
 
 def test_post_startup_code_option(tmp_path):
     wrdata.write(tmp_path / "startup.txt", startup_record(code=15))
-    assert run_post(tmp_path).returncode != 0
+    assert "ready_us" not in figures(run_post(tmp_path).stdout)
     result = run_post(tmp_path, "--code", "15")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["ready_us"] == pytest.approx(16 / F0 * 1e6 - 0.9, abs=0.02)
 
 
-def test_post_startup_fails_when_output_never_settles(tmp_path):
-    wrdata.write(tmp_path / "startup.txt", startup_record(on=200e-6))
-    result = run_post(tmp_path)
-    postrun.assert_refused(result, "never settles")
+def test_post_startup_leaves_out_ready_when_output_never_settles(tmp_path):
+    wrdata.write(tmp_path / "fast.txt", startup_record())
+    wrdata.write(tmp_path / "slow.txt", startup_record(on=200e-6))
+    result = run_post(tmp_path, "fast.txt", "slow.txt")
+    assert result.returncode == 0, result.stderr
+    assert set(figures(result.stdout)) == {"start_us"}
+    assert "slow.txt: output never settles" in result.stderr
 
 
 def test_post_startup_fails_on_missing_column(tmp_path):
