@@ -155,3 +155,18 @@ def test_started_replaces_and_releases():
 def test_started_refuses_bad_node_sets(pair, reason):
     with pytest.raises(MeasureError, match=reason):
         state.started({"outp": 0.35}, [pair])
+
+
+def test_dc_pass_solves_each_code_in_turn():
+    lines = twopass.dc_control([3, 12], ["optran 1 1 1 1n 1n 0"])
+    assert lines[:2] == [".control", "optran 1 1 1 1n 1n 0"]
+    assert lines[2:6] == ["alterparam code=3", "reset", "op", "wrnodev dc_03.ic"]
+    assert lines[6:10] == ["alterparam code=12", "reset", "op", "wrnodev dc_12.ic"]
+    assert lines[-1] == ".endc"
+
+
+@pytest.mark.parametrize("text, failed", [("Error: no such vector v(x)\n", True), ("doAnalyses: TRAN:  Timestep too small\n", True),
+                                          ("Warning: Dynamic gmin stepping failed\nNote: Dynamic gmin stepping completed\n", False),
+                                          ("error = 0.5\n", False)])
+def test_ngspice_failures_are_recognised(text, failed):
+    assert bool(twopass.FAILURES.search(text)) == failed
