@@ -113,6 +113,7 @@ def compose(title, header, netlist, circuit, control, extra=()):
 def main():
     parser = argparse.ArgumentParser(description="Power-up transient to the state of each code, its DC point from there, then the deck from that point.")
     parser.add_argument("deck", help="bench deck, which includes state.spice")
+    parser.add_argument("--ramp-us", type=float, default=20, help="supply ramp from zero")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time at the first code")
     parser.add_argument("--step-us", type=float, default=10, help="time at each further code")
     parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
@@ -133,7 +134,9 @@ def main():
         # POWER-UP PASS
         # Same circuit as the deck, so the mismatch draw and the node names are the same.
         plain = [line for line in circuit if line not in included]
-        start = [f".param powerup=1 code={simulated[0]}"]
+        # With a 1 us ramp and the default reltol, some slow_cold samples stopped with "timestep too
+        # small" in the bias core while it started. The startup bench keeps the 1 us ramp.
+        start = [".option reltol=1e-4", f".param powerup=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
         powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
         print(run_ngspice(folder, "powerup", powerup))
 
