@@ -71,7 +71,7 @@ def powerup_control(codes, settle_us, step_us):
     ends = [settle_us + step_us * index for index in range(len(codes))]
     for end in ends[:-1]:
         lines.append(f"stop when time = {end}u")
-    lines.append(f"tran 50n {ends[-1]}u 0 200n uic")
+    lines.append(f"tran 20n {ends[-1]}u 0 50n uic")
     for index, code in enumerate(codes):
         lines.append(f"wrnodev state_{code:02d}.ic")
         if index + 1 < len(codes):
@@ -134,8 +134,8 @@ def main():
         # POWER-UP PASS
         # Same circuit as the deck, so the mismatch draw and the node names are the same.
         plain = [line for line in circuit if line not in included]
-        # With a 1 us ramp and the default reltol, some slow_cold samples stopped with "timestep too
-        # small" in the bias core while it started. The startup bench keeps the 1 us ramp.
+        # With a 1 us ramp, the default reltol or a 200 ns step limit, some slow_cold samples stopped with
+        # "timestep too small" in the bias core while it started. The startup bench keeps the 1 us ramp.
         start = [".option reltol=1e-4", f".param powerup=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
         powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
         print(run_ngspice(folder, "powerup", powerup))
