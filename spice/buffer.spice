@@ -1,12 +1,14 @@
 .subckt buffer vdd vss inp inn outp outn ib5 ib6 vcmb vctlb por
 
 * INPUT AND FEEDBACK CAPACITORS
-* 0.25 pF each, equal sizes so the ratio is exactly one
+* C1 = 2 C2 from equal 0.125 pF units, a gain of 2, so the LNA output swings half as far.
 * Each input feeds the amplifier input of the opposite sign, so the buffer inverts.
-XC1P inp summ cap_cmim w=12.75u l=12.75u m=1
-XC1N inn sump cap_cmim w=12.75u l=12.75u m=1
-XC2P outp summ cap_cmim w=12.75u l=12.75u m=1
-XC2N outn sump cap_cmim w=12.75u l=12.75u m=1
+XC1PA inp summ cap_cmim w=9u l=9u m=1 mm_ok=1
+XC1PB inp summ cap_cmim w=9u l=9u m=1 mm_ok=1
+XC1NA inn sump cap_cmim w=9u l=9u m=1 mm_ok=1
+XC1NB inn sump cap_cmim w=9u l=9u m=1 mm_ok=1
+XC2P outp summ cap_cmim w=9u l=9u m=1 mm_ok=1
+XC2N outn sump cap_cmim w=9u l=9u m=1 mm_ok=1
 
 * AMPLIFIER AND CMFB
 XAMP vdd vss sump summ outp outn cmc ib5 buf_amp
@@ -14,7 +16,9 @@ XCMFB vdd vss outp outn vcmb cmc ib6 buf_cmfb
 
 * DC PATH
 * The first pseudo-resistor takes the output swing, so the one on the summing node sees almost none.
-* 1 pF filters the middle node well below 300 kHz.
+* 1 pF filters the middle node well below 300 kHz. At 0.125 pF the first pseudo-resistor's harmonic
+* current reached the summing node and gave 0.35% THD at slow_cold; the price of 1 pF is a 3 dB
+* low-frequency peak near 1 kHz.
 XR1P outp dcp vctlb vss pseudores
 XR2P dcp summ vctlb vss pseudores
 XCDP dcp vss cap_cmim w=25.5u l=25.5u m=1

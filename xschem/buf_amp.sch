@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/draft_schematic.py; this schematic is the source of buf_amp} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
@@ -61,40 +60,40 @@ C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2620 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {long device sets about 0.12 V under the cascodes} 2660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=2u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=2u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {tail, 4 uA} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+T {tail, 7 uA, twice the pair gm of the first cut} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=M8 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+as=7.2p ad=7.2p ps=41.44u pd=41.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=pairp}
 C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=tail}
-T {input pair, weak inversion, small gate for a low Miller load} 580 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+T {input pair, weak inversion, short for a small gate load} 580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=M9 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+as=7.2p ad=7.2p ps=41.44u pd=41.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 290 0 1 {name=l33 sig_type=std_logic lab=pairn}
 C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=tail}
 T {matches M8} 1100 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M10 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 290 0 1 {name=l37 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 sig_type=std_logic lab=pairp}
 C {lab_pin.sym} 1580 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {grounded-gate cascode, hides the first-stage swing from the inputs} 1620 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 260 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {grounded-gate cascode, wide so its source stays 0.15 V under the tail} 1620 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 260 0 0 {name=M11 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 290 0 1 {name=l41 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 2060 260 0 0 {name=l42 sig_type=std_logic lab=vss}
@@ -165,31 +164,31 @@ C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 810 0 1 {name=l75 sig_type=std_logic lab=lown}
 C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {matches M18} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=M20 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 750 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 780 0 0 {name=l78 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 540 810 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 780 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {output, V_GS keeps the cascodes saturated} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {output, wide for a low V_DSsat at the negative peak} 580 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M21 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 750 0 1 {name=l81 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 780 0 0 {name=l82 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1060 810 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 780 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {matches M20} 1100 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=M22 l=2u w=2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=M22 l=2u w=2u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 810 0 1 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1540 780 0 0 {name=l86 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1580 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {about 9 uA source, the mixer takes 3.3 uA peak} 1620 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=M23 l=2u w=2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X
+T {about 6.6 uA source, the mixer takes 3.3 uA peak, 4.8 uA clipped at slow_cold} 1620 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=M23 l=2u w=2u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 810 0 1 {name=l89 sig_type=std_logic lab=outn}
@@ -215,3 +214,19 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {lab_pin.sym} 1040 1010 0 1 {name=l99 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 1040 1070 0 1 {name=l100 sig_type=std_logic lab=outn}
 T {matches C1} 1100 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1040 0 0 {name=M24 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1010 0 1 {name=l101 sig_type=std_logic lab=lowp}
+C {lab_pin.sym} 1540 1040 0 0 {name=l102 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1580 1070 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1040 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {fixed load, 1.8 uA, so the CMFB balances at its centre} 1620 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1040 0 0 {name=M25 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1010 0 1 {name=l105 sig_type=std_logic lab=lown}
+C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2100 1070 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {matches M24} 2140 990 0 0 0.2 0.2 {}

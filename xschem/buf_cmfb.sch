@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/draft_schematic.py; this schematic is the source of buf_cmfb} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=outp}
