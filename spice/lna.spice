@@ -1,14 +1,8 @@
 .subckt lna vdd vss inp inn outp outn g3 g2 g1 g0 ib1 ib2 ib3 ib4 vbn vcml vctls vctln por
 
-* INPUT CAPACITORS
-* about 90 units of area: 80 for the ratio, the rest for the nominal 1 pF of pin capacitance in front
-* of them and the loop error at code 15
-XCINP inp sump cap_cmim w=39u l=39u m=1 mm_ok=1
-XCINN inn summ cap_cmim w=39u l=39u m=1 mm_ok=1
-
-* FEEDBACK ARRAYS
-XFBP vdd vss sump outp lsp g3 g2 g1 g0 fbarray
-XFBN vdd vss summ outn lsn g3 g2 g1 g0 fbarray
+* INPUT AND FEEDBACK ARRAYS
+XFBP vdd vss inp sump outp lsp g3 g2 g1 g0 fbarray
+XFBN vdd vss inn summ outn lsn g3 g2 g1 g0 fbarray
 
 * CORE
 XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 lna_ota
