@@ -47,11 +47,15 @@ Common-mode loops
 Gain and array
 --------------
 
-- C_in is one cap_cmim of 39 x 39 um, about 90 units of area: 80 units for the ratio, and the rest for
-  the nominal 1 pF of pad, ESD and clamp-diode capacitance per pin that sits between C_DUP and C_in
-  and for the loop error at code 15. The paper's
-  C_in was about 2 pF.
-- C_f is 3 fixed units plus a 1, 2, 4, 8 binary array, each unit its own instance so that the
+- C_in sits inside each feedback array as 89 units of the same 4.1 x 4.1 um cap_cmim as C_f, so the
+  ratio holds over gradients and mismatch. 80 units set the ratio, and the rest make up for the
+  nominal 1 pF of pad, ESD and clamp-diode capacitance per pin between C_DUP and C_in and for the
+  loop error at code 15. The paper's C_in was about 2 pF.
+- C_f is 6 fixed units plus bits of 2, 4, 8 and 16 units, each unit its own instance so that the
   mismatch run sees unit mismatch. The switches are NMOS on the summing-node side, because a
   transmission gate near 0.6 V has a dead zone at slow_cold, and a deselected unit is parked on the
   lshift output.
+- The buffer has a gain of 2 (C1 = 2 C2 from equal 0.125 pF units) and C_f is twice what the chain's
+  gain alone would need. In the first chain the LNA took all the gain with a unity buffer, and at
+  1.08 V slow and cold its output swing at the 20 dB code reached the folding node, which left no
+  room for mismatch. Halving the LNA swing keeps the chain's gain table (11.25 to 26.81 dB) as it was.
