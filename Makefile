@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CORNERS := tt slow_cold fast_hot
 CONFIG := signoff/duiker.toml
 
-.PHONY: all netlists chain test pytest signoff clean
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core
 
 all: chain
 
@@ -29,6 +29,29 @@ build/benches/nodesets.spice: $(NETLISTS) $(wildcard spice/*.spice) benches/fixt
 	  cp build/signoff/duiker.sim.settled/spec/settled/$$corner/settled.raw build/settled/$$corner/ || exit 1; \
 	done
 	python3 tools/nodesets.py build/settled $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := fbarray
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Magic reports a Tcl error and still exits 0, so the log is checked as well as the output.
+build/layout/%.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_OUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@! grep -i "error" build/layout/magic.log || exit 1
+	@test -s $@ || { cat build/layout/magic.log; echo "no layout for $*"; exit 1; }
+
+signoff-core: netlists layout
+	signoff run signoff/core.toml
+
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 chain: netlists build/benches/nodesets.spice
 	signoff sim $(CONFIG) chain --corner tt --samples 0

@@ -87,8 +87,9 @@ proc fbarray {} {
     # Rows top to bottom. i is C_in (sum over in), f a fixed C_f unit (sum over out), a digit a unit
     # of that bit (its switch node over out), d a dummy. Bit columns come in mirror pairs with
     # patterns symmetric about the middle row, so every group has its centroid on the centre cell.
-    set bit_columns {3 33333 25 33333 10 d333d 18 d333d 6 22d22 22 22d22 8 1ddd1 20 1ddd1 12 dd0dd 16 dd0dd}
-    set fixed_columns {14 fiiif 4 iifii 24 iifii 9 ifiii 19 iiifi}
+    # The pairs nest, bit 3 outermost, so that no strap passes over another bit's bus.
+    set bit_columns {1 33333 27 33333 3 d333d 25 d333d 6 22d22 22 22d22 9 1ddd1 19 1ddd1 12 dd0dd 16 dd0dd}
+    set fixed_columns {14 fiiif 4 iifii 24 iifii 10 ifiii 18 iiifi}
     set last [expr {$columns - 1}]
     set sum_columns {}
     for {set c 0} {$c < $columns} {incr c} {
@@ -182,7 +183,8 @@ proc fbarray {} {
     }
 
     # SWITCHES
-    set slice_x {0 110.0 1 125.0 2 140.0 3 155.0}
+    # Each slice sits outside the spans of the buses below its own, so that its riser crosses none
+    set slice_x {0 120.0 1 150.0 2 186.0 3 205.0}
     set widths {0 1.0 1 2.0 2 4.0 3 8.0}
     foreach bit {0 1 2 3} {
         set xs_of($bit) [list [expr {[dict get $slice_x $bit] + 2.15}]]
@@ -209,6 +211,21 @@ proc fbarray {} {
         set y [dict get $bus_y $bit]
         set xs [lsort -real $xs_of($bit)]
         rect m3 [expr {[lindex $xs 0] - 1.0}] [expr {$y - 0.5}] [expr {[lindex $xs end] + 1.0}] [expr {$y + 0.5}]
+    }
+
+    # Grounded Metal4 over the bus area keeps the straps off the buses they pass
+    rect m4 [expr {$x_ground + 1.0}] -32.0 [cx $columns] -14.5
+    for {set c 0} {$c < $columns} {incr c} {
+        if {[lsearch $sum_columns $c] < 0} {
+            set y [dict get $bus_y [string index [string trim $pattern($c) d] 0]]
+            box values [format %.3fum [expr {[cx $c] - 1.0}]] [format %.3fum [expr {$y - 1.0}]] \
+                [format %.3fum [expr {[cx $c] + 1.0}]] [format %.3fum [expr {$y + 1.0}]]
+            erase m4
+            bus_stack [cx $c] $y
+        }
+    }
+    foreach y $shield_ys {
+        if {$y > -32.0 && $y < -14.5} {square v3 [expr {$x_ground + 1.5}] $y 0.15}
     }
 
     # TopMetal2 ground strips between all columns, from the bus area up to the top ring row

@@ -25,7 +25,9 @@ def read(path):
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".")):
             continue
-        if fields[0][0] in "Cc" and len(fields) == 4:
+        if fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"unreadable capacitor line: {line}")
             wiring[frozenset(fields[1:3])] += value(fields[3])
         elif fields[0][0] in "Xx" and len(fields) > 3 and fields[3] == "cap_cmim":
             units[(fields[1], fields[2])] += 1
@@ -59,8 +61,7 @@ def main():
     values = [coupling(wiring, units, code) for code in range(1 << BITS)]
     for code, couple in enumerate(values):
         print(f"code {code:2d}: {couple * 1e15:.3f} fF")
-    print(f"coupling_ff = {values[-1] * 1e15:.4f}")
-    print(f"coupling_worst_ff = {max(values) * 1e15:.4f}")
+    print(f"coupling_ff = {max(values) * 1e15:.4f}")
 
 
 if __name__ == "__main__":
