@@ -34,37 +34,51 @@ proc via {level x y} {
 }
 
 # FEEDBACK ARRAY
-# Pitch leaves room for a grounded TopMetal1 mesh and TopMetal2 strips between all units, so the
-# summing-node plates and straps see only ground or their own net.
+# The column pitch leaves room for a grounded TopMetal1 line and TopMetal2 strip wherever a bit
+# column meets another column, so the summing-node plates and straps see only ground or their own
+# net. Between rows every column carries one net, so no shield is drawn there.
 set pitch_x 9.0
 set pitch_y 8.7
 set columns 29
 set rows 5
-set tab_via {in -3.2 out -4.0 vss -4.8}
 
 proc cx {c} {global pitch_x; expr {$c * $pitch_x}}
 proc cy {j} {global pitch_y; expr {$j * $pitch_y}}
 
-# One unit: top plate on TopMetal1, bottom plate on Metal5 with a tab below that carries a Via4
-# onto the row line of its bottom net (Via4 must keep 0.81 um from the MIM).
-proc unit {c j bottom {strap 1}} {
-    global tab_via
+# One unit: top plate on TopMetal1 with a TopVia2 up to its strap, bottom plate on Metal5. With tab
+# set, a narrow tab below carries a Via4 onto the column's Metal4 line (Via4 must keep 0.81 um from
+# the MIM).
+proc unit {c j {tab 1} {strap 1}} {
     set x [cx $c]
     set y [cy $j]
-    rect m5 [expr {$x - 2.65}] [expr {$y - 5.25}] [expr {$x + 2.65}] [expr {$y + 2.65}]
+    square m5 $x $y 2.65
     square mimcap $x $y 2.05
     square mimcc $x $y 1.85
     square m6 $x $y 1.85
     if {$strap} {square v6 $x $y 0.95}
-    set ytab [expr {$y + [dict get $tab_via $bottom]}]
-    square m4 $x $ytab 0.25
-    square v4 $x $ytab 0.2
+    if {$tab} {
+        rect m5 [expr {$x - 0.5}] [expr {$y - 3.45}] [expr {$x + 0.5}] $y
+        square m4 $x [expr {$y - 3.2}] 0.25
+        square v4 $x [expr {$y - 3.2}] 0.2
+    }
 }
 
-# Dummies have both plates on vss: the top plate joins the mesh, the bottom plate the vss row line
+# A dummy has both plates on vss: the top plate joins the ground lines beside its column, and the
+# bottom plate reaches up to it through a TopVia1 (1.17 um clear of the MIM contact).
 proc dummy {c j} {
-    unit $c $j vss 0
-    rect m6 [expr {[cx $c] - 4.5}] [expr {[cy $j] - 1.85}] [expr {[cx $c] + 4.5}] [expr {[cy $j] + 1.85}]
+    set x [cx $c]
+    set y [cy $j]
+    unit $c $j 0 0
+    rect m6 [expr {$x - 4.5}] [expr {$y - 1.85}] [expr {$x + 4.5}] [expr {$y + 1.85}]
+    rect m5 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + 4.66}]
+    rect m6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$y + 4.98}]
+    square v5 $x [expr {$y + 4.35}] 0.31
+}
+
+# Bottom plates of neighbouring units joined on Metal5 across the gap between their columns
+proc bar {c1 c2 j} {
+    set y [cy $j]
+    rect m5 [expr {min([cx $c1], [cx $c2])}] [expr {$y - 0.5}] [expr {max([cx $c1], [cx $c2])}] [expr {$y + 0.5}]
 }
 
 # Stack from a TopMetal2 strap down to a Metal3 bus
@@ -78,7 +92,7 @@ proc bus_stack {x y} {
 }
 
 proc fbarray {} {
-    global columns rows tab_via
+    global columns rows
     file delete -force fbarray.mag fbarray.gds
     load fbarray
     box values 0 0 0 0
@@ -89,14 +103,17 @@ proc fbarray {} {
     # patterns symmetric about the middle row, so every group has its centroid on the centre cell.
     # The pairs nest, bit 3 outermost, so that no strap passes over another bit's bus.
     set bit_columns {1 33333 27 33333 3 d333d 25 d333d 6 22d22 22 22d22 9 1ddd1 19 1ddd1 12 dd0dd 16 dd0dd}
-    set fixed_columns {14 fiiif 4 iifii 24 iifii 10 ifiii 18 iiifi}
+    # Fixed units sit in the middle row next to a bit column, whose output plate they join on Metal5.
+    # The two input units below each join the plates of the sum column on their other side, so no
+    # input line runs under an output plate.
+    set fixed_units {4 3 24 25 11 12 17 16 13 12 15 16}
     set last [expr {$columns - 1}]
     set sum_columns {}
     for {set c 0} {$c < $columns} {incr c} {
         if {[dict exists $bit_columns $c]} {
             set pattern($c) [dict get $bit_columns $c]
-        } elseif {[dict exists $fixed_columns $c]} {
-            set pattern($c) [dict get $fixed_columns $c]
+        } elseif {[dict exists $fixed_units $c]} {
+            set pattern($c) iifii
             lappend sum_columns $c
         } else {
             set pattern($c) iiiii
@@ -105,72 +122,92 @@ proc fbarray {} {
     }
 
     # UNITS
+    # Sum columns take their input units up a Metal4 line under the column to the in bus above the
+    # array, and bit columns their output units down to the out bus below it.
+    set y_in [expr {[cy $rows] + 3.0}]
+    set y_out -13.3
     for {set c 0} {$c < $columns} {incr c} {
-        for {set j 0} {$j < $rows} {incr j} {
-            set kind [string index $pattern($c) [expr {$rows - 1 - $j}]]
-            switch $kind {
-                i {unit $c $j in}
-                f {unit $c $j out}
-                d {dummy $c $j}
-                default {unit $c $j out}
+        set x [cx $c]
+        if {[dict exists $fixed_units $c]} {
+            set bit_side [dict get $fixed_units $c]
+            set sum_side [expr {2 * $c - $bit_side}]
+            unit $c 0 0
+            unit $c 1 0
+            unit $c 2 0
+            unit $c 3
+            unit $c 4
+            bar $c $bit_side 2
+            bar $c $sum_side 0
+            bar $c $sum_side 1
+            rect m4 [expr {$x - 0.25}] [expr {[cy 3] - 3.45}] [expr {$x + 0.25}] [expr {$y_in + 0.3}]
+        } elseif {[lsearch $sum_columns $c] >= 0} {
+            for {set j 0} {$j < $rows} {incr j} {unit $c $j}
+            rect m4 [expr {$x - 0.25}] [expr {[cy 0] - 3.45}] [expr {$x + 0.25}] [expr {$y_in + 0.3}]
+        } else {
+            set top -1
+            for {set j 0} {$j < $rows} {incr j} {
+                if {[string index $pattern($c) [expr {$rows - 1 - $j}]] eq "d"} {
+                    dummy $c $j
+                } else {
+                    unit $c $j
+                    set top $j
+                }
             }
+            rect m4 [expr {$x - 0.25}] [expr {$y_out - 0.3}] [expr {$x + 0.25}] [expr {[cy $top] - 2.95}]
         }
     }
+    set x_in [expr {[cx $columns] + 5.0}]
+    pin in m4 [expr {[cx 0] - 0.25}] [expr {$y_in - 0.3}] $x_in [expr {$y_in + 0.3}]
+    pin out m4 [expr {[cx 1] - 0.25}] [expr {$y_out - 0.3}] $x_in [expr {$y_out + 0.3}]
 
     # DUMMY RING
     set x_left [expr {[cx -1] - 2.65}]
     set x_right [expr {[cx $columns] + 2.65}]
     for {set c -1} {$c <= $columns} {incr c} {
-        dummy $c -1
-        dummy $c $rows
+        unit $c -1 0 0
+        unit $c $rows 0 0
     }
     for {set j 0} {$j < $rows} {incr j} {
-        dummy -1 $j
-        dummy $columns $j
+        unit -1 $j 0 0
+        unit $columns $j 0 0
     }
     foreach j [list -1 $rows] {
-        rect m5 $x_left [expr {[cy $j] - 5.25}] $x_right [expr {[cy $j] + 2.65}]
+        rect m5 $x_left [expr {[cy $j] - 3.45}] $x_right [expr {[cy $j] + 3.45}]
+        rect m6 [expr {[cx -1] - 4.5}] [expr {[cy $j] - 1.85}] [expr {[cx $columns] + 4.5}] [expr {[cy $j] + 1.85}]
     }
     foreach c [list -1 $columns] {
-        rect m5 [expr {[cx $c] - 2.65}] [expr {[cy -1] - 5.25}] [expr {[cx $c] + 2.65}] [expr {[cy $rows] + 2.65}]
+        rect m5 [expr {[cx $c] - 2.65}] [expr {[cy -1] - 3.45}] [expr {[cx $c] + 2.65}] [expr {[cy $rows] + 3.45}]
+        rect m6 [expr {[cx $c] - 4.5}] [cy -1] [expr {[cx $c] + 4.5}] [cy $rows]
     }
 
-    # GROUND MESH
-    # TopMetal1 lines between all units, tied down to the Metal5 ring through TopVia1 and up to the
-    # TopMetal2 strips between the columns.
-    set mesh_bottom [expr {[cy -1] - 1.85}]
-    set mesh_top [expr {[cy $rows] + 1.85}]
+    # GROUND LINES
+    # Beside every bit column: TopMetal1, tied down to the Metal5 ring through TopVia1 and up to a
+    # TopMetal2 strip on the same track, and Metal4 between the in and out lines. A sum column
+    # facing another sum column is left bare, which keeps the summing node's capacitance down.
+    set shield_gaps {}
     for {set c -1} {$c < $columns} {incr c} {
+        if {[dict exists $bit_columns $c] || [dict exists $bit_columns [expr {$c + 1}]]} {
+            lappend shield_gaps $c
+        }
+    }
+    foreach c $shield_gaps {
         set x [expr {[cx $c] + 4.5}]
-        rect m6 [expr {$x - 0.95}] $mesh_bottom [expr {$x + 0.95}] $mesh_top
+        rect m6 [expr {$x - 0.95}] [expr {[cy -1] - 1.85}] [expr {$x + 0.95}] [expr {[cy $rows] + 1.85}]
+        rect m4 [expr {$x - 0.25}] [expr {[cy -1] - 0.25}] [expr {$x + 0.25}] [expr {[cy $rows] + 0.25}]
+        rect m5 [expr {$x - 0.5}] [cy -1] [expr {$x + 0.5}] [cy $rows]
         foreach j [list -1 $rows] {
+            square v4 $x [cy $j] 0.2
             square v5 $x [cy $j] 0.31
             square v6 $x [cy $j] 0.95
         }
     }
-    for {set j -1} {$j < $rows} {incr j} {
-        set y [expr {[cy $j] + 4.35}]
-        rect m6 [expr {[cx -1] - 4.5}] [expr {$y - 0.82}] [expr {[cx $columns] + 4.5}] [expr {$y + 0.82}]
+    foreach {c bit_side} $fixed_units {
+        set x [expr {([cx $c] + [cx $bit_side]) / 2.0}]
+        box values [format %.3fum [expr {$x - 0.5}]] [format %.3fum [expr {[cy 2] - 1.1}]] \
+            [format %.3fum [expr {$x + 0.5}]] [format %.3fum [expr {[cy 2] + 1.1}]]
+        erase m5
+        bar $c $bit_side 2
     }
-
-    # ROW LINES
-    # Three Metal4 lines under the tabs of each row: in, out and vss. in and out leave on the right.
-    set x_in [expr {[cx $columns] + 5.0}]
-    set x_out [expr {[cx $columns] + 7.0}]
-    for {set j 0} {$j < $rows} {incr j} {
-        set y [expr {[cy $j] + [dict get $tab_via in]}]
-        rect m4 [expr {[cx 0] - 0.5}] [expr {$y - 0.25}] [expr {$x_in + 0.3}] [expr {$y + 0.25}]
-        via 3 $x_in $y
-        set y [expr {[cy $j] + [dict get $tab_via out]}]
-        rect m4 [expr {[cx 0] - 0.5}] [expr {$y - 0.25}] [expr {$x_out + 0.3}] [expr {$y + 0.25}]
-        via 3 $x_out $y
-        set y [expr {[cy $j] + [dict get $tab_via vss]}]
-        rect m4 [expr {[cx -1] - 0.5}] [expr {$y - 0.25}] [expr {[cx $columns] + 0.5}] [expr {$y + 0.25}]
-    }
-    set y_low [expr {[cy 0] + [dict get $tab_via out] - 0.3}]
-    set y_high [expr {[cy [expr {$rows - 1}]] + [dict get $tab_via in] + 0.3}]
-    pin in m3 [expr {$x_in - 0.3}] $y_low [expr {$x_in + 0.3}] $y_high
-    pin out m3 [expr {$x_out - 0.3}] $y_low [expr {$x_out + 0.3}] $y_high
 
     # BIT BUSES
     # Bit straps leave downwards onto Metal3 buses, with grounded Metal3 lines between the buses.
@@ -228,8 +265,8 @@ proc fbarray {} {
         if {$y > -32.0 && $y < -14.5} {square v3 [expr {$x_ground + 1.5}] $y 0.15}
     }
 
-    # TopMetal2 ground strips between all columns, from the bus area up to the top ring row
-    for {set c -1} {$c < $columns} {incr c} {
+    # TopMetal2 ground strips beside the bit columns, from the bus area up to the top ring row
+    foreach c $shield_gaps {
         set x [expr {[cx $c] + 4.5}]
         rect m7 [expr {$x - 1.0}] -31.0 [expr {$x + 1.0}] [expr {[cy $rows] + 1.0}]
     }
@@ -266,9 +303,10 @@ proc fbarray {} {
     pin vss m1 [expr {$x_ground - 0.5}] [expr {$y0 - 1.0}] $x_last [expr {$y0 - 0.4}]
 
     # Ground spine from the ring corner down past the shields to the vss rail
-    set y_corner [expr {[cy -1] + [dict get $tab_via vss]}]
+    set y_corner [expr {[cy -1] - 3.0}]
     set x_corner [cx -1]
-    rect m4 [expr {$x_corner - 0.25}] [expr {$y_corner - 0.25}] [expr {$x_ground + 0.25}] [expr {$y_corner + 0.25}]
+    square v4 $x_corner $y_corner 0.2
+    rect m4 [expr {$x_ground - 0.25}] [expr {$y_corner - 0.25}] [expr {$x_corner + 0.25}] [expr {$y_corner + 0.25}]
     via 3 $x_ground $y_corner
     via 2 $x_ground $y_corner
     rect m2 [expr {$x_ground - 0.25}] [expr {$y0 - 0.9}] [expr {$x_ground + 0.25}] $y_corner

@@ -42,9 +42,9 @@ def coupling(wiring, units, code):
     """Wiring capacitance between the summing side and the parked side plus the output at one code.
 
     A bit is selected when its gain pin is low, and its switch node then belongs to the summing
-    side. The top plate of every unit has the same fringe onto its own bottom plate, which keeps
-    the capacitor ratio, so that share of the coupling to out is taken off, measured on the input
-    units.
+    side. Every unit has fringe from its top plate onto its own bottom plate, and only a difference
+    from the input units' share moves the capacitor ratio, so each feedback unit's share of the
+    coupling to out is taken off at the input units' figure. The result can be negative.
     """
     summing = {"sum"} | {f"top{bit}" for bit in range(BITS) if not code >> bit & 1}
     parked = {"park"} | {f"top{bit}" for bit in range(BITS) if code >> bit & 1}
@@ -61,7 +61,7 @@ def main():
     values = [coupling(wiring, units, code) for code in range(1 << BITS)]
     for code, couple in enumerate(values):
         print(f"code {code:2d}: {couple * 1e15:.3f} fF")
-    print(f"coupling_ff = {max(values) * 1e15:.4f}")
+    print(f"coupling_ff = {max(abs(couple) for couple in values) * 1e15:.4f}")
 
 
 if __name__ == "__main__":

@@ -41,3 +41,13 @@ def test_bad_netlist_fails(case):
     result = figure(case)
     assert result.returncode != 0
     assert "coupling_ff" not in result.stdout
+
+
+# Feedback units with 0.3 fF less fringe than the input units move the ratio the other way: with
+# bit 0 selected, 0.2 + 0.02 + (0.1 + 0.1 - 0.8) = -0.38 fF, and with it parked 0.2 + 0.05 - 0.3
+# = -0.05 fF. The figure is the larger magnitude.
+def test_negative_coupling_counts_by_magnitude():
+    wiring, units = coupling.read(CASES / "coupling_short_fringe.spice")
+    assert coupling.coupling(wiring, units, 14) == pytest.approx(-0.38e-15, abs=1e-19)
+    assert coupling.coupling(wiring, units, 15) == pytest.approx(-0.05e-15, abs=1e-19)
+    assert "coupling_ff = 0.3800" in figure("coupling_short_fringe.spice").stdout
