@@ -1,5 +1,3 @@
-# Run as: LAYOUT_OUT=<folder> magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
-
 set out $env(LAYOUT_OUT)
 file mkdir $out
 cd $out
@@ -101,7 +99,8 @@ proc fbarray {} {
     # Rows top to bottom. i is C_in (sum over in), f a fixed C_f unit (sum over out), a digit a unit
     # of that bit (its switch node over out), d a dummy. Bit columns come in mirror pairs with
     # patterns symmetric about the middle row, so every group has its centroid on the centre cell.
-    # The pairs nest, bit 3 outermost, so that no strap passes over another bit's bus.
+    # The pairs nest with bit 3 outermost, which lets each switch riser reach its own bus clear of
+    # the narrower ones.
     set bit_columns {1 33333 27 33333 3 d333d 25 d333d 6 22d22 22 22d22 9 1ddd1 19 1ddd1 12 dd0dd 16 dd0dd}
     # Fixed units sit in the middle row next to a bit column, whose output plate they join on Metal5.
     # The two input units below each join the plates of the sum column on their other side, so no
@@ -272,8 +271,8 @@ proc fbarray {} {
     }
 
     # SUMMING NODE
-    # The sum straps meet in a TopMetal2 bar above the array, which runs down the left side to the
-    # switches. Nothing but ground lies beside it.
+    # The sum straps meet in a TopMetal2 bar above the array, which runs down the left side, clear of
+    # every other net, to the sum line of the switches.
     set x_sum -20.0
     set y_sum -48.5
     rect m7 [expr {$x_sum - 1.2}] [expr {$strap_top - 3.0}] [expr {[cx $last] + 1.2}] $strap_top
