@@ -32,12 +32,16 @@ build/benches/nodesets.spice: $(NETLISTS) $(wildcard spice/*.spice) benches/fixt
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := fbarray
+DRAWN := fbarray lna_cmfb
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+build/layout/pcells.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/pcells.py $@
+
 # Magic reports a Tcl error and still exits 0, so the log is checked as well as the output.
-build/layout/%.gds: layout/core.tcl
+build/layout/%.gds: layout/core.tcl build/layout/pcells.gds
 	@mkdir -p build/layout
 	rm -f $@
 	LAYOUT_OUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \

@@ -315,6 +315,191 @@ proc fbarray {} {
     gds write fbarray.gds
 }
 
+# CMFB OF THE LNA
+# Drawn from the lna_cmfb schematic as of commit 44aba17. NMOS along y = 0 with their gate contacts
+# above, PMOS along y = 13.5 in one well with their gate contacts below, and every net of the two
+# rows on its own Metal2 track in the channel between them. Resistors are the kit's PCells, laid
+# below the NMOS row.
+
+# One MOS finger: source contact on the left, drain on the right, gate contact facing the channel
+proc mos {type x y w l} {
+    set length [expr {$l + 0.68}]
+    set xg [expr {$x + 0.34 + $l / 2.0}]
+    rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x $y [expr {$x + $length}] [expr {$y + $w}]
+    if {$type eq "n"} {
+        rect poly [expr {$x + 0.34}] [expr {$y - 0.18}] [expr {$x + 0.34 + $l}] [expr {$y + $w + 0.6}]
+        set yc [expr {$y + $w + 0.45}]
+    } else {
+        rect poly [expr {$x + 0.34}] [expr {$y - 0.6}] [expr {$x + 0.34 + $l}] [expr {$y + $w + 0.18}]
+        set yc [expr {$y - 0.45}]
+    }
+    square pc $xg $yc 0.08
+    rect m1 [expr {$xg - 0.2}] [expr {$yc - 0.15}] [expr {$xg + 0.2}] [expr {$yc + 0.25}]
+    set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
+    foreach xc [list [expr {$x + 0.15}] [expr {$x + $length - 0.15}]] {
+        rect $contact [expr {$xc - 0.08}] [expr {$y + 0.07}] [expr {$xc + 0.08}] [expr {$y + $w - 0.07}]
+        rect m1 [expr {$xc - 0.13}] [expr {$y + 0.02}] [expr {$xc + 0.13}] [expr {$y + $w - 0.02}]
+    }
+}
+
+proc wire {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# Terminal on its track: a Metal1 stub from the device to the track and a Via1 onto it
+proc tap {x y_from y_track} {
+    wire $x $y_from [expr {$y_track + ($y_track > $y_from ? 0.15 : -0.15)}]
+    square m1 $x $y_track 0.15
+    square v1 $x $y_track 0.1
+}
+
+# Metal3 riser from a point on Metal1 up to a Metal2 track, or to a Metal3 end
+proc riser {x y y_track {onto_track 1}} {
+    square m2 $x $y 0.2
+    square v1 $x $y 0.1
+    square v2 $x $y 0.1
+    if {$onto_track} {square v2 $x $y_track 0.1}
+    rect m3 [expr {$x - 0.15}] [expr {min($y, $y_track) - 0.2}] [expr {$x + 0.15}] [expr {max($y, $y_track) + 0.2}]
+}
+
+# Dummy with all terminals on the rail: gate contact tied to the drain, both contacts to the rail
+proc mos_dummy {type x y w l y_rail} {
+    mos $type $x $y $w $l
+    set length [expr {$l + 0.68}]
+    set xg [expr {$x + 0.34 + $l / 2.0}]
+    set xd [expr {$x + $length - 0.15}]
+    set yc [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
+    wire $xd $yc $y_rail
+    wire [expr {$x + 0.15}] [expr {$y + $w / 2.0}] $y_rail
+    rect m1 $xg [expr {$yc - 0.15}] $xd [expr {$yc + 0.25}]
+}
+
+proc lna_cmfb {} {
+    file delete -force lna_cmfb.mag lna_cmfb.gds
+    gds readonly true
+    gds read pcells.gds
+    load lna_cmfb
+    box values 0 0 0 0
+
+    # TRACKS
+    set track {vref 3.4 ib 4.2 reference 5.0 sense 5.8 cmc 6.6 follow 7.4 bias_p 8.2 source_a 9.8 source_b 10.6 average 11.4}
+    set y_vss -0.8
+    set y_vdd 18.7
+    set yp 13.5
+
+    # NMOS ROW
+    # The ib mirror, then the sense mirror, each between dummies
+    foreach x {0 14.72 25.76 29.44} {mos_dummy n $x 0 2 2 $y_vss}
+    set nmos {
+        3.68 2 bias_p ib vss
+        7.36 2 ib ib vss
+        11.04 2 reference ib vss
+        18.4 2 sense sense vss
+        22.08 2 cmc sense vss
+        33.12 2 follow follow vss
+        36.8 1 vdd vref reference
+    }
+    foreach {x l drain gate source} $nmos {
+        mos n $x 0 2 $l
+        set length [expr {$l + 0.68}]
+        set xs [expr {$x + 0.15}]
+        set xd [expr {$x + $length - 0.15}]
+        set xg [expr {$x + 0.34 + $l / 2.0}]
+        tap $xg 2.45 [dict get $track $gate]
+        if {$source eq "vss"} {wire $xs 1.0 $y_vss} else {tap $xs 1.9 [dict get $track $source]}
+        if {$drain eq "vdd"} {wire $xd 1.9 $y_vdd} else {tap $xd 1.9 [dict get $track $drain]}
+    }
+
+    # PMOS ROW
+    # The bias_p mirror with the CMFB output load, then the sense pair split in two fingers each
+    # and laid ABBA between dummies, so both halves share one centroid
+    foreach {x w l} {0 2 2 18.4 4 1 32.8 4 1} {mos_dummy p $x $yp $w $l $y_vdd}
+    set pmos {
+        3.68 4 2 bias_p bias_p vdd
+        7.36 2 2 source_a bias_p vdd
+        11.04 2 2 source_b bias_p vdd
+        14.72 4 2 cmc cmc vdd
+        22.08 4 1 sense average source_a
+        24.76 4 1 follow reference source_b
+        27.44 4 1 follow reference source_b
+        30.12 4 1 sense average source_a
+    }
+    foreach {x w l drain gate source} $pmos {
+        mos p $x $yp $w $l
+        set length [expr {$l + 0.68}]
+        set xs [expr {$x + 0.15}]
+        set xd [expr {$x + $length - 0.15}]
+        set xg [expr {$x + 0.34 + $l / 2.0}]
+        tap $xg [expr {$yp - 0.45}] [dict get $track $gate]
+        tap $xd [expr {$yp + 0.1}] [dict get $track $drain]
+        if {$source eq "vdd"} {wire $xs [expr {$yp + 1.0}] $y_vdd} else {tap $xs [expr {$yp + 0.1}] [dict get $track $source]}
+    }
+
+    # RESISTORS
+    # RA from lsp and RB from lsn to the average node, RD between the two tails
+    foreach {cell x y} {rhigh_50 0 -4.0 rhigh_50 3.0 -6.5 rhigh_62 6.0 -9.0} {
+        box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    }
+    riser -0.28 -4.0 [dict get $track average]
+    riser 2.72 -6.5 [dict get $track average]
+    riser 5.72 -9.0 [dict get $track source_a]
+    riser 68.28 -9.0 [dict get $track source_b]
+    riser 50.28 -4.0 22.2 0
+    riser 53.28 -6.5 22.2 0
+
+    # AVERAGING CAPACITORS
+    # Top plates to lsp and lsn through TopVia1 beside the plate, bottom plates joined on Metal5
+    foreach {x y_tab} {46.0 22.2 56.0 22.2} {
+        square m5 $x 17.0 3.6
+        square mimcap $x 17.0 3.0
+        square mimcc $x 17.0 2.8
+        square m6 $x 17.0 2.8
+        rect m6 [expr {$x - 0.82}] 19.0 [expr {$x + 0.82}] [expr {$y_tab + 0.8}]
+        square m5 $x $y_tab 0.6
+        square v5 $x $y_tab 0.31
+        square v4 $x $y_tab 0.2
+        square m4 $x $y_tab 0.25
+        via 3 $x $y_tab
+    }
+    rect m3 46.0 22.05 50.43 22.35
+    rect m3 53.13 22.05 56.0 22.35
+    rect m5 49.6 16.5 52.4 17.5
+    square v4 51.0 17.0 0.2
+    square m4 51.0 17.0 0.25
+    square v3 51.0 17.0 0.15
+    rect m3 50.85 [expr {[dict get $track average] - 0.2}] 51.15 17.25
+    square v2 51.0 [dict get $track average] 0.1
+
+    # TRACKS
+    set spans {vref {37.64 40.0} ib {-2.0 12.38} reference {13.57 36.95} sense {19.74 31.65}
+        cmc {16.06 40.0} follow {26.29 35.65} bias_p {5.02 12.38} source_a {5.72 30.27}
+        source_b {13.57 68.28} average {-0.28 51.0}}
+    foreach {net span} $spans {
+        set y [dict get $track $net]
+        rect m2 [expr {[lindex $span 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $span 1] + 0.2}] [expr {$y + 0.15}]
+    }
+
+    # RAILS AND TIES
+    rect psd -0.5 [expr {$y_vss - 0.2}] 38.5 [expr {$y_vss + 0.2}]
+    rect psc 0 [expr {$y_vss - 0.08}] 38.0 [expr {$y_vss + 0.08}]
+    rect nwell -1.0 [expr {$yp - 1.2}] 35.5 [expr {$y_vdd + 1.0}]
+    rect nsd -0.5 [expr {$y_vdd - 0.2}] 35.0 [expr {$y_vdd + 0.2}]
+    rect nsc 0 [expr {$y_vdd - 0.08}] 34.5 [expr {$y_vdd + 0.08}]
+
+    # PORTS
+    pin vdd m1 -1.0 [expr {$y_vdd - 0.4}] 39.0 [expr {$y_vdd + 0.4}]
+    pin vss m1 -1.0 [expr {$y_vss - 0.4}] 39.0 [expr {$y_vss + 0.4}]
+    pin lsp m3 50.13 -4.2 50.43 22.35
+    pin lsn m3 53.13 -6.7 53.43 22.35
+    pin vref m2 39.0 [expr {[dict get $track vref] - 0.15}] 40.2 [expr {[dict get $track vref] + 0.15}]
+    pin cmc m2 39.0 [expr {[dict get $track cmc] - 0.15}] 40.2 [expr {[dict get $track cmc] + 0.15}]
+    pin ib m2 -2.2 [expr {[dict get $track ib] - 0.15}] -1.0 [expr {[dict get $track ib] + 0.15}]
+
+    save lna_cmfb
+    gds write lna_cmfb.gds
+}
+
 # One NMOS switch with its first contact at the top left, its second at the bottom right and the
 # gate contact below, so that the two sides never run side by side in metal
 proc nswitch {x yt w} {
@@ -406,4 +591,5 @@ proc inverter {x0 y0} {
 }
 
 fbarray
+lna_cmfb
 quit -noprompt
