@@ -480,16 +480,32 @@ proc lna_cmfb {} {
         rect m2 [expr {[lindex $span 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $span 1] + 0.2}] [expr {$y + 0.15}]
     }
 
-    # RAILS AND TIES
-    rect psd -0.5 [expr {$y_vss - 0.2}] 38.5 [expr {$y_vss + 0.2}]
-    rect psc 0 [expr {$y_vss - 0.08}] 38.0 [expr {$y_vss + 0.08}]
-    rect nwell -1.0 [expr {$yp - 1.2}] 35.5 [expr {$y_vdd + 1.0}]
-    rect nsd -0.5 [expr {$y_vdd - 0.2}] 35.0 [expr {$y_vdd + 0.2}]
-    rect nsc 0 [expr {$y_vdd - 0.08}] 34.5 [expr {$y_vdd + 0.08}]
+    # GUARD RINGS
+    # Contacted along three sides. The side facing the channel is contacted only between the
+    # Metal1 stubs that cross it, often enough to stay within 6 um of a contact.
+    foreach {tap contact x1 y1 x2 y2} [list psd psc -1.5 $y_vss 40.0 3.4 nsd nsc -0.8 11.8 35.6 $y_vdd] {
+        set channel_side [expr {$tap eq "psd" ? $y2 : $y1}]
+        set rail_side [expr {$tap eq "psd" ? $y1 : $y2}]
+        rect $tap [expr {$x1 - 0.2}] [expr {$channel_side - 0.2}] [expr {$x2 + 0.2}] [expr {$channel_side + 0.2}]
+        rect $tap [expr {$x1 - 0.2}] [expr {$rail_side - 0.2}] [expr {$x2 + 0.2}] [expr {$rail_side + 0.2}]
+        rect $contact $x1 [expr {$rail_side - 0.08}] $x2 [expr {$rail_side + 0.08}]
+        foreach x [list $x1 $x2] {
+            rect $tap [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+            rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
+            rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.25}]
+        }
+    }
+    rect nwell -1.3 11.3 36.1 [expr {$y_vdd + 0.7}]
+    foreach {contact y xs} {psc 3.4 {2.5 11.2 16.5 22.0 27.5 32.0} nsc 11.8 {3.0 11.1 14.8 19.7 26.94 33.5}} {
+        foreach x $xs {
+            square $contact $x $y 0.08
+            square m1 $x $y 0.18
+        }
+    }
 
     # PORTS
     pin vdd m1 -1.0 [expr {$y_vdd - 0.4}] 39.0 [expr {$y_vdd + 0.4}]
-    pin vss m1 -1.0 [expr {$y_vss - 0.4}] 39.0 [expr {$y_vss + 0.4}]
+    pin vss m1 -1.7 [expr {$y_vss - 0.4}] 40.2 [expr {$y_vss + 0.4}]
     pin lsp m3 50.13 -4.2 50.43 22.35
     pin lsn m3 53.13 -6.7 53.43 22.35
     pin vref m2 39.0 [expr {[dict get $track vref] - 0.15}] 40.2 [expr {[dict get $track vref] + 0.15}]
