@@ -32,7 +32,7 @@ build/benches/nodesets.spice: $(NETLISTS) $(wildcard spice/*.spice) benches/fixt
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := fbarray lna_cmfb
+DRAWN := fbarray lna_cmfb lna_ota
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

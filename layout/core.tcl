@@ -322,11 +322,12 @@ proc fbarray {} {
 # below the NMOS row.
 
 # One MOS finger: source contact on the left, drain on the right, gate contact facing the channel
-proc mos {type x y w l} {
+# (or the far side with far set)
+proc mos {type x y w l {far 0}} {
     set length [expr {$l + 0.68}]
     set xg [expr {$x + 0.34 + $l / 2.0}]
     rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x $y [expr {$x + $length}] [expr {$y + $w}]
-    if {$type eq "n"} {
+    if {($type eq "n") != $far} {
         rect poly [expr {$x + 0.34}] [expr {$y - 0.18}] [expr {$x + 0.34 + $l}] [expr {$y + $w + 0.6}]
         set yc [expr {$y + $w + 0.45}]
     } else {
@@ -516,6 +517,227 @@ proc lna_cmfb {} {
     gds write lna_cmfb.gds
 }
 
+# OTA OF THE LNA
+# Drawn from the lna_ota schematic as of commit 44aba17, in the style of lna_cmfb: NMOS along y = 0,
+# PMOS in one well above, every net of the two rows on its own Metal2 track in the channel between
+# them. Multiplied devices are split into fingers, which LVS merges again. The NMOS pair sits in
+# the middle of its row and the PMOS pair at the end of its row, each laid ABBA ABBA or ABBA
+# between dummies. The PMOS pair takes its gates from the top, where sump and summ enter, so the
+# summing nodes never reach the channel that carries the outputs.
+
+# One row of fingers from x0. Each entry is: w l drain gate source, with a gate of "-" for a
+# dummy. Stubs are recorded for the crossing check.
+proc ota_row {type x0 y devices track rail {far_gates {}}} {
+    global stubs
+    set x $x0
+    foreach {w l drain gate source} $devices {
+        set length [expr {$l + 0.68}]
+        set xs [expr {$x + 0.15}]
+        set xd [expr {$x + $length - 0.15}]
+        set xg [expr {$x + 0.34 + $l / 2.0}]
+        set inward [expr {$type eq "n" ? 1 : -1}]
+        set y_body [expr {$type eq "n" ? $y + $w - 0.1 : $y + 0.1}]
+        if {$gate eq "-"} {
+            mos_dummy $type $x $y $w $l $rail
+        } elseif {[lsearch $far_gates $gate] >= 0} {
+            mos $type $x $y $w $l 1
+        } else {
+            mos $type $x $y $w $l
+            set y_pad [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
+            tap $xg $y_pad [dict get $track $gate]
+            lappend stubs [list $type $xg $y_pad [dict get $track $gate] $gate]
+        }
+        if {$gate ne "-"} {
+            foreach xc [list $xs $xd] net [list $source $drain] {
+                if {$net eq "vss" || $net eq "vdd"} {
+                    wire $xc [expr {$y + $w / 2.0}] $rail
+                } else {
+                    tap $xc $y_body [dict get $track $net]
+                    lappend stubs [list $type $xc $y_body [dict get $track $net] $net]
+                }
+            }
+        }
+        set x [expr {$x + $length + 1.0}]
+    }
+    return $x
+}
+
+# A Metal1 stub from one row must not run into a stub of another net from the other row. Two
+# stubs of one net that land side by side on their track are joined into one contact.
+proc check_stubs {} {
+    global stubs
+    foreach a $stubs {
+        foreach b $stubs {
+            lassign $a type_a x_a y1_a y2_a net_a
+            lassign $b type_b x_b y1_b y2_b net_b
+            if {$type_a ne "n" || $type_b ne "p" || abs($x_a - $x_b) >= 0.45} continue
+            if {$net_a eq $net_b} {
+                rect m1 [expr {min($x_a, $x_b) - 0.15}] [expr {$y2_a - 0.15}] [expr {max($x_a, $x_b) + 0.15}] [expr {$y2_a + 0.15}]
+                rect v1 [expr {min($x_a, $x_b) - 0.1}] [expr {$y2_a - 0.1}] [expr {max($x_a, $x_b) + 0.1}] [expr {$y2_a + 0.1}]
+            } elseif {max($y1_a, $y2_a) + 0.3 > min($y1_b, $y2_b)} {
+                error "stubs of $net_a and $net_b cross at x = $x_a"
+            }
+        }
+    }
+}
+
+# Contacts along the channel side of a guard ring, between the stubs that cross it
+proc ring_contacts {contact y x1 x2} {
+    global stubs
+    set placed {}
+    set last -100.0
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.05}]} {
+        set free 1
+        foreach stub $stubs {
+            if {abs([lindex $stub 1] - $x) < 0.6} {set free 0; break}
+        }
+        if {$free && $x - $last >= 4.0} {
+            square $contact $x $y 0.08
+            square m1 $x $y 0.18
+            if {$x - $last > 11.0 && $last > -100.0} {error "guard ring contacts $last and $x too far apart"}
+            set last $x
+            lappend placed $x
+        }
+    }
+    return $placed
+}
+
+proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y} {
+    rect $tap [expr {$x1 - 0.2}] [expr {$channel_y - 0.2}] [expr {$x2 + 0.2}] [expr {$channel_y + 0.2}]
+    rect $tap [expr {$x1 - 0.2}] [expr {$rail_y - 0.2}] [expr {$x2 + 0.2}] [expr {$rail_y + 0.2}]
+    rect $contact $x1 [expr {$rail_y - 0.08}] $x2 [expr {$rail_y + 0.08}]
+    foreach x [list $x1 $x2] {
+        rect $tap [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+        rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.25}]
+    }
+    return [ring_contacts $contact $channel_y [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]]
+}
+
+proc lna_ota {} {
+    global stubs
+    set stubs {}
+    file delete -force lna_ota.mag lna_ota.gds
+    load lna_ota
+    box values 0 0 0 0
+
+    # TRACKS
+    # Nets of the NMOS row lowest, of the PMOS row highest, shared ones between. The pair gates
+    # take the lowest tracks, each between grounded tracks so that both see the same neighbours,
+    # and the outputs sit mid-channel.
+    set names {gnp gnm tail_n ib stack bias_cascode bias_top fold_p fold_m boost_p boost_m outp outn
+        bias_p load_p load_m cmc tail_p}
+    set shield_ys {11.9 13.5 15.1}
+    set track {gnp 12.7 gnm 14.3}
+    set k 5
+    foreach net [lrange $names 2 end] {
+        dict set track $net [expr {11.9 + 0.8 * $k}]
+        incr k
+    }
+    set y_vss -0.8
+    set yp 26.7
+    set y_vdd [expr {$yp + 12.0}]
+
+    # NMOS ROW
+    set tail {4 2 tail_n ib vss}
+    set nmos [list 4 2 vss - vss {*}[lrepeat 8 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
+        2 2 bias_top ib vss {*}[lrepeat 9 {*}$tail] 4 2 vss - vss \
+        1 2 bias_cascode bias_cascode stack 1 1 stack stack vss]
+    set pair_p {10 1 fold_p gnp tail_n}
+    set pair_m {10 1 fold_m gnm tail_n}
+    lappend nmos 10 1 vss - vss {*}$pair_p {*}$pair_m {*}$pair_m {*}$pair_p {*}$pair_p {*}$pair_m \
+        {*}$pair_m {*}$pair_p 10 1 vss - vss
+    set cascode_p {5 2 outp boost_p fold_p}
+    set cascode_m {5 2 outn boost_m fold_m}
+    lappend nmos 5 2 vss - vss {*}$cascode_p {*}$cascode_m {*}$cascode_m {*}$cascode_p 5 2 vss - vss \
+        1 2 boost_p fold_p vss 1 2 boost_m fold_m vss
+    set x_n [ota_row n 0.0 0 $nmos $track $y_vss]
+
+    # PMOS ROW
+    set tail {8 2 tail_p bias_p vdd}
+    set load_p {8 2 load_p bias_p vdd}
+    set load_m {8 2 load_m bias_p vdd}
+    set trim_p {4 2 load_p cmc vdd}
+    set trim_m {4 2 load_m cmc vdd}
+    set pmos [list 8 2 vdd - vdd {*}[lrepeat 3 {*}$tail] 4 2 bias_p bias_p vdd 2 2 bias_cascode bias_p vdd \
+        {*}[lrepeat 4 {*}$tail] 8 2 vdd - vdd 4 2 boost_p bias_p vdd 4 2 boost_m bias_p vdd 4 2 vdd - vdd \
+        {*}$load_p {*}$load_m {*}$load_m {*}$load_p {*}$trim_p {*}$trim_m {*}$trim_m {*}$trim_p \
+        {*}$trim_p {*}$trim_m 4 2 vdd - vdd 0.5 3 bias_top bias_top vdd \
+        10 1 vdd - vdd 10 1 outp bias_top load_p 10 1 outn bias_top load_m 10 1 vdd - vdd]
+    # The PMOS row is shifted until no stub of it meets a stub of the NMOS row
+    set x0 0.875
+    set x_pair $x0
+    foreach {w l drain gate source} $pmos {set x_pair [expr {$x_pair + $l + 1.68}]}
+    set input_p {10 0.35 fold_p sump tail_p}
+    set input_m {10 0.35 fold_m summ tail_p}
+    lappend pmos 10 0.35 vdd - vdd {*}$input_p {*}$input_m {*}$input_m {*}$input_p 10 0.35 vdd - vdd
+    set x_p [ota_row p $x0 $yp $pmos $track $y_vdd {sump summ}]
+
+    # Pair gates from the top: the inner fingers (summ) join on Metal2, the outer ones (sump) on
+    # Metal3 above them
+    set y_gate [expr {$yp + 10.45}]
+    set x_gates {}
+    foreach finger {1 2 3 4} {
+        lappend x_gates [expr {$x_pair + $finger * 2.03 + 0.515}]
+    }
+    set y_in [expr {$y_vdd + 1.2}]
+    foreach x $x_gates {
+        square v1 $x $y_gate 0.1
+        rect m2 [expr {$x - 0.15}] [expr {$y_gate - 0.2}] [expr {$x + 0.15}] [expr {$y_in + 0.25}]
+    }
+    lassign $x_gates x1 x2 x3 x4
+    pin summ m2 [expr {$x2 - 0.15}] [expr {$y_in - 0.15}] [expr {$x3 + 0.15}] [expr {$y_in + 0.15}]
+    foreach x [list $x1 $x4] {
+        square v2 $x $y_in 0.1
+        square m3 $x $y_in 0.2
+    }
+    rect m3 [expr {$x1 - 0.15}] [expr {$y_in - 0.15}] [expr {$x4 + 0.15}] [expr {$y_in + 0.15}]
+    pin sump m3 [expr {$x1 - 0.15}] [expr {$y_in + 0.15}] [expr {$x1 + 0.15}] [expr {$y_in + 1.0}]
+
+    check_stubs
+
+    # TRACKS
+    foreach net $names {
+        set xs {}
+        foreach stub $stubs {
+            if {[lindex $stub 4] eq $net} {lappend xs [lindex $stub 1]}
+        }
+        set xs [lsort -real $xs]
+        set y [dict get $track $net]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {[lindex $xs end] + 0.2}]
+        if {$net eq "ib"} {set x1 -3.0}
+        if {$net in {outp outn cmc}} {set x2 [expr {max($x_n, $x_p) + 2.0}]}
+        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        if {$net in {gnp gnm ib}} {pin $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 1.0}] [expr {$y + 0.15}]}
+        if {$net eq "gnp"} {set x_shield [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}]]}
+        if {$net in {outp outn cmc}} {pin $net m2 [expr {$x2 - 1.0}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+    }
+
+    # RAILS AND GUARD RINGS
+    set x_right [expr {max($x_n, $x_p)}]
+    set contacts [guard_ring psd psc -1.0 $y_vss $x_n 11.2 11.2 $y_vss]
+    lassign $x_shield x1 x2
+    foreach y $shield_ys {
+        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+    foreach x $contacts {
+        if {$x < $x1 || $x > $x2} continue
+        wire $x 11.2 [expr {[lindex $shield_ys end] + 0.15}]
+        foreach y $shield_ys {
+            square m1 $x $y 0.15
+            square v1 $x $y 0.1
+        }
+    }
+    rect nwell -1.8 [expr {$yp - 1.7}] [expr {$x_p + 0.8}] [expr {$y_vdd + 0.7}]
+    guard_ring nsd nsc -1.0 [expr {$yp - 1.1}] $x_p $y_vdd [expr {$yp - 1.1}] $y_vdd
+    pin vss m1 -1.2 [expr {$y_vss - 0.4}] [expr {$x_n + 0.2}] [expr {$y_vss + 0.4}]
+    pin vdd m1 -1.2 [expr {$y_vdd - 0.4}] [expr {$x_p + 0.2}] [expr {$y_vdd + 0.4}]
+
+    save lna_ota
+    gds write lna_ota.gds
+}
+
 # One NMOS switch with its first contact at the top left, its second at the bottom right and the
 # gate contact below, so that the two sides never run side by side in metal
 proc nswitch {x yt w} {
@@ -608,4 +830,5 @@ proc inverter {x0 y0} {
 
 fbarray
 lna_cmfb
+lna_ota
 quit -noprompt
