@@ -63,6 +63,23 @@ Buffer
   swings over a wider share of its current. The 9 uA sources went back in, and the power was found
   in the LNA's bias branches and its CMFB tail.
 
+- **Buffer pair in triode after the gain split.** With the pair at 30u/0.5u and 4.2 uA a side, its
+  grounded-gate PMOS cascodes (2u/1u, body on vdd) needed a V_SG of about 0.66 V, which left the pair
+  17 mV of V_DS at tt and a gm of 60 uS. The cascodes are now 16u/0.5u, and the pair keeps 0.12 to
+  0.15 V at the three corners (buffer and bias alone, ideal drive, mixer load).
+- **Buffer CMFB at the end of its range.** The first-stage load was all CMFB-controlled (five times
+  the CMFB pair's output), and with the larger pair current it needed 0.96 of the 1 uA range. The
+  output CM sat 110 mV under vcmb, the buffer's pseudo-resistors fell to 3 MOhm, and the gain at
+  300 kHz rose 0.45 dB. A fixed 1.8 uA load per side now carries the rest, and the output CM sits
+  within 2 to 5 mV of vcmb at the three corners.
+- **Output stage clipped at 4.8 uA.** Giving back 10 uW from the output sources left 4.8 uA a side
+  against the mixer's 3.3 uA peak, and at slow_cold the output device's current fell to 0.17 uA at the
+  peak (THD 1.3 to 1.8% for the code-12 swing, buffer alone). 6.6 uA a side gives 0.07% there, so the
+  stage gives back 5.9 uW, not 10.
+- **DC path set to Q 0.5 gave 0.35% THD.** The T network's middle capacitor cut to C2 (0.125 pF) to
+  remove the low-frequency peak let the output-side pseudo-resistor's harmonic current reach the
+  summing node. 1 pF keeps it at 0.07% at slow_cold, and the peak of about 1.3 dB near 1 kHz stays.
+
 Benches
 -------
 
@@ -75,3 +92,26 @@ Benches
   voltage as a node set (tools/nodesets.py). A 10 GOhm shunt on every node was tried and dropped,
   because it pulls the 1 GOhm NMOS gate nodes 10% toward ground. Some slow_cold operating points still
   fall back, see signoff/pending.
+
+Layout
+------
+
+- **Row lines under full-width tabs.** The first array ran its in and out row lines under the
+  bottom-plate tabs, which put 278 fF between in and out and cost 2.7 dB at code 15. Column lines (in
+  upward, out downward) with grounded Metal4 and Metal5 between columns brought it to 1.5 fF.
+- **Shielding everywhere loaded the summing node.** Grounded lines around every unit gave 285 fF from
+  the summing node to ground. Shields now stand only beside bit columns, 177 fF.
+- **Park metal beside the switch nodes.** A shared-drain select and park pair ran the park line
+  beside the switch-node metal (0.79 fF into bit 3). Separate switches with a grounded Metal2 line
+  between the sum and park lines give 0.056 fF or less.
+- **Bit straps over other bits' buses.** About 0.19 fF between each pair of bits. A grounded Metal4
+  plate and a nested bus order bring it to 0.001 fF.
+- **Clearing Metal4 erased Via4.** Magic keeps Via4 on the Metal4 plane, so cutting holes in the plate
+  opened the via stacks, which LVS showed. The stacks are drawn after the holes.
+- **Script slips.** A procedure named switch replaced Tcl's own command, and Magic loaded the previous
+  run's cell and drew over it. The procedure was renamed and the old cell is deleted first.
+- **First layout fault claimed too much.** Its patch said that a live ring dummy would hang 26 fF on
+  the summing node, but the ring's TopMetal1 fill shorted the summing node to ground instead. The
+  fault is now a slip in one column pattern that makes a dummy a live bit-0 unit.
+- **Latch-up tie spacing and a crowded rail.** LU.d and LU.d1 fired on the bare channel side of the
+  guard rings, and gate pads in lna_ota sat too close to the vdd rail. Both were moved.
