@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core
 
 all: chain
 
@@ -20,18 +20,45 @@ build/xschem/%.spice: xschem/%.sch
 build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
 	python3 tools/probe_netlist.py spice $@
 
-chain: netlists
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := fbarray lna_cmfb lna_ota
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/pcells.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/pcells.py $@
+
+# Magic reports a Tcl error and still exits 0, so the log is checked as well as the output.
+build/layout/%.gds: layout/core.tcl build/layout/pcells.gds
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_OUT=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@! grep -i "error" build/layout/magic.log || exit 1
+	@test -s $@ || { cat build/layout/magic.log; echo "no layout for $*"; exit 1; }
+
+signoff-core: netlists layout
+	signoff run signoff/core.toml
+
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+chain: netlists layout
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 	signoff sim $(CONFIG) gain --corner tt --samples 0
 
 # one bench at one corner while designing, as in make bench-gain CORNER=tt
-bench-%: netlists
+bench-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 test: pytest signoff
