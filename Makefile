@@ -61,7 +61,7 @@ pytest:
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest signoff signoff-core
 
 clean:
 	rm -rf build
