@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed
 
 all: chain
 
@@ -54,6 +54,18 @@ chain: netlists layout
 # one bench at one corner while designing, as in make bench-gain CORNER=tt
 bench-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
+
+# Crossed corners, outside CI: each block's shortest bench at every crossing of benches/crossed.toml
+CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high
+CROSSED_BENCHES := ota_open gain thd stability startup
+
+crossed: netlists layout
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossed/$$bench.$$corner.log 2>&1; \
+	  grep -E "^$$bench $$corner|^row " build/crossed/$$bench.$$corner.log; \
+	done; done
 
 pytest:
 	python3 -m pytest -q tests
