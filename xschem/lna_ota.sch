@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/draft_schematic.py; this schematic is the source of lna_ota} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=sump}
@@ -15,6 +14,8 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=outp}
 C {opin.sym} -400 280 0 0 {name=p8 lab=outn}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=cmc}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ib}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=vbn}
+T {BIAS} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -22,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {unit for every NMOS mirror} 60 -50 0 0 0.2 0.2 {}
+T {NMOS mirror unit} 60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {feeds the PMOS reference, about 25% high from DIBL} 580 -50 0 0 0.2 0.2 {}
+T {one unit, about 20% high from its drain voltage} 580 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -38,188 +39,208 @@ C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {unit for every PMOS mirror} 1100 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MB3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {PMOS mirror unit} 1100 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=bias_cascode}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {half a unit into the cascode stack, for power} 1620 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MB4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 -30 0 1 {name=l17 sig_type=std_logic lab=bias_cascode}
-C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=bias_cascode}
-C {lab_pin.sym} 2100 30 0 1 {name=l19 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {cascode replica} 2140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MB5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 -30 0 1 {name=l21 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 2620 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {sets the folding node near 0.35 V} 2660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {1 uA for the PMOS cascode bias} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MB7 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1580 -30 0 1 {name=l13 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1580 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {one unit for the PMOS cascode bias} 1620 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MB7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {moderate inversion, leaves 0.2 V on the loads} 580 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MTN l=2u w=2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2100 30 0 1 {name=l17 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {strong inversion, leaves 0.17 V or more on the fixed loads} 2140 -50 0 0 0.2 0.2 {}
+T {INPUT PAIRS AND TAILS} 0 140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MTN l=2u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 230 0 1 {name=l33 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 290 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {34 uA, both pairs' current} 1100 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MTP l=2u w=4u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {36 units, 6% above the first cut for noise} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MTP l=2u w=2u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 290 0 1 {name=l37 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1580 230 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {14 uA} 1620 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 260 0 0 {name=MNP l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 290 0 1 {name=l25 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 500 260 0 0 {name=l26 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 540 230 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 260 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {18 units in half-unit fingers, reused by the NMOS pair at no supply cost} 580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNP l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 230 0 1 {name=l41 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 2060 260 0 0 {name=l42 sig_type=std_logic lab=gnp}
-C {lab_pin.sym} 2100 290 0 1 {name=l43 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {weak inversion, 17 uA each} 2140 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=MNM l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1060 230 0 1 {name=l29 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 1020 260 0 0 {name=l30 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1060 260 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {weak inversion, 18 units each} 1100 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MNM l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 230 0 1 {name=l45 sig_type=std_logic lab=fold_m}
-C {lab_pin.sym} 2580 260 0 0 {name=l46 sig_type=std_logic lab=gnm}
-C {lab_pin.sym} 2620 290 0 1 {name=l47 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 2620 260 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {matches MNP} 2660 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPP l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1580 230 0 1 {name=l33 sig_type=std_logic lab=fold_m}
+C {lab_pin.sym} 1540 260 0 0 {name=l34 sig_type=std_logic lab=gnm}
+C {lab_pin.sym} 1580 290 0 1 {name=l35 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 1580 260 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {matches MNP} 1620 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 260 0 0 {name=MPP l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 20 490 0 1 {name=l51 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {7 uA each, area traded between flicker noise and gate current} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPM l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 290 0 1 {name=l37 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 2060 260 0 0 {name=l38 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 2100 230 0 1 {name=l39 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 2100 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {area traded between flicker noise and gate current} 2140 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 260 0 0 {name=MPM l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 550 0 1 {name=l53 sig_type=std_logic lab=fold_m}
-C {lab_pin.sym} 500 520 0 0 {name=l54 sig_type=std_logic lab=summ}
-C {lab_pin.sym} 540 490 0 1 {name=l55 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 540 520 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {matches MPP} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MCP l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {lab_pin.sym} 2620 290 0 1 {name=l41 sig_type=std_logic lab=fold_m}
+C {lab_pin.sym} 2580 260 0 0 {name=l42 sig_type=std_logic lab=summ}
+C {lab_pin.sym} 2620 230 0 1 {name=l43 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 2620 260 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {matches MPP} 2660 210 0 0 0.2 0.2 {}
+T {FOLDED CASCODE} 0 400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MCP l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 490 0 1 {name=l57 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 520 0 0 {name=l58 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} 1060 550 0 1 {name=l59 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 1060 520 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {folding cascode, long for output resistance} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MCM l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {lab_pin.sym} 20 490 0 1 {name=l45 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 520 0 0 {name=l46 sig_type=std_logic lab=boost_p}
+C {lab_pin.sym} 20 550 0 1 {name=l47 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 20 520 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {long for output resistance, wide for a low saturation voltage} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MCM l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 490 0 1 {name=l61 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=boost_m}
-C {lab_pin.sym} 1580 550 0 1 {name=l63 sig_type=std_logic lab=fold_m}
-C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {matches MCP} 1620 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=MGP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 490 0 1 {name=l49 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 520 0 0 {name=l50 sig_type=std_logic lab=boost_m}
+C {lab_pin.sym} 540 550 0 1 {name=l51 sig_type=std_logic lab=fold_m}
+C {lab_pin.sym} 540 520 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {matches MCP} 580 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 490 0 1 {name=l65 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} 2060 520 0 0 {name=l66 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 2100 550 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 520 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {gain boost, holds the folding node, long for low flicker noise} 2140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 520 0 0 {name=MGM l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1060 490 0 1 {name=l53 sig_type=std_logic lab=boost_p}
+C {lab_pin.sym} 1020 520 0 0 {name=l54 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 520 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {gain boost, holds the folding node, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 490 0 1 {name=l69 sig_type=std_logic lab=boost_m}
-C {lab_pin.sym} 2580 520 0 0 {name=l70 sig_type=std_logic lab=fold_m}
-C {lab_pin.sym} 2620 550 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 520 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {matches MGP} 2660 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MHP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1580 490 0 1 {name=l57 sig_type=std_logic lab=boost_m}
+C {lab_pin.sym} 1540 520 0 0 {name=l58 sig_type=std_logic lab=fold_m}
+C {lab_pin.sym} 1580 550 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 520 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {matches MGP} 1620 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 520 0 0 {name=MHP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 810 0 1 {name=l73 sig_type=std_logic lab=boost_p}
-C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 20 750 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {boost load, one unit, since its noise reaches the output} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MHM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 550 0 1 {name=l61 sig_type=std_logic lab=boost_p}
+C {lab_pin.sym} 2060 520 0 0 {name=l62 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 2100 490 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 520 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {boost load, one unit, since its noise reaches the output} 2140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 520 0 0 {name=MHM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 810 0 1 {name=l77 sig_type=std_logic lab=boost_m}
-C {lab_pin.sym} 500 780 0 0 {name=l78 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 540 750 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 780 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {matches MHP} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MKP l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2620 550 0 1 {name=l65 sig_type=std_logic lab=boost_m}
+C {lab_pin.sym} 2580 520 0 0 {name=l66 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 2620 490 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 520 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {matches MHP} 2660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MKP l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 810 0 1 {name=l81 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 780 0 0 {name=l82 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} 1060 750 0 1 {name=l83 sig_type=std_logic lab=load_p}
-C {lab_pin.sym} 1060 780 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {load cascode} 1100 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MKM l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 810 0 1 {name=l69 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 780 0 0 {name=l70 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 20 750 0 1 {name=l71 sig_type=std_logic lab=load_p}
+C {lab_pin.sym} 20 780 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {load cascode} 60 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MKM l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 810 0 1 {name=l85 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1540 780 0 0 {name=l86 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} 1580 750 0 1 {name=l87 sig_type=std_logic lab=load_m}
-C {lab_pin.sym} 1580 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {matches MKP} 1620 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MLP l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 540 810 0 1 {name=l73 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 780 0 0 {name=l74 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 540 750 0 1 {name=l75 sig_type=std_logic lab=load_m}
+C {lab_pin.sym} 540 780 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {matches MKP} 580 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MLP l=2u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 810 0 1 {name=l77 sig_type=std_logic lab=load_p}
+C {lab_pin.sym} 1020 780 0 0 {name=l78 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1060 750 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 780 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {fixed load, 14 replica fingers of 18, so the CMFB trims the last 22%} 1100 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MLM l=2u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 810 0 1 {name=l81 sig_type=std_logic lab=load_m}
+C {lab_pin.sym} 1540 780 0 0 {name=l82 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1580 750 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 780 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {matches MLP} 1620 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MCLP l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 810 0 1 {name=l89 sig_type=std_logic lab=load_p}
-C {lab_pin.sym} 2060 780 0 0 {name=l90 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 2100 750 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 780 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {fixed part of the load, 5 uA at tt} 2140 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MLM l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=load_p}
+C {lab_pin.sym} 2060 780 0 0 {name=l86 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 2100 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {common-mode trim, two copies of the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 810 0 1 {name=l93 sig_type=std_logic lab=load_m}
-C {lab_pin.sym} 2580 780 0 0 {name=l94 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 2620 750 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 780 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {matches MLP} 2660 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MCLP l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 2620 810 0 1 {name=l89 sig_type=std_logic lab=load_m}
+C {lab_pin.sym} 2580 780 0 0 {name=l90 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 2620 750 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 780 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {matches MCLP} 2660 730 0 0 0.2 0.2 {}
+T {OUTPUT BRANCH REPLICA} 0 920 0 0 0.4 0.4 {}
+T {One eighteenth of a side. The NMOS sink and the pair device copy the tail at its own drain voltage, so the fixed load tracks the branch current over corners and supply.} 0 960 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MRT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=load_p}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 20 1010 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {common-mode controlled part, wide enough for the mirror spread} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MCLM l=2u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 20 1070 0 1 {name=l93 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} -20 1100 0 0 {name=l94 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1130 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {one tail unit} 60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MRN l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1070 0 1 {name=l101 sig_type=std_logic lab=load_m}
-C {lab_pin.sym} 500 1040 0 0 {name=l102 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 540 1010 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1040 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {matches MCLP} 580 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1070 0 1 {name=l97 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 500 1100 0 0 {name=l98 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 540 1130 0 1 {name=l99 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} 540 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {wider than MNP over 18, so its source sits at tail_n} 580 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MRP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1130 0 1 {name=l101 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1020 1100 0 0 {name=l102 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 1060 1070 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1100 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {one finger of MTP, one eighteenth of a side} 1100 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1100 0 0 {name=MRK l=1u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.19p ad=0.19p ps=1.8u pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1130 0 1 {name=l105 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1540 1100 0 0 {name=l106 sig_type=std_logic lab=bias_top}
+C {lab_pin.sym} 1580 1070 0 1 {name=l107 sig_type=std_logic lab=replica_load}
+C {lab_pin.sym} 1580 1100 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {MKP over 18, so its source matches load_p} 1620 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1100 0 0 {name=MRL l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1130 0 1 {name=l109 sig_type=std_logic lab=replica_load}
+C {lab_pin.sym} 2060 1100 0 0 {name=l110 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 2100 1070 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {diode through MRK, carries the whole replica branch} 2140 1050 0 0 0.2 0.2 {}
