@@ -48,14 +48,18 @@ C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1580 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {one unit for the PMOS cascode bias} 1620 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MB7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MB7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 30 0 1 {name=l17 sig_type=std_logic lab=bias_top}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=bias_top}
-C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=top_drop}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {strong inversion, leaves 0.17 V or more on the fixed loads} 2140 -50 0 0 0.2 0.2 {}
+T {MKP at its current density, so load_p sits one resistor drop below vdd} 2140 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RT model=rppd w=0.5e-6 l=460e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 30 0 1 {name=l114 sig_type=std_logic lab=top_drop}
+T {rppd like the reference resistor, so the fixed load's drain room is PTAT like its saturation voltage} 2660 -50 0 0 0.2 0.2 {}
 T {INPUT PAIRS AND TAILS} 0 140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MTN l=2u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -122,16 +126,16 @@ C {lab_pin.sym} 500 520 0 0 {name=l50 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 540 550 0 1 {name=l51 sig_type=std_logic lab=fold_m}
 C {lab_pin.sym} 540 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {matches MCP} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 490 0 1 {name=l53 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 1020 520 0 0 {name=l54 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {gain boost, holds the folding node, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {gain boost, holds the folding node near 0.37 V when cold, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 490 0 1 {name=l57 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 1540 520 0 0 {name=l58 sig_type=std_logic lab=fold_m}
