@@ -143,15 +143,15 @@ C {lab_pin.sym} 2100 790 0 1 {name=l61 sig_type=std_logic lab=source_b}
 C {lab_pin.sym} 2100 820 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {matches MS} 2140 770 0 0 0.2 0.2 {}
 T {CONTROL MIRROR} 0 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1050 0 1 {name=l63 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 1080 0 0 {name=l64 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 1110 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1080 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {folds the sense current} 60 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MF1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {folds the sense current, long so the copy holds against cmc's higher drain voltage} 60 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MF1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1050 0 1 {name=l67 sig_type=std_logic lab=follow}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 500 1080 0 0 {name=l68 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 540 1110 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1080 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {balances MS1} 580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MS2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 1050 0 1 {name=l71 sig_type=std_logic lab=cmc}
