@@ -11,6 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vref}
 C {opin.sym} -400 200 0 0 {name=p6 lab=cmc}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=ib}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=vload}
 T {BIAS} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -19,23 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {same unit as the OTA mirrors} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {feeds the tail reference} 580 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {PMOS unit} 1100 -50 0 0 0.2 0.2 {}
+T {NMOS unit for the follower sinks} 60 -50 0 0 0.2 0.2 {}
 T {SENSE FOLLOWERS} 0 140 0 0 0.4 0.4 {}
 T {The followers see only their own averaging network, not the parked feedback units, so their pole sits far above the CM crossover.} 0 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MFP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -106,19 +91,19 @@ C {lab_pin.sym} 1560 530 0 1 {name=l43 sig_type=std_logic lab=shift_n}
 C {lab_pin.sym} 1560 590 0 1 {name=l44 sig_type=std_logic lab=average}
 T {matches CA} 1620 510 0 0 0.2 0.2 {}
 T {ERROR PAIR} 0 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 820 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 820 0 0 {name=MTA l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 850 0 1 {name=l45 sig_type=std_logic lab=source_a}
-C {lab_pin.sym} -20 820 0 0 {name=l46 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} -20 820 0 0 {name=l46 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 20 790 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 820 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {half a unit per side, split tail} 60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=MTB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {two replica load fingers per side, so the trim at balance is 4/18 of the branch at every corner} 60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=MTB l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 850 0 1 {name=l49 sig_type=std_logic lab=source_b}
-C {lab_pin.sym} 500 820 0 0 {name=l50 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 500 820 0 0 {name=l50 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 540 790 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 820 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {matches MTA} 580 770 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=outn}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=cmc}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ib}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=vbn}
+C {opin.sym} -400 440 0 0 {name=p12 lab=vload}
 T {BIAS} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -207,7 +208,7 @@ C {lab_pin.sym} 2620 750 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 780 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {matches MCLP} 2660 730 0 0 0.2 0.2 {}
 T {OUTPUT BRANCH REPLICA} 0 920 0 0 0.4 0.4 {}
-T {One eighteenth of a side. The NMOS sink and the pair device copy the tail at its own drain voltage, so the fixed load tracks the branch current over corners and supply.} 0 960 0 0 0.25 0.25 {}
+T {One eighteenth of a side, every device at the main branch's current density and terminal voltages, so the fixed load tracks the branch current over corners and supply. The halves of MRQ and MRC on the two sides cancel the signal.} 0 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MRT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -219,7 +220,7 @@ T {one tail unit} 60 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MRN l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1070 0 1 {name=l97 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 540 1070 0 1 {name=l97 sig_type=std_logic lab=replica_fold}
 C {lab_pin.sym} 500 1100 0 0 {name=l98 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 1130 0 1 {name=l99 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 540 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
@@ -227,7 +228,7 @@ T {wider than MNP over 18, so its source sits at tail_n} 580 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MRP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 1130 0 1 {name=l101 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1060 1130 0 1 {name=l101 sig_type=std_logic lab=replica_tail_p}
 C {lab_pin.sym} 1020 1100 0 0 {name=l102 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1060 1070 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1100 0 1 {name=l104 sig_type=std_logic lab=vdd}
@@ -248,3 +249,35 @@ C {lab_pin.sym} 2060 1100 0 0 {name=l110 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 2100 1070 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {diode through MRK, carries the whole replica branch} 2140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=MRQP l=0.35u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.19p ad=0.19p ps=1.8u pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1390 0 1 {name=l115 sig_type=std_logic lab=replica_fold}
+C {lab_pin.sym} -20 1360 0 0 {name=l116 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 20 1330 0 1 {name=l117 sig_type=std_logic lab=replica_tail_p}
+C {lab_pin.sym} 20 1360 0 1 {name=l118 sig_type=std_logic lab=vdd}
+T {half of MPP over 18} 60 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=MRQM l=0.35u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.19p ad=0.19p ps=1.8u pd=1.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1390 0 1 {name=l119 sig_type=std_logic lab=replica_fold}
+C {lab_pin.sym} 500 1360 0 0 {name=l120 sig_type=std_logic lab=summ}
+C {lab_pin.sym} 540 1330 0 1 {name=l121 sig_type=std_logic lab=replica_tail_p}
+C {lab_pin.sym} 540 1360 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {matches MRQP} 580 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1360 0 0 {name=MRCP l=2u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.153p ad=0.153p ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1330 0 1 {name=l123 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1020 1360 0 0 {name=l124 sig_type=std_logic lab=boost_p}
+C {lab_pin.sym} 1060 1390 0 1 {name=l125 sig_type=std_logic lab=replica_fold}
+C {lab_pin.sym} 1060 1360 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {half of MCP over 18, so replica_fold sits at fold_p} 1100 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1360 0 0 {name=MRCM l=2u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.153p ad=0.153p ps=1.58u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1330 0 1 {name=l127 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 1540 1360 0 0 {name=l128 sig_type=std_logic lab=boost_m}
+C {lab_pin.sym} 1580 1390 0 1 {name=l129 sig_type=std_logic lab=replica_fold}
+C {lab_pin.sym} 1580 1360 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {matches MRCP} 1620 1310 0 0 0.2 0.2 {}
