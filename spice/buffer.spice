@@ -15,11 +15,11 @@ XCMFB vdd vss outp outn vcmb cmc ib6 buf_cmfb
 * DC PATH
 * The first pseudo-resistor takes the output swing, so the one on the summing node sees almost none.
 * 1 pF filters the middle node well below 300 kHz.
-XR1P outp dcp vctlb vss pseudores
-XR2P dcp summ vctlb vss pseudores
+XR1P outp dcp vctlb vdd vss pseudores
+XR2P dcp summ vctlb vdd vss pseudores
 XCDP dcp vss cap_cmim w=25.5u l=25.5u m=1
-XR1N outn dcn vctlb vss pseudores
-XR2N dcn sump vctlb vss pseudores
+XR1N outn dcn vctlb vdd vss pseudores
+XR2N dcn sump vctlb vdd vss pseudores
 XCDN dcn vss cap_cmim w=25.5u l=25.5u m=1
 
 * POWER-ON RESET

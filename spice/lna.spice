@@ -20,17 +20,17 @@ XLSN vdd vss outn lsn ib4 lshift
 * about seven times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
 XCCP sump gnp cap_cmim w=30u l=30u m=1 mm_ok=1
 XCCN summ gnm cap_cmim w=30u l=30u m=1 mm_ok=1
-XRGP gnp vbn vctln vss pseudores
-XRGN gnm vbn vctln vss pseudores
+XRGP gnp vbn vctln vdd vss pseudores
+XRGN gnm vbn vctln vdd vss pseudores
 
 * DC PATH
 * The first pseudo-resistor takes the lshift swing, so the one on the summing node sees almost none.
 * 0.1 pF keeps the low-frequency pole pair at Q 0.5 with the smallest C_f.
-XR1P lsp dcp vctls vss pseudores
-XR2P dcp sump vctls vss pseudores
+XR1P lsp dcp vctls vdd vss pseudores
+XR2P dcp sump vctls vdd vss pseudores
 XCDP dcp vss cap_cmim w=8u l=8u m=1
-XR1N lsn dcn vctls vss pseudores
-XR2N dcn summ vctls vss pseudores
+XR1N lsn dcn vctls vdd vss pseudores
+XR2N dcn summ vctls vdd vss pseudores
 XCDN dcn vss cap_cmim w=8u l=8u m=1
 
 * POWER-ON RESET

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/draft_schematic.py; this schematic is the source of bias} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 80 0 0 {name=p3 lab=ib1}
@@ -260,248 +259,155 @@ C {lab_pin.sym} 1020 1560 0 0 {name=l118 sig_type=std_logic lab=plow}
 C {lab_pin.sym} 1060 1530 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1560 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {ten units, 5 nA per unit} 1100 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1560 0 0 {name=MRS1 l=4u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 1530 0 1 {name=l121 sig_type=std_logic lab=rds}
-C {lab_pin.sym} 1540 1560 0 0 {name=l122 sig_type=std_logic lab=vctls}
-C {lab_pin.sym} 1580 1590 0 1 {name=l123 sig_type=std_logic lab=vsum}
-C {lab_pin.sym} 1580 1560 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {sixteen halves at 5 nA, about 0.16 GOhm, for the gate current on the summing node} 1620 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1560 0 0 {name=MRS2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 1590 0 1 {name=l125 sig_type=std_logic lab=rds}
-C {lab_pin.sym} 2060 1560 0 0 {name=l126 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 2100 1530 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1560 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 2140 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1560 0 0 {name=MRS3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 1530 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 1560 0 0 {name=l130 sig_type=std_logic lab=rds}
-C {lab_pin.sym} 2620 1590 0 1 {name=l131 sig_type=std_logic lab=rss}
-C {lab_pin.sym} 2620 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {follower at about 45 nA} 2660 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRS4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1790 0 1 {name=l133 sig_type=std_logic lab=vctls}
-C {lab_pin.sym} -20 1820 0 0 {name=l134 sig_type=std_logic lab=vctls}
-C {lab_pin.sym} 20 1850 0 1 {name=l135 sig_type=std_logic lab=rss}
-C {lab_pin.sym} 20 1820 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1820 0 0 {name=MRS5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1850 0 1 {name=l137 sig_type=std_logic lab=vctls}
-C {lab_pin.sym} 500 1820 0 0 {name=l138 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 540 1790 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1820 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 580 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1820 0 0 {name=MRS6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {PSEUDO-RESISTOR FOLLOWER BIAS} 0 1960 0 0 0.4 0.4 {}
+T {One gate bias per group, so a fault in one group leaves the others. Each pseudores copies a quarter of a 5 nA unit into its gate follower.} 0 1990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MRS1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 1790 0 1 {name=l141 sig_type=std_logic lab=rss}
-C {lab_pin.sym} 1020 1820 0 0 {name=l142 sig_type=std_logic lab=nlow}
-C {lab_pin.sym} 1060 1850 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1820 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {copy of MA2} 1100 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MRN1 l=4u w=0.15u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 1790 0 1 {name=l145 sig_type=std_logic lab=rdn}
-C {lab_pin.sym} 1540 1820 0 0 {name=l146 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 1580 1850 0 1 {name=l147 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1580 1820 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {hundred halves at 5 nA, about 1 GOhm, for low noise on the NMOS gates} 1620 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1820 0 0 {name=MRN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 2050 0 1 {name=l300 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} -20 2080 0 0 {name=l301 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 20 2110 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2080 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {copy of MA2} 40 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=MRS2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 1850 0 1 {name=l149 sig_type=std_logic lab=rdn}
-C {lab_pin.sym} 2060 1820 0 0 {name=l150 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 2100 1790 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1820 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 2140 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1820 0 0 {name=MRN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 1790 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 1820 0 0 {name=l154 sig_type=std_logic lab=rdn}
-C {lab_pin.sym} 2620 1850 0 1 {name=l155 sig_type=std_logic lab=rsn}
-C {lab_pin.sym} 2620 1820 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {follower at about 45 nA} 2660 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MRN4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2050 0 1 {name=l157 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} -20 2080 0 0 {name=l158 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 20 2110 0 1 {name=l159 sig_type=std_logic lab=rsn}
-C {lab_pin.sym} 20 2080 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=MRN5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 2110 0 1 {name=l161 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 500 2080 0 0 {name=l162 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 540 2050 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 2080 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 580 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MRN6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 2110 0 1 {name=l304 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} 500 2080 0 0 {name=l305 sig_type=std_logic lab=vctls}
+C {lab_pin.sym} 540 2050 0 1 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2080 0 1 {name=l307 sig_type=std_logic lab=vdd}
+T {5 nA unit diode} 560 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MRN1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 2050 0 1 {name=l165 sig_type=std_logic lab=rsn}
-C {lab_pin.sym} 1020 2080 0 0 {name=l166 sig_type=std_logic lab=nlow}
-C {lab_pin.sym} 1060 2110 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2080 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {copy of MA2} 1100 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2080 0 0 {name=MRB1 l=4u w=0.15u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 2050 0 1 {name=l169 sig_type=std_logic lab=rdb}
-C {lab_pin.sym} 1540 2080 0 0 {name=l170 sig_type=std_logic lab=vctlb}
-C {lab_pin.sym} 1580 2110 0 1 {name=l171 sig_type=std_logic lab=vcmb}
-C {lab_pin.sym} 1580 2080 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {twenty pseudores halves at 5 nA, so each pseudores is about 0.2 GOhm} 1620 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2080 0 0 {name=MRB2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1060 2050 0 1 {name=l308 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 1020 2080 0 0 {name=l309 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 1060 2110 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2080 0 1 {name=l311 sig_type=std_logic lab=vss}
+T {copy of MA2} 1080 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2080 0 0 {name=MRN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 2110 0 1 {name=l173 sig_type=std_logic lab=rdb}
-C {lab_pin.sym} 2060 2080 0 0 {name=l174 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 2100 2050 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 2080 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 2140 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2080 0 0 {name=MRB3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 2050 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 2080 0 0 {name=l178 sig_type=std_logic lab=rdb}
-C {lab_pin.sym} 2620 2110 0 1 {name=l179 sig_type=std_logic lab=rsb}
-C {lab_pin.sym} 2620 2080 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {follower at about 45 nA} 2660 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MRB4 l=4u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2310 0 1 {name=l181 sig_type=std_logic lab=vctlb}
-C {lab_pin.sym} -20 2340 0 0 {name=l182 sig_type=std_logic lab=vctlb}
-C {lab_pin.sym} 20 2370 0 1 {name=l183 sig_type=std_logic lab=rsb}
-C {lab_pin.sym} 20 2340 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {thirty units at 5 nA, the shift lets vctl sit below the level when hot} 60 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2340 0 0 {name=MRB5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 2370 0 1 {name=l185 sig_type=std_logic lab=vctlb}
-C {lab_pin.sym} 500 2340 0 0 {name=l186 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 540 2310 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 2340 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {one 5 nA unit} 580 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRB6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1580 2110 0 1 {name=l312 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 1540 2080 0 0 {name=l313 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 1580 2050 0 1 {name=l314 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 2080 0 1 {name=l315 sig_type=std_logic lab=vdd}
+T {5 nA unit diode} 1600 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2080 0 0 {name=MRB1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 2310 0 1 {name=l189 sig_type=std_logic lab=rsb}
-C {lab_pin.sym} 1020 2340 0 0 {name=l190 sig_type=std_logic lab=nlow}
-C {lab_pin.sym} 1060 2370 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2340 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {copy of MA2} 1100 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2340 0 0 {name=MQ1 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 2050 0 1 {name=l316 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 2060 2080 0 0 {name=l317 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 2100 2110 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2080 0 1 {name=l319 sig_type=std_logic lab=vss}
+T {copy of MA2} 2120 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2080 0 0 {name=MRB2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 2370 0 1 {name=l193 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1540 2340 0 0 {name=l194 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 1580 2310 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2340 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {two 5 nA units charge CQ} 1620 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 2340 0 0 {name=CQ model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X mm_ok=1
+C {lab_pin.sym} 2620 2110 0 1 {name=l320 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 2580 2080 0 0 {name=l321 sig_type=std_logic lab=vctlb}
+C {lab_pin.sym} 2620 2050 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 2080 0 1 {name=l323 sig_type=std_logic lab=vdd}
+T {5 nA unit diode} 2640 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3540 0 0 {name=MQ1 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 3570 0 1 {name=l193 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1540 3540 0 0 {name=l194 sig_type=std_logic lab=plow}
+C {lab_pin.sym} 1580 3510 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 3540 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {two 5 nA units charge CQ} 1620 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 3540 0 0 {name=CQ model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
-C {lab_pin.sym} 2080 2310 0 1 {name=l197 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2080 2370 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {about 10 us from start to the trip point at tt} 2140 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2340 0 0 {name=MQ2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2080 3510 0 1 {name=l197 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2080 3570 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {about 10 us from start to the trip point at tt} 2140 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3540 0 0 {name=MQ2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 2370 0 1 {name=l199 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2580 2340 0 0 {name=l200 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2620 2310 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 2340 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {long devices limit the crowbar current on the slow ramp} 2660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MQ3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2620 3570 0 1 {name=l199 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2580 3540 0 0 {name=l200 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 2620 3510 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 3540 0 1 {name=l202 sig_type=std_logic lab=vdd}
+T {long devices limit the crowbar current on the slow ramp} 2660 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MQ3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2570 0 1 {name=l203 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -20 2600 0 0 {name=l204 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 20 2630 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2600 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {long devices limit the crowbar current on the slow ramp} 60 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MQ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 3770 0 1 {name=l203 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -20 3800 0 0 {name=l204 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 20 3830 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3800 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {long devices limit the crowbar current on the slow ramp} 60 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3800 0 0 {name=MQ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 2630 0 1 {name=l207 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 500 2600 0 0 {name=l208 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 540 2570 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 2600 0 1 {name=l210 sig_type=std_logic lab=vdd}
-T {minimum inverter} 580 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=MQ5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 3830 0 1 {name=l207 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 500 3800 0 0 {name=l208 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 540 3770 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 3800 0 1 {name=l210 sig_type=std_logic lab=vdd}
+T {minimum inverter} 580 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3800 0 0 {name=MQ5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 2570 0 1 {name=l211 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1020 2600 0 0 {name=l212 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1060 2630 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2600 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {minimum inverter} 1100 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2600 0 0 {name=MQ6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1060 3770 0 1 {name=l211 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1020 3800 0 0 {name=l212 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 3830 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3800 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {minimum inverter} 1100 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3800 0 0 {name=MQ6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 2630 0 1 {name=l215 sig_type=std_logic lab=por}
-C {lab_pin.sym} 1540 2600 0 0 {name=l216 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1580 2570 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2600 0 1 {name=l218 sig_type=std_logic lab=vdd}
-T {drives about 50 fF of switch gates} 1620 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2600 0 0 {name=MQ7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1580 3830 0 1 {name=l215 sig_type=std_logic lab=por}
+C {lab_pin.sym} 1540 3800 0 0 {name=l216 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1580 3770 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 3800 0 1 {name=l218 sig_type=std_logic lab=vdd}
+T {drives about 50 fF of switch gates} 1620 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3800 0 0 {name=MQ7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 2570 0 1 {name=l219 sig_type=std_logic lab=por}
-C {lab_pin.sym} 2060 2600 0 0 {name=l220 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 2100 2630 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 2600 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {drives about 50 fF of switch gates} 2140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2600 0 0 {name=MV1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 3770 0 1 {name=l219 sig_type=std_logic lab=por}
+C {lab_pin.sym} 2060 3800 0 0 {name=l220 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2100 3830 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 3800 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {drives about 50 fF of switch gates} 2140 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3800 0 0 {name=MV1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2620 2630 0 1 {name=l223 sig_type=std_logic lab=level}
-C {lab_pin.sym} 2580 2600 0 0 {name=l224 sig_type=std_logic lab=vsum}
-C {lab_pin.sym} 2620 2570 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 2600 0 1 {name=l226 sig_type=std_logic lab=vdd}
-T {weak against MV2, so CQ is held until the supply passes about 0.8 to 1 V} 2660 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MV2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2620 3830 0 1 {name=l223 sig_type=std_logic lab=level}
+C {lab_pin.sym} 2580 3800 0 0 {name=l224 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2620 3770 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 3800 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {weak against MV2, so CQ is held until the supply passes about 0.8 to 1 V} 2660 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4060 0 0 {name=MV2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2830 0 1 {name=l227 sig_type=std_logic lab=level}
-C {lab_pin.sym} -20 2860 0 0 {name=l228 sig_type=std_logic lab=nlow}
-C {lab_pin.sym} 20 2890 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2860 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {copy of MA2} 60 2810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2860 0 0 {name=MV3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 4030 0 1 {name=l227 sig_type=std_logic lab=level}
+C {lab_pin.sym} -20 4060 0 0 {name=l228 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 20 4090 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4060 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {copy of MA2} 60 4010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4060 0 0 {name=MV3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 2890 0 1 {name=l231 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 500 2860 0 0 {name=l232 sig_type=std_logic lab=level}
-C {lab_pin.sym} 540 2830 0 1 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 2860 0 1 {name=l234 sig_type=std_logic lab=vdd}
-T {long inverter} 580 2810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2860 0 0 {name=MV4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 4090 0 1 {name=l231 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 500 4060 0 0 {name=l232 sig_type=std_logic lab=level}
+C {lab_pin.sym} 540 4030 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 4060 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {long inverter} 580 4010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4060 0 0 {name=MV4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 2830 0 1 {name=l235 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1020 2860 0 0 {name=l236 sig_type=std_logic lab=level}
-C {lab_pin.sym} 1060 2890 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2860 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {long inverter} 1100 2810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2860 0 0 {name=MV5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1060 4030 0 1 {name=l235 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1020 4060 0 0 {name=l236 sig_type=std_logic lab=level}
+C {lab_pin.sym} 1060 4090 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 4060 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {long inverter} 1100 4010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4060 0 0 {name=MV5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 2830 0 1 {name=l239 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1540 2860 0 0 {name=l240 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1580 2890 0 1 {name=l241 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 2860 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {holds CQ empty until the supply is up} 1620 2810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 4030 0 1 {name=l239 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1540 4060 0 0 {name=l240 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 4090 0 1 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 4060 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {holds CQ empty until the supply is up} 1620 4010 0 0 0.2 0.2 {}
+
