@@ -128,35 +128,35 @@ C {lab_pin.sym} 2100 790 0 1 {name=l61 sig_type=std_logic lab=source_b}
 C {lab_pin.sym} 2100 820 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {matches MS} 2140 770 0 0 0.2 0.2 {}
 T {CONTROL MIRROR} 0 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MS1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MS1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1050 0 1 {name=l63 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 1080 0 0 {name=l64 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 1110 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1080 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {folds the sense current, long so the copy holds against cmc's higher drain voltage} 60 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MF1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {folds the sense current, long so the copy holds against cmc's higher drain voltage, narrow for a fast sense node} 60 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1050 0 1 {name=l67 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 500 1080 0 0 {name=l68 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 540 1110 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1080 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {balances MS1} 580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MS2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MS2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 1050 0 1 {name=l71 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1020 1080 0 0 {name=l72 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1060 1110 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1080 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {copies it into the control diode} 1100 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1110 0 1 {name=l75 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1540 1080 0 0 {name=l76 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 1050 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1080 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {control diode, one copy per side in the OTA} 1620 1030 0 0 0.2 0.2 {}
+T {control diode, half of each trim device in the OTA} 1620 1030 0 0 0.2 0.2 {}
