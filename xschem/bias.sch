@@ -180,12 +180,12 @@ C {lab_pin.sym} 0 1010 0 1 {name=l79 sig_type=std_logic lab=dv8}
 C {lab_pin.sym} 0 1070 0 1 {name=l80 sig_type=std_logic lab=dv7}
 T {rhigh unit of the supply divider} 60 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 1040 0 0 {name=RD9 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
-C {lab_pin.sym} 520 1010 0 1 {name=l81 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 520 1010 0 1 {name=l81 sig_type=std_logic lab=dv9}
 C {lab_pin.sym} 520 1070 0 1 {name=l82 sig_type=std_logic lab=dv8}
 T {rhigh unit of the supply divider} 580 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 1040 0 0 {name=RD10 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1040 1010 0 1 {name=l83 sig_type=std_logic lab=dv10}
-C {lab_pin.sym} 1040 1070 0 1 {name=l84 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 1040 1070 0 1 {name=l84 sig_type=std_logic lab=dv9}
 T {rhigh unit of the supply divider} 1100 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1560 1040 0 0 {name=RD11 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 1 {name=l85 sig_type=std_logic lab=dv11}
@@ -211,22 +211,44 @@ C {sg13g2_pr/rhigh.sym} 1040 1300 0 0 {name=RD16 model=rhigh w=0.5e-6 l=50e-6 m=
 C {lab_pin.sym} 1040 1270 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1330 0 1 {name=l96 sig_type=std_logic lab=dv15}
 T {rhigh unit of the supply divider} 1100 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {LNA CM REFERENCE} 0 3100 0 0 0.4 0.4 {}
+T {vcml is the middle of the LNA output window, from replicas of its two ends: the folding node held by the booster and the load drain one rppd drop below vdd.} 0 3130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 1270 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1540 1300 0 0 {name=l98 sig_type=std_logic lab=vcml}
-C {lab_pin.sym} 1580 1330 0 1 {name=l99 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 1580 1270 0 1 {name=l97 sig_type=std_logic lab=window_bottom}
+C {lab_pin.sym} 1540 1300 0 0 {name=l98 sig_type=std_logic lab=window_bottom}
+C {lab_pin.sym} 1580 1330 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1300 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {lshift follower replica} 1620 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1300 0 0 {name=ML2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+T {booster replica at its current density, sits at the folding node} 1620 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1300 0 0 {name=ML2 l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.38p ad=2.38p ps=14.7u pd=14.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2100 1270 0 1 {name=l101 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2100 1270 0 1 {name=l101 sig_type=std_logic lab=window_top}
 C {lab_pin.sym} 2060 1300 0 0 {name=l102 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 2100 1330 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {1 uA sink for the follower replica} 2140 1250 0 0 0.2 0.2 {}
+T {0.7 unit, the divider takes the other 0.3 through RW} 2140 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=ML3 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 3290 0 1 {name=l400 sig_type=std_logic lab=window_bottom}
+C {lab_pin.sym} -20 3260 0 0 {name=l401 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 3230 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3260 0 1 {name=l403 sig_type=std_logic lab=vdd}
+T {copy of MP1} 60 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3260 0 0 {name=RW model=rppd w=0.5e-6 l=460e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 520 3230 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 3290 0 1 {name=l405 sig_type=std_logic lab=window_top}
+T {matches RT in lna_ota, so window_top sits at load_p} 580 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 3260 0 0 {name=RM1 model=rhigh w=0.5e-6 l=310e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1040 3230 0 1 {name=l406 sig_type=std_logic lab=window_top}
+C {lab_pin.sym} 1040 3290 0 1 {name=l407 sig_type=std_logic lab=vcml}
+T {about 1 MOhm} 1100 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 3260 0 0 {name=RM2 model=rhigh w=0.5e-6 l=310e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 1560 3230 0 1 {name=l408 sig_type=std_logic lab=vcml}
+C {lab_pin.sym} 1560 3290 0 1 {name=l409 sig_type=std_logic lab=window_bottom}
+T {matches RM1} 1620 3210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1300 0 0 {name=MA1 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -374,7 +396,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3800 0 0 {name=MV1 l=20u w=0.15u ng=1 m=1 mo
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 3830 0 1 {name=l223 sig_type=std_logic lab=level}
-C {lab_pin.sym} 2580 3800 0 0 {name=l224 sig_type=std_logic lab=vsum}
+C {lab_pin.sym} 2580 3800 0 0 {name=l224 sig_type=std_logic lab=window_bottom}
 C {lab_pin.sym} 2620 3770 0 1 {name=l225 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 3800 0 1 {name=l226 sig_type=std_logic lab=vdd}
 T {weak against MV2, so CQ is held until the supply passes about 0.8 to 1 V} 2660 3750 0 0 0.2 0.2 {}
