@@ -152,11 +152,11 @@ C {lab_pin.sym} 1020 1080 0 0 {name=l72 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1060 1110 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1080 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {copies it into the control diode} 1100 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=2u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.612p ad=0.612p ps=4.28u pd=4.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1110 0 1 {name=l75 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1540 1080 0 0 {name=l76 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 1050 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1080 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {control diode, half of each trim device in the OTA} 1620 1030 0 0 0.2 0.2 {}
+T {control diode, 0.45 of each trim device in the OTA, which centres the pair over corners} 1620 1030 0 0 0.2 0.2 {}
