@@ -291,14 +291,14 @@ C {lab_pin.sym} -20 2080 0 0 {name=l301 sig_type=std_logic lab=nlow}
 C {lab_pin.sym} 20 2110 0 1 {name=l302 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l303 sig_type=std_logic lab=vss}
 T {copy of MA2} 40 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=MRS2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=MRS2 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 2110 0 1 {name=l304 sig_type=std_logic lab=vctls}
 C {lab_pin.sym} 500 2080 0 0 {name=l305 sig_type=std_logic lab=vctls}
 C {lab_pin.sym} 540 2050 0 1 {name=l306 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 2080 0 1 {name=l307 sig_type=std_logic lab=vdd}
-T {5 nA unit diode} 560 2030 0 0 0.2 0.2 {}
+T {ten 5 nA units, as MA4} 560 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MRN1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -307,14 +307,14 @@ C {lab_pin.sym} 1020 2080 0 0 {name=l309 sig_type=std_logic lab=nlow}
 C {lab_pin.sym} 1060 2110 0 1 {name=l310 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 2080 0 1 {name=l311 sig_type=std_logic lab=vss}
 T {copy of MA2} 1080 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2080 0 0 {name=MRN2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2080 0 0 {name=MRN2 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 2110 0 1 {name=l312 sig_type=std_logic lab=vctln}
 C {lab_pin.sym} 1540 2080 0 0 {name=l313 sig_type=std_logic lab=vctln}
 C {lab_pin.sym} 1580 2050 0 1 {name=l314 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 2080 0 1 {name=l315 sig_type=std_logic lab=vdd}
-T {5 nA unit diode} 1600 2030 0 0 0.2 0.2 {}
+T {ten 5 nA units, as MA4} 1600 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2080 0 0 {name=MRB1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -323,14 +323,14 @@ C {lab_pin.sym} 2060 2080 0 0 {name=l317 sig_type=std_logic lab=nlow}
 C {lab_pin.sym} 2100 2110 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 2080 0 1 {name=l319 sig_type=std_logic lab=vss}
 T {copy of MA2} 2120 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2080 0 0 {name=MRB2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2080 0 0 {name=MRB2 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 2110 0 1 {name=l320 sig_type=std_logic lab=vctlb}
 C {lab_pin.sym} 2580 2080 0 0 {name=l321 sig_type=std_logic lab=vctlb}
 C {lab_pin.sym} 2620 2050 0 1 {name=l322 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 2080 0 1 {name=l323 sig_type=std_logic lab=vdd}
-T {5 nA unit diode} 2640 2030 0 0 0.2 0.2 {}
+T {ten 5 nA units, as MA4} 2640 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3540 0 0 {name=MQ1 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
