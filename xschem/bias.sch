@@ -213,8 +213,8 @@ C {lab_pin.sym} 1040 1330 0 1 {name=l96 sig_type=std_logic lab=dv15}
 T {rhigh unit of the supply divider} 1100 1250 0 0 0.2 0.2 {}
 T {LNA CM REFERENCE} 0 3100 0 0 0.4 0.4 {}
 T {vcml is the middle of the LNA output window, from replicas of its two ends: the folding node held by the booster and the load drain one rppd drop below vdd.} 0 3130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.425p ad=0.425p ps=3.18u pd=3.18u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1270 0 1 {name=l97 sig_type=std_logic lab=window_bottom}
 C {lab_pin.sym} 1540 1300 0 0 {name=l98 sig_type=std_logic lab=window_bottom}
@@ -299,22 +299,6 @@ C {lab_pin.sym} 500 2080 0 0 {name=l305 sig_type=std_logic lab=vctls}
 C {lab_pin.sym} 540 2050 0 1 {name=l306 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 2080 0 1 {name=l307 sig_type=std_logic lab=vdd}
 T {ten 5 nA units, as MA4} 560 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2080 0 0 {name=MRN1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 2050 0 1 {name=l308 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 1020 2080 0 0 {name=l309 sig_type=std_logic lab=nlow}
-C {lab_pin.sym} 1060 2110 0 1 {name=l310 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2080 0 1 {name=l311 sig_type=std_logic lab=vss}
-T {copy of MA2} 1080 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2080 0 0 {name=MRN2 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 2110 0 1 {name=l312 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 1540 2080 0 0 {name=l313 sig_type=std_logic lab=vctln}
-C {lab_pin.sym} 1580 2050 0 1 {name=l314 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2080 0 1 {name=l315 sig_type=std_logic lab=vdd}
-T {ten 5 nA units, as MA4} 1600 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2080 0 0 {name=MRB1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -396,7 +380,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3800 0 0 {name=MV1 l=20u w=0.15u ng=1 m=1 mo
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 3830 0 1 {name=l223 sig_type=std_logic lab=level}
-C {lab_pin.sym} 2580 3800 0 0 {name=l224 sig_type=std_logic lab=window_bottom}
+C {lab_pin.sym} 2580 3800 0 0 {name=l224 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2620 3770 0 1 {name=l225 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 3800 0 1 {name=l226 sig_type=std_logic lab=vdd}
 T {weak against MV2, so CQ is held until the supply passes about 0.8 to 1 V} 2660 3750 0 0 0.2 0.2 {}
@@ -432,4 +416,19 @@ C {lab_pin.sym} 1540 4060 0 0 {name=l240 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1580 4090 0 1 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 4060 0 1 {name=l242 sig_type=std_logic lab=vss}
 T {holds CQ empty until the supply is up} 1620 4010 0 0 0.2 0.2 {}
-
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4880 0 0 {name=MRN1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4850 0 1 {name=l800 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} -20 4880 0 0 {name=l801 sig_type=std_logic lab=nlow}
+C {lab_pin.sym} 20 4910 0 1 {name=l802 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4880 0 1 {name=l803 sig_type=std_logic lab=vss}
+T {copy of MA2} 40 4830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4880 0 0 {name=MRN2 l=4u w=1u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 4910 0 1 {name=l804 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 500 4880 0 0 {name=l805 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 540 4850 0 1 {name=l806 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 4880 0 1 {name=l807 sig_type=std_logic lab=vdd}
+T {forty units, so the NMOS gate followers run at a quarter of the others for about 1 GOhm} 560 4830 0 0 0.2 0.2 {}

@@ -127,16 +127,16 @@ C {lab_pin.sym} 500 520 0 0 {name=l50 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 540 550 0 1 {name=l51 sig_type=std_logic lab=fold_m}
 C {lab_pin.sym} 540 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {matches MCP} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.425p ad=0.425p ps=3.18u pd=3.18u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 490 0 1 {name=l53 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 1020 520 0 0 {name=l54 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {gain boost, holds the folding node near 0.37 V when cold, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.425p ad=0.425p ps=3.18u pd=3.18u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 490 0 1 {name=l57 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 1540 520 0 0 {name=l58 sig_type=std_logic lab=fold_m}
