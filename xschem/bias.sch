@@ -424,11 +424,11 @@ C {lab_pin.sym} -20 4880 0 0 {name=l801 sig_type=std_logic lab=nlow}
 C {lab_pin.sym} 20 4910 0 1 {name=l802 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 4880 0 1 {name=l803 sig_type=std_logic lab=vss}
 T {copy of MA2} 40 4830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 4880 0 0 {name=MRN2 l=4u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4880 0 0 {name=MRN2 l=4u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 4910 0 1 {name=l804 sig_type=std_logic lab=vctln}
 C {lab_pin.sym} 500 4880 0 0 {name=l805 sig_type=std_logic lab=vctln}
 C {lab_pin.sym} 540 4850 0 1 {name=l806 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 4880 0 1 {name=l807 sig_type=std_logic lab=vdd}
-T {ten 5 nA units, as MA4} 560 4830 0 0 0.2 0.2 {}
+T {twenty units, so the NMOS gate followers run at half the others for low noise} 560 4830 0 0 0.2 0.2 {}

@@ -27,14 +27,14 @@ C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matches M1, sources joined} 580 -50 0 0 0.2 0.2 {}
 T {GATE FOLLOWER} 0 140 0 0 0.4 0.4 {}
 T {The gate follows the midpoint, so a moving node keeps its resistance. The follower sits in its own well and draws only gate leakage from mid.} 0 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.884p ad=0.884p ps=5.88u pd=5.88u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.7u pd=20.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 330 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 270 0 1 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=gate}
-T {source follower, wide so its offset falls when hot, short for little gate current noise into mid} 60 250 0 0 0.2 0.2 {}
+T {source follower, wide so its offset falls when hot and the resistance stays between 0.1 and 1 GOhm} 60 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=M4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
