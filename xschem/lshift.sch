@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/draft_schematic.py; this schematic is the source of lshift} -400 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=in}
@@ -17,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {follower, one V_GS down, replicated in bias and lna_cmfb} 60 -50 0 0 0.2 0.2 {}
+T {follower, one V_GS down, carries the summing-node level and the parked units} 60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
