@@ -34,12 +34,13 @@ XR2N dcn summ vctls vdd vss pseudores
 XCDN dcn vss cap_cmim w=8u l=8u m=1
 
 * POWER-ON RESET
+* The gate switches are wide because vbn leaves them little overdrive when cold.
 XRSP1 sump por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSP2 dcp por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSP3 gnp por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP3 gnp por vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSN1 summ por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSN2 dcn por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSN3 gnm por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN3 gnm por vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE ESTIMATES
 CWSP sump vss 10f
