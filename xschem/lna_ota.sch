@@ -134,7 +134,7 @@ C {lab_pin.sym} 1060 490 0 1 {name=l53 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 1020 520 0 0 {name=l54 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {gain boost, holds the folding node near 0.37 V when cold, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
+T {gain boost, narrow so the folding node leaves the NMOS pair its room when hot, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} 2060 780 0 0 {name=l86 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2100 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {common-mode trim, twice the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
+T {common-mode trim, 2.2 times the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
