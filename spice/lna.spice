@@ -11,7 +11,7 @@ XFBP vdd vss sump outp lsp g3 g2 g1 g0 fbarray
 XFBN vdd vss summ outn lsn g3 g2 g1 g0 fbarray
 
 * CORE
-XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 vbn vload lna_ota
+XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 vload lna_ota
 XCMFB vdd vss outp outn vcml cmc ib2 vload lna_cmfb
 XLSP vdd vss outp lsp ib3 lshift
 XLSN vdd vss outn lsn ib4 lshift

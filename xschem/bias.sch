@@ -213,8 +213,8 @@ C {lab_pin.sym} 1040 1330 0 1 {name=l96 sig_type=std_logic lab=dv15}
 T {rhigh unit of the supply divider} 1100 1250 0 0 0.2 0.2 {}
 T {LNA CM REFERENCE} 0 3100 0 0 0.4 0.4 {}
 T {vcml is the middle of the LNA output window, from replicas of its two ends: the folding node held by the booster and the load drain one rppd drop below vdd.} 0 3130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=ML1 l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.238p ad=0.238p ps=2.08u pd=2.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1270 0 1 {name=l97 sig_type=std_logic lab=window_bottom}
 C {lab_pin.sym} 1540 1300 0 0 {name=l98 sig_type=std_logic lab=window_bottom}

@@ -14,7 +14,6 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=outp}
 C {opin.sym} -400 280 0 0 {name=p8 lab=outn}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=cmc}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ib}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=vbn}
 C {opin.sym} -400 440 0 0 {name=p12 lab=vload}
 T {BIAS} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -127,16 +126,16 @@ C {lab_pin.sym} 500 520 0 0 {name=l50 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 540 550 0 1 {name=l51 sig_type=std_logic lab=fold_m}
 C {lab_pin.sym} 540 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {matches MCP} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MGP l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.238p ad=0.238p ps=2.08u pd=2.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 490 0 1 {name=l53 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 1020 520 0 0 {name=l54 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1060 550 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {gain boost, narrow so the folding node leaves the NMOS pair its room when hot, long for low flicker noise} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MGM l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.238p ad=0.238p ps=2.08u pd=2.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 490 0 1 {name=l57 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 1540 520 0 0 {name=l58 sig_type=std_logic lab=fold_m}
@@ -198,7 +197,7 @@ C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} 2060 780 0 0 {name=l86 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2100 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {common-mode trim, 2.2 times the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
+T {common-mode trim, 2.5 times the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -217,14 +216,14 @@ C {lab_pin.sym} -20 1100 0 0 {name=l94 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1130 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {one tail unit} 60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MRN l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MRNP l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1070 0 1 {name=l97 sig_type=std_logic lab=replica_fold}
-C {lab_pin.sym} 500 1100 0 0 {name=l98 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 1100 0 0 {name=l98 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 540 1130 0 1 {name=l99 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 540 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {wider than MNP over 18, so its source sits at tail_n} 580 1050 0 0 0.2 0.2 {}
+T {half of the pair replica, on the pair's own gate so a gate offset moves both alike} 580 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MRP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -281,3 +280,11 @@ C {lab_pin.sym} 1540 1360 0 0 {name=l128 sig_type=std_logic lab=boost_m}
 C {lab_pin.sym} 1580 1390 0 1 {name=l129 sig_type=std_logic lab=replica_fold}
 C {lab_pin.sym} 1580 1360 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {matches MRCP} 1620 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1360 0 0 {name=MRNM l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1330 0 1 {name=l131 sig_type=std_logic lab=replica_fold}
+C {lab_pin.sym} 2060 1360 0 0 {name=l132 sig_type=std_logic lab=gnm}
+C {lab_pin.sym} 2100 1390 0 1 {name=l133 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} 2100 1360 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {matches MRNP} 2140 1310 0 0 0.2 0.2 {}
