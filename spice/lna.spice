@@ -17,9 +17,9 @@ XLSP vdd vss outp lsp ib3 lshift
 XLSN vdd vss outn lsn ib4 lshift
 
 * NMOS PAIR COUPLING
-* about fifteen times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
-XCCP sump gnp cap_cmim w=45u l=45u m=1 mm_ok=1
-XCCN summ gnm cap_cmim w=45u l=45u m=1 mm_ok=1
+* about eighteen times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
+XCCP sump gnp cap_cmim w=50u l=50u m=1 mm_ok=1
+XCCN summ gnm cap_cmim w=50u l=50u m=1 mm_ok=1
 XRGP gnp vbn vctln vdd vss pseudores
 XRGN gnm vbn vctln vdd vss pseudores
 
