@@ -19,11 +19,11 @@ XCMFB vdd vss outp outn vcmb cmc ib6 buf_cmfb
 * 1 pF filters the middle node well below 300 kHz. At 0.125 pF the first pseudo-resistor's harmonic
 * current reached the summing node and gave 0.35% THD at slow_cold; the price of 1 pF is a 3 dB
 * low-frequency peak near 1 kHz.
-XR1P outp dcp vctlb vss pseudores
-XR2P dcp summ vctlb vss pseudores
+XR1P outp dcp vctlb vdd vss pseudores
+XR2P dcp summ vctlb vdd vss pseudores
 XCDP dcp vss cap_cmim w=25.5u l=25.5u m=1
-XR1N outn dcn vctlb vss pseudores
-XR2N dcn sump vctlb vss pseudores
+XR1N outn dcn vctlb vdd vss pseudores
+XR2N dcn sump vctlb vdd vss pseudores
 XCDN dcn vss cap_cmim w=25.5u l=25.5u m=1
 
 * POWER-ON RESET

@@ -5,35 +5,36 @@ XFBP vdd vss inp sump outp lsp g3 g2 g1 g0 fbarray
 XFBN vdd vss inn summ outn lsn g3 g2 g1 g0 fbarray
 
 * CORE
-XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 lna_ota
-XCMFB vdd vss lsp lsn vcml cmc ib2 lna_cmfb
+XOTA vdd vss sump summ gnp gnm outp outn cmc ib1 vload lna_ota
+XCMFB vdd vss outp outn vcml cmc ib2 vload lna_cmfb
 XLSP vdd vss outp lsp ib3 lshift
 XLSN vdd vss outn lsn ib4 lshift
 
 * NMOS PAIR COUPLING
-* about seven times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
-XCCP sump gnp cap_cmim w=30u l=30u m=1 mm_ok=1
-XCCN summ gnm cap_cmim w=30u l=30u m=1 mm_ok=1
-XRGP gnp vbn vctln vss pseudores
-XRGN gnm vbn vctln vss pseudores
+* about eighteen times the pair's gate capacitance, which also holds down the gate pseudo-resistors' noise
+XCCP sump gnp cap_cmim w=50u l=50u m=1 mm_ok=1
+XCCN summ gnm cap_cmim w=50u l=50u m=1 mm_ok=1
+XRGP gnp vbn vctln vdd vss pseudores
+XRGN gnm vbn vctln vdd vss pseudores
 
 * DC PATH
 * The first pseudo-resistor takes the lshift swing, so the one on the summing node sees almost none.
 * 0.1 pF keeps the low-frequency pole pair at Q 0.5 with the smallest C_f.
-XR1P lsp dcp vctls vss pseudores
-XR2P dcp sump vctls vss pseudores
+XR1P lsp dcp vctls vdd vss pseudores
+XR2P dcp sump vctls vdd vss pseudores
 XCDP dcp vss cap_cmim w=8u l=8u m=1
-XR1N lsn dcn vctls vss pseudores
-XR2N dcn summ vctls vss pseudores
+XR1N lsn dcn vctls vdd vss pseudores
+XR2N dcn summ vctls vdd vss pseudores
 XCDN dcn vss cap_cmim w=8u l=8u m=1
 
 * POWER-ON RESET
+* The gate switches are wide because vbn leaves them little overdrive when cold.
 XRSP1 sump por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSP2 dcp por lsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSP3 gnp por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP3 gnp por vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSN1 summ por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSN2 dcn por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSN3 gnm por vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN3 gnm por vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE ESTIMATES
 CWSP sump vss 10f
