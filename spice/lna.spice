@@ -37,10 +37,11 @@ XRSN2 dcn por lsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p p
 XRSN3 gnm por vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE ESTIMATES
-CWSP sump vss 10f
-CWSN summ vss 10f
-CWOP outp vss 20f
-CWON outn vss 20f
-CWLP lsp vss 10f
-CWLN lsn vss 10f
+* Routes between the leaves only; the drawn leaves carry their own wiring in their extraction.
+CWSP sump vss 3f  ; array to the PMOS pair gates
+CWSN summ vss 3f
+CWOP outp vss 5f  ; OTA to the array, lshift and buffer
+CWON outn vss 5f
+CWLP lsp vss 3f   ; lshift to the array's park rail
+CWLN lsn vss 3f
 .ends
