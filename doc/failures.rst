@@ -48,6 +48,36 @@ LNA
   its source, left the outputs high at every corner in its first try and was taken out. Open, listed
   in signoff/pending.
 
+- **Replica fixed load 19% low.** Sub-micron replica devices do not scale by width, so the 1/18
+  replica of the output branch set the fixed load low. The loads and tails are now built from equal
+  1u and 2u fingers.
+- **Output CM 47 to 65 mV high at fast_hot with the replica load.** The replica's pair and tail did
+  not see the main pair's drain voltages, and the CMFB mirror copied poorly across 0.8 V of drain
+  difference. The replica now copies the whole branch with its pair on the pair's own gates, the
+  sense mirror is long, and the CMFB tails come from the replica load's gate.
+- **CM margin fell to 29 degrees at fast_hot, code 15.** Large sense and control mirrors put their
+  poles near the CM crossover. Smaller mirrors and about 65 kOhm of degeneration give 58 degrees.
+- **vcml from followers inside the OTA was off by half a V_GS.** The window replica moved into bias:
+  a booster-replica diode for the bottom of the window, an rppd drop from vdd for the top, and an
+  rhigh divider between them.
+- **A servo on the pseudo-resistor gates hunted at slow_cold.** It saturated at fast_hot, where the
+  devices need negative gate drive. Each pseudo-resistor now has its own PMOS follower from its
+  midpoint, biased at about 1.5 nA.
+- **Follower currents ten times high.** The copy from bias was about 50 nA rather than 5 nA, which
+  brought each pseudo-resistor to about 36 MOhm. The follower mirrors now use ten-unit diodes.
+- **Noise at fast_hot of 33 to 40 nV/rtHz.** The NMOS pair ran in triode, so the booster's noise
+  reached the output, and follower noise coupled through the gates. A narrower booster, a 5 x 5 um
+  capacitor from each follower gate to its midpoint, less follower current on the NMOS gate group
+  and larger coupling capacitors brought it to 24.8 (schematic array).
+- **Power-on reset never released at slow_cold.** The level detector's gate had moved to a node
+  0.44 V up. It now takes the tail replica's voltage.
+- **NMOS gate reset switches too weak when cold.** The 0.3 um switches could not hold gnp at vbn
+  during the reset, and the DC solve then failed from the power-up state. They are now 2 um wide.
+- **Power-up transient stopped at the reset edge.** At slow_cold ngspice stopped with a step of
+  6e-20 s at 41 us, at the falling edge of por from its 0.13 um driver, and the gain, startup and
+  every command bench failed there. The driver is now 2 um long, the edge takes about 10 ns, and the
+  power-up runs through.
+
 Buffer
 ------
 
@@ -92,6 +122,16 @@ Benches
   voltage as a node set (tools/nodesets.py). A 10 GOhm shunt on every node was tried and dropped,
   because it pulls the 1 GOhm NMOS gate nodes 10% toward ground. Some slow_cold operating points still
   fall back, see signoff/pending.
+- **Node sets from one code and one corner.** The node sets of the first chain came from one code's
+  settled state and were chosen by supply voltage, so at slow_cold Newton failed from code 1 on, and
+  the 1.08 V runs at tt and fast_hot started from slow_cold's state. Every bench now reaches its
+  state by a power-up transient that steps the code pins and records each code's state, and solves
+  the DC point of each code from its own state with the transient fallback refused.
+- **Node sets without the testbed's nodes.** One slow_cold mismatch sample failed its DC solve until
+  the mixer and sensor nodes of the testbed were node-set too.
+- **Node errors refused hid every figure at fast_hot.** Where the error is real, refusing the run
+  left the rows without a figure, so every bench prints node_error_mv, and the gain bench's row
+  judges it.
 
 Layout
 ------
