@@ -360,15 +360,15 @@ C {lab_pin.sym} 1020 3800 0 0 {name=l212 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 3830 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 3800 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {minimum inverter} 1100 3750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3800 0 0 {name=MQ6 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3800 0 0 {name=MQ6 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 3830 0 1 {name=l215 sig_type=std_logic lab=por}
 C {lab_pin.sym} 1540 3800 0 0 {name=l216 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1580 3770 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 3800 0 1 {name=l218 sig_type=std_logic lab=vdd}
-T {long, so the release edge of about 10 ns injects little charge} 1620 3750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3800 0 0 {name=MQ7 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {long, so the release edge of about 12 ns injects little charge} 1620 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3800 0 0 {name=MQ7 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 3770 0 1 {name=l219 sig_type=std_logic lab=por}
