@@ -141,9 +141,10 @@ def main():
         print(run_ngspice(folder, "powerup", powerup))
 
         # DC POINT OF EACH CODE FROM ITS RECORDED STATE
-        # Newton, gmin and source stepping stay on. The transient fallback is cut to 1 ns, so that a failed
-        # DC solve ends quickly and is refused by its log line.
-        fallback_off = ["optran 1 1 1 1n 1n 0"]
+        # Newton alone, from the recorded state. Gmin and source stepping restart from zero volts and cost
+        # minutes per code when Newton has already failed, and the transient fallback is cut to 1 ns, so a
+        # failed DC solve ends quickly and is refused by its log line.
+        fallback_off = ["optran 1 0 0 1n 1n 0"]
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
