@@ -107,6 +107,7 @@ proc fbarray {} {
     # input line runs under an output plate.
     set fixed_units {4 3 24 25 11 12 17 16 13 12 15 16}
     set last [expr {$columns - 1}]
+    set centre [expr {$last / 2}]
     set sum_columns {}
     for {set c 0} {$c < $columns} {incr c} {
         if {[dict exists $bit_columns $c]} {
@@ -141,7 +142,8 @@ proc fbarray {} {
             rect m4 [expr {$x - 0.25}] [expr {[cy 3] - 3.45}] [expr {$x + 0.25}] [expr {$y_in + 0.3}]
         } elseif {[lsearch $sum_columns $c] >= 0} {
             for {set j 0} {$j < $rows} {incr j} {unit $c $j}
-            rect m4 [expr {$x - 0.25}] [expr {[cy 0] - 3.45}] [expr {$x + 0.25}] [expr {$y_in + 0.3}]
+            set bottom [expr {$c == $centre ? -1 : 0}]
+            rect m4 [expr {$x - 0.25}] [expr {[cy $bottom] - 3.45}] [expr {$x + 0.25}] [expr {$y_in + 0.3}]
         } else {
             set top -1
             for {set j 0} {$j < $rows} {incr j} {
@@ -163,6 +165,7 @@ proc fbarray {} {
     set x_left [expr {[cx -1] - 2.65}]
     set x_right [expr {[cx $columns] + 2.65}]
     for {set c -1} {$c <= $columns} {incr c} {
+        if {$c == $centre} continue
         unit $c -1 0 0
         unit $c $rows 0 0
     }
@@ -173,6 +176,24 @@ proc fbarray {} {
     foreach j [list -1 $rows] {
         rect m5 $x_left [expr {[cy $j] - 3.45}] $x_right [expr {[cy $j] + 3.45}]
         rect m6 [expr {[cx -1] - 4.5}] [expr {[cy $j] - 1.85}] [expr {[cx $columns] + 4.5}] [expr {[cy $j] + 1.85}]
+    }
+    # The last two input units take the ring places above and below the centre column, the only
+    # pair of free places symmetric about the centre cell that no bit strap crosses
+    foreach j [list -1 $rows] {
+        set x [cx $centre]
+        box values [format %.3fum [expr {$x - 4.2}]] [format %.3fum [expr {[cy $j] - 3.45}]] \
+            [format %.3fum [expr {$x + 4.2}]] [format %.3fum [expr {[cy $j] + 3.45}]]
+        erase m5
+        erase m6
+        unit $centre $j
+
+        # The ring bands were the only tie between the two halves of the ground, so a Metal3
+        # bridge passes under the unit
+        rect m3 [expr {$x - 5.8}] [expr {[cy $j] - 0.25}] [expr {$x + 5.8}] [expr {[cy $j] + 0.25}]
+        foreach xb [list [expr {$x - 5.5}] [expr {$x + 5.5}]] {
+            via 3 $xb [cy $j]
+            square v4 $xb [cy $j] 0.2
+        }
     }
     foreach c [list -1 $columns] {
         rect m5 [expr {[cx $c] - 2.65}] [expr {[cy -1] - 3.45}] [expr {[cx $c] + 2.65}] [expr {[cy $rows] + 3.45}]
@@ -231,7 +252,8 @@ proc fbarray {} {
     for {set c 0} {$c < $columns} {incr c} {
         set x [cx $c]
         if {[lsearch $sum_columns $c] >= 0} {
-            rect m7 [expr {$x - 1.2}] [expr {[cy 0] - 1.2}] [expr {$x + 1.2}] $strap_top
+            set bottom [expr {$c == $centre ? -1 : 0}]
+            rect m7 [expr {$x - 1.2}] [expr {[cy $bottom] - 1.2}] [expr {$x + 1.2}] $strap_top
             continue
         }
         set bit [string trim $pattern($c) d]

@@ -289,9 +289,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=C3U15 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 T {INPUT UNITS} -40 2740 0 0 0.4 0.4 {}
-T {89 units: 80 for the ratio, 9 to make up for the 1 pF of pin capacitance ahead of them and the loop error.
+T {91 units: 80 for the ratio, 9 for the 1 pF of pin capacitance ahead of them and the loop error, 2 for the bottom-plate wiring on in.
 One instance per unit, as in the feedback array. The kit draws one mismatch factor per instance, sized for one copy,
-so m=89 would give C_in nine times the spread of 89 independent units.} -40 2790 0 0 0.2 0.2 {}
+so m=91 would give C_in nine times the spread of 91 independent units.} -40 2790 0 0 0.2 0.2 {}
 N 0 2870 1120 2870 {lab=sum}
 N 0 2930 1120 2930 {lab=in}
 C {lab_pin.sym} 0 2870 0 0 {name=l87 sig_type=std_logic lab=sum}
@@ -462,8 +462,8 @@ C {sg13g2_pr/cap_cmim.sym} 1040 3700 0 0 {name=CI73 model=cap_cmim w=4.1u l=4.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {sg13g2_pr/cap_cmim.sym} 1120 3700 0 0 {name=CI74 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
-N 0 3870 1040 3870 {lab=sum}
-N 0 3930 1040 3930 {lab=in}
+N 0 3870 1200 3870 {lab=sum}
+N 0 3930 1200 3930 {lab=in}
 C {lab_pin.sym} 0 3870 0 0 {name=l97 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 0 3930 0 0 {name=l98 sig_type=std_logic lab=in}
 C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CI75 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
@@ -493,4 +493,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {sg13g2_pr/cap_cmim.sym} 960 3900 0 0 {name=CI87 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {sg13g2_pr/cap_cmim.sym} 1040 3900 0 0 {name=CI88 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
+C {sg13g2_pr/cap_cmim.sym} 1120 3900 0 0 {name=CI89 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
+C {sg13g2_pr/cap_cmim.sym} 1200 3900 0 0 {name=CI90 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
