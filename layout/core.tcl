@@ -338,11 +338,11 @@ proc fbarray {} {
     gds write fbarray.gds
 }
 
-# CMFB OF THE LNA
-# Drawn from the lna_cmfb schematic as of commit 44aba17. NMOS along y = 0 with their gate contacts
-# above, PMOS along y = 13.5 in one well with their gate contacts below, and every net of the two
-# rows on its own Metal2 track in the channel between them. Resistors are the kit's PCells, laid
-# below the NMOS row.
+# TWO-ROW CELLS
+# lna_cmfb and lna_ota share one plan: NMOS along y = 0 with their gate contacts above, PMOS in one
+# well above with their gate contacts below, and every net of the two rows on its own Metal2 track
+# in the channel between them. Multiplied devices are split into fingers, which LVS merges again.
+# Resistors are the kit's PCells, laid below the NMOS row.
 
 # One MOS finger: source contact on the left, drain on the right, gate contact facing the channel
 # (or the far side with far set)
@@ -377,12 +377,12 @@ proc tap {x y_from y_track} {
     square v1 $x $y_track 0.1
 }
 
-# Metal3 riser from a point on Metal1 up to a Metal2 track, or to a Metal3 end
-proc riser {x y y_track {onto_track 1}} {
+# Metal3 riser from a point on Metal1 up to a Metal2 track
+proc riser {x y y_track} {
     square m2 $x $y 0.2
     square v1 $x $y 0.1
     square v2 $x $y 0.1
-    if {$onto_track} {square v2 $x $y_track 0.1}
+    square v2 $x $y_track 0.1
     rect m3 [expr {$x - 0.15}] [expr {min($y, $y_track) - 0.2}] [expr {$x + 0.15}] [expr {max($y, $y_track) + 0.2}]
 }
 
@@ -398,221 +398,86 @@ proc mos_dummy {type x y w l y_rail} {
     rect m1 $xg [expr {$yc - 0.15}] $xd [expr {$yc + 0.25}]
 }
 
-proc lna_cmfb {} {
-    file delete -force lna_cmfb.mag lna_cmfb.gds
-    gds readonly true
-    gds read pcells.gds
-    load lna_cmfb
-    box values 0 0 0 0
-
-    # TRACKS
-    set track {vref 3.4 ib 4.2 reference 5.0 sense 5.8 cmc 6.6 follow 7.4 bias_p 8.2 source_a 9.8 source_b 10.6 average 11.4}
-    set y_vss -0.8
-    set y_vdd 18.7
-    set yp 13.5
-
-    # NMOS ROW
-    # The ib mirror, then the sense mirror, each between dummies
-    foreach x {0 14.72 25.76 29.44} {mos_dummy n $x 0 2 2 $y_vss}
-    set nmos {
-        3.68 2 bias_p ib vss
-        7.36 2 ib ib vss
-        11.04 2 reference ib vss
-        18.4 2 sense sense vss
-        22.08 2 cmc sense vss
-        33.12 2 follow follow vss
-        36.8 1 vdd vref reference
-    }
-    foreach {x l drain gate source} $nmos {
-        mos n $x 0 2 $l
-        set length [expr {$l + 0.68}]
-        set xs [expr {$x + 0.15}]
-        set xd [expr {$x + $length - 0.15}]
-        set xg [expr {$x + 0.34 + $l / 2.0}]
-        tap $xg 2.45 [dict get $track $gate]
-        if {$source eq "vss"} {wire $xs 1.0 $y_vss} else {tap $xs 1.9 [dict get $track $source]}
-        if {$drain eq "vdd"} {wire $xd 1.9 $y_vdd} else {tap $xd 1.9 [dict get $track $drain]}
-    }
-
-    # PMOS ROW
-    # The bias_p mirror with the CMFB output load, then the sense pair split in two fingers each
-    # and laid ABBA between dummies, so both halves share one centroid
-    foreach {x w l} {0 2 2 18.4 4 1 32.8 4 1} {mos_dummy p $x $yp $w $l $y_vdd}
-    set pmos {
-        3.68 4 2 bias_p bias_p vdd
-        7.36 2 2 source_a bias_p vdd
-        11.04 2 2 source_b bias_p vdd
-        14.72 4 2 cmc cmc vdd
-        22.08 4 1 sense average source_a
-        24.76 4 1 follow reference source_b
-        27.44 4 1 follow reference source_b
-        30.12 4 1 sense average source_a
-    }
-    foreach {x w l drain gate source} $pmos {
-        mos p $x $yp $w $l
-        set length [expr {$l + 0.68}]
-        set xs [expr {$x + 0.15}]
-        set xd [expr {$x + $length - 0.15}]
-        set xg [expr {$x + 0.34 + $l / 2.0}]
-        tap $xg [expr {$yp - 0.45}] [dict get $track $gate]
-        tap $xd [expr {$yp + 0.1}] [dict get $track $drain]
-        if {$source eq "vdd"} {wire $xs [expr {$yp + 1.0}] $y_vdd} else {tap $xs [expr {$yp + 0.1}] [dict get $track $source]}
-    }
-
-    # RESISTORS
-    # RA from lsp and RB from lsn to the average node, RD between the two tails
-    foreach {cell x y} {rhigh_50 0 -4.0 rhigh_50 3.0 -6.5 rhigh_62 6.0 -9.0} {
-        box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    }
-    riser -0.28 -4.0 [dict get $track average]
-    riser 2.72 -6.5 [dict get $track average]
-    riser 5.72 -9.0 [dict get $track source_a]
-    riser 68.28 -9.0 [dict get $track source_b]
-    riser 50.28 -4.0 22.2 0
-    riser 53.28 -6.5 22.2 0
-
-    # AVERAGING CAPACITORS
-    # Top plates to lsp and lsn through TopVia1 beside the plate, bottom plates joined on Metal5
-    foreach {x y_tab} {46.0 22.2 56.0 22.2} {
-        square m5 $x 17.0 3.6
-        square mimcap $x 17.0 3.0
-        square mimcc $x 17.0 2.8
-        square m6 $x 17.0 2.8
-        rect m6 [expr {$x - 0.82}] 19.0 [expr {$x + 0.82}] [expr {$y_tab + 0.8}]
-        square m5 $x $y_tab 0.6
-        square v5 $x $y_tab 0.31
-        square v4 $x $y_tab 0.2
-        square m4 $x $y_tab 0.25
-        via 3 $x $y_tab
-    }
-    rect m3 46.0 22.05 50.43 22.35
-    rect m3 53.13 22.05 56.0 22.35
-    rect m5 49.6 16.5 52.4 17.5
-    square v4 51.0 17.0 0.2
-    square m4 51.0 17.0 0.25
-    square v3 51.0 17.0 0.15
-    rect m3 50.85 [expr {[dict get $track average] - 0.2}] 51.15 17.25
-    square v2 51.0 [dict get $track average] 0.1
-
-    # TRACKS
-    set spans {vref {37.64 40.0} ib {-2.0 12.38} reference {13.57 36.95} sense {19.74 31.65}
-        cmc {16.06 40.0} follow {26.29 35.65} bias_p {5.02 12.38} source_a {5.72 30.27}
-        source_b {13.57 68.28} average {-0.28 51.0}}
-    foreach {net span} $spans {
-        set y [dict get $track $net]
-        rect m2 [expr {[lindex $span 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $span 1] + 0.2}] [expr {$y + 0.15}]
-    }
-
-    # GUARD RINGS
-    # Contacted along three sides. The side facing the channel is contacted only between the
-    # Metal1 stubs that cross it, often enough to stay within 6 um of a contact.
-    foreach {tap contact x1 y1 x2 y2} [list psd psc -1.5 $y_vss 40.0 3.4 nsd nsc -0.8 11.8 35.6 $y_vdd] {
-        set channel_side [expr {$tap eq "psd" ? $y2 : $y1}]
-        set rail_side [expr {$tap eq "psd" ? $y1 : $y2}]
-        rect $tap [expr {$x1 - 0.2}] [expr {$channel_side - 0.2}] [expr {$x2 + 0.2}] [expr {$channel_side + 0.2}]
-        rect $tap [expr {$x1 - 0.2}] [expr {$rail_side - 0.2}] [expr {$x2 + 0.2}] [expr {$rail_side + 0.2}]
-        rect $contact $x1 [expr {$rail_side - 0.08}] $x2 [expr {$rail_side + 0.08}]
-        foreach x [list $x1 $x2] {
-            rect $tap [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-            rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
-            rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.25}]
-        }
-    }
-    rect nwell -1.3 11.3 36.1 [expr {$y_vdd + 0.7}]
-    foreach {contact y xs} {psc 3.4 {2.5 11.2 16.5 22.0 27.5 32.0} nsc 11.8 {3.0 11.1 14.8 19.7 26.94 33.5}} {
-        foreach x $xs {
-            square $contact $x $y 0.08
-            square m1 $x $y 0.18
-        }
-    }
-
-    # PORTS
-    pin vdd m1 -1.0 [expr {$y_vdd - 0.4}] 39.0 [expr {$y_vdd + 0.4}]
-    pin vss m1 -1.7 [expr {$y_vss - 0.4}] 40.2 [expr {$y_vss + 0.4}]
-    pin lsp m3 50.13 -4.2 50.43 22.35
-    pin lsn m3 53.13 -6.7 53.43 22.35
-    pin vref m2 39.0 [expr {[dict get $track vref] - 0.15}] 40.2 [expr {[dict get $track vref] + 0.15}]
-    pin cmc m2 39.0 [expr {[dict get $track cmc] - 0.15}] 40.2 [expr {[dict get $track cmc] + 0.15}]
-    pin ib m2 -2.2 [expr {[dict get $track ib] - 0.15}] -1.0 [expr {[dict get $track ib] + 0.15}]
-
-    save lna_cmfb
-    gds write lna_cmfb.gds
-}
-
-# OTA OF THE LNA
-# Drawn from the lna_ota schematic as of commit 44aba17, in the style of lna_cmfb: NMOS along y = 0,
-# PMOS in one well above, every net of the two rows on its own Metal2 track in the channel between
-# them. Multiplied devices are split into fingers, which LVS merges again. The NMOS pair sits in
-# the middle of its row and the PMOS pair at the end of its row, each laid ABBA ABBA or ABBA
-# between dummies. The PMOS pair takes its gates from the top, where sump and summ enter, so the
-# summing nodes never reach the channel that carries the outputs.
-
-# One row of fingers from x0. Each entry is: w l drain gate source, with a gate of "-" for a
-# dummy. Stubs are recorded for the crossing check.
-proc ota_row {type x0 y devices track rail {far_gates {}}} {
-    global stubs
+# Stubs of one row of fingers from x0, each as x, y at the device and net. A device entry is: w l
+# drain gate source, with a gate of "-" for a dummy. Far gates and rail terminals take no stub.
+proc row_stubs {type x0 y devices far_gates} {
+    set rail_net [expr {$type eq "n" ? "vss" : "vdd"}]
+    set stubs {}
     set x $x0
     foreach {w l drain gate source} $devices {
         set length [expr {$l + 0.68}]
-        set xs [expr {$x + 0.15}]
-        set xd [expr {$x + $length - 0.15}]
-        set xg [expr {$x + 0.34 + $l / 2.0}]
-        set inward [expr {$type eq "n" ? 1 : -1}]
-        set y_body [expr {$type eq "n" ? $y + $w - 0.1 : $y + 0.1}]
-        if {$gate eq "-"} {
-            mos_dummy $type $x $y $w $l $rail
-        } elseif {[lsearch $far_gates $gate] >= 0} {
-            mos $type $x $y $w $l 1
-        } else {
-            mos $type $x $y $w $l
-            set y_pad [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
-            tap $xg $y_pad [dict get $track $gate]
-            lappend stubs [list $type $xg $y_pad [dict get $track $gate] $gate]
-        }
         if {$gate ne "-"} {
-            foreach xc [list $xs $xd] net [list $source $drain] {
-                if {$net eq "vss" || $net eq "vdd"} {
-                    wire $xc [expr {$y + $w / 2.0}] $rail
-                } else {
-                    tap $xc $y_body [dict get $track $net]
-                    lappend stubs [list $type $xc $y_body [dict get $track $net] $net]
-                }
+            set y_body [expr {$type eq "n" ? $y + $w - 0.1 : $y + 0.1}]
+            if {$gate ni $far_gates} {
+                set y_pad [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
+                lappend stubs [list [expr {$x + 0.34 + $l / 2.0}] $y_pad $gate]
+            }
+            foreach xc [list [expr {$x + 0.15}] [expr {$x + $length - 0.15}]] net [list $source $drain] {
+                if {$net ne $rail_net} {lappend stubs [list $xc $y_body $net]}
             }
         }
         set x [expr {$x + $length + 1.0}]
     }
-    return $x
+    return $stubs
 }
 
-# A Metal1 stub from one row must not run into a stub of another net from the other row. Two
-# stubs of one net that land side by side on their track are joined into one contact.
-proc check_stubs {} {
-    global stubs
-    foreach a $stubs {
-        foreach b $stubs {
-            lassign $a type_a x_a y1_a y2_a net_a
-            lassign $b type_b x_b y1_b y2_b net_b
-            if {$type_a ne "n" || $type_b ne "p" || abs($x_a - $x_b) >= 0.45} continue
-            if {$net_a eq $net_b} {
-                rect m1 [expr {min($x_a, $x_b) - 0.15}] [expr {$y2_a - 0.15}] [expr {max($x_a, $x_b) + 0.15}] [expr {$y2_a + 0.15}]
-                rect v1 [expr {min($x_a, $x_b) - 0.1}] [expr {$y2_a - 0.1}] [expr {max($x_a, $x_b) + 0.1}] [expr {$y2_a + 0.1}]
-            } elseif {max($y1_a, $y2_a) + 0.3 > min($y1_b, $y2_b)} {
-                error "stubs of $net_a and $net_b cross at x = $x_a"
+# Draws one row and its stubs, and returns the end of the row and the far gate contacts
+proc row {type x0 y devices track y_rail far_gates} {
+    set rail_net [expr {$type eq "n" ? "vss" : "vdd"}]
+    set far {}
+    set x $x0
+    foreach {w l drain gate source} $devices {
+        set length [expr {$l + 0.68}]
+        if {$gate eq "-"} {
+            mos_dummy $type $x $y $w $l $y_rail
+        } else {
+            set is_far [expr {$gate in $far_gates}]
+            mos $type $x $y $w $l $is_far
+            if {$is_far} {
+                lappend far [list [expr {$x + 0.34 + $l / 2.0}] [expr {$y + $w + 0.45}] $gate]
+            }
+            foreach xc [list [expr {$x + 0.15}] [expr {$x + $length - 0.15}]] net [list $source $drain] {
+                if {$net eq $rail_net} {wire $xc [expr {$y + $w / 2.0}] $y_rail}
             }
         }
+        set x [expr {$x + $length + 1.0}]
     }
+    foreach stub [row_stubs $type $x0 $y $devices $far_gates] {
+        lassign $stub xs ys net
+        tap $xs $ys [dict get $track $net]
+    }
+    return [list $x $far]
+}
+
+# A Metal1 stub from one row must not run beside a stub of another net from the other row, so the
+# PMOS row is shifted until none does
+proc clear_shift {nstubs pmos yp track far_gates} {
+    for {set k 0} {$k < 200} {incr k} {
+        set x0 [expr {$k * 0.025}]
+        set clear 1
+        foreach b [row_stubs p $x0 $yp $pmos $far_gates] {
+            foreach a $nstubs {
+                if {abs([lindex $a 0] - [lindex $b 0]) < 0.5 && [lindex $a 2] ne [lindex $b 2]
+                        && [dict get $track [lindex $a 2]] + 0.3 > [dict get $track [lindex $b 2]]} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} break
+        }
+        if {$clear} {return $x0}
+    }
+    error "no shift of the PMOS row clears its stubs"
 }
 
 # Contacts along the channel side of a guard ring, between the stubs that cross it
-proc ring_contacts {contact y x1 x2} {
-    global stubs
+proc ring_contacts {contact y x1 x2 xs_stub} {
     set placed {}
     set last -100.0
     for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.05}]} {
         set free 1
-        foreach stub $stubs {
-            if {abs([lindex $stub 1] - $x) < 0.6} {set free 0; break}
+        foreach xs $xs_stub {
+            if {abs($xs - $x) < 0.6} {set free 0; break}
         }
         if {$free && $x - $last >= 4.0} {
             square $contact $x $y 0.08
@@ -625,7 +490,7 @@ proc ring_contacts {contact y x1 x2} {
     return $placed
 }
 
-proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y} {
+proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y xs_stub} {
     rect $tap [expr {$x1 - 0.2}] [expr {$channel_y - 0.2}] [expr {$x2 + 0.2}] [expr {$channel_y + 0.2}]
     rect $tap [expr {$x1 - 0.2}] [expr {$rail_y - 0.2}] [expr {$x2 + 0.2}] [expr {$rail_y + 0.2}]
     rect $contact $x1 [expr {$rail_y - 0.08}] $x2 [expr {$rail_y + 0.08}]
@@ -634,128 +499,309 @@ proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y} {
         rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.3}] [expr {$x + 0.08}] [expr {$y2 - 0.3}]
         rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 - 0.25}]
     }
-    return [ring_contacts $contact $channel_y [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]]
+    return [ring_contacts $contact $channel_y [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $xs_stub]
 }
 
-proc lna_ota {} {
-    global stubs
-    set stubs {}
-    file delete -force lna_ota.mag lna_ota.gds
-    load lna_ota
-    box values 0 0 0 0
+# Both rows with their tracks, guard rings and rails. names lists the tracks from the bottom, "-"
+# for a grounded shield. extra gives points outside the rows that a track must reach, as net x.
+# Returns a dict of the geometry that the cell needs for its own wiring.
+proc two_rows {nmos pmos names far_gates extra} {
+    set w_n 0
+    foreach {w l drain gate source} $nmos {set w_n [expr {max($w_n, $w)}]}
+    set w_p 0
+    foreach {w l drain gate source} $pmos {set w_p [expr {max($w_p, $w)}]}
 
     # TRACKS
-    # Nets of the NMOS row lowest, of the PMOS row highest, shared ones between. The pair gates
-    # take the lowest tracks, each between grounded tracks so that both see the same neighbours,
-    # and the outputs sit mid-channel.
-    set names {gnp gnm tail_n ib stack bias_cascode bias_top fold_p fold_m boost_p boost_m outp outn
-        bias_p load_p load_m cmc tail_p}
-    set shield_ys {11.9 13.5 15.1}
-    set track {gnp 12.7 gnm 14.3}
-    set k 5
-    foreach net [lrange $names 2 end] {
-        dict set track $net [expr {11.9 + 0.8 * $k}]
-        incr k
-    }
-    set y_vss -0.8
-    set yp 26.7
-    set y_vdd [expr {$yp + 12.0}]
-
-    # NMOS ROW
-    set tail {4 2 tail_n ib vss}
-    set nmos [list 4 2 vss - vss {*}[lrepeat 8 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
-        2 2 bias_top ib vss {*}[lrepeat 9 {*}$tail] 4 2 vss - vss \
-        1 2 bias_cascode bias_cascode stack 1 1 stack stack vss]
-    set pair_p {10 1 fold_p gnp tail_n}
-    set pair_m {10 1 fold_m gnm tail_n}
-    lappend nmos 10 1 vss - vss {*}$pair_p {*}$pair_m {*}$pair_m {*}$pair_p {*}$pair_p {*}$pair_m \
-        {*}$pair_m {*}$pair_p 10 1 vss - vss
-    set cascode_p {5 2 outp boost_p fold_p}
-    set cascode_m {5 2 outn boost_m fold_m}
-    lappend nmos 5 2 vss - vss {*}$cascode_p {*}$cascode_m {*}$cascode_m {*}$cascode_p 5 2 vss - vss \
-        1 2 boost_p fold_p vss 1 2 boost_m fold_m vss
-    set x_n [ota_row n 0.0 0 $nmos $track $y_vss]
-
-    # PMOS ROW
-    set tail {8 2 tail_p bias_p vdd}
-    set load_p {8 2 load_p bias_p vdd}
-    set load_m {8 2 load_m bias_p vdd}
-    set trim_p {4 2 load_p cmc vdd}
-    set trim_m {4 2 load_m cmc vdd}
-    set pmos [list 8 2 vdd - vdd {*}[lrepeat 3 {*}$tail] 4 2 bias_p bias_p vdd 2 2 bias_cascode bias_p vdd \
-        {*}[lrepeat 4 {*}$tail] 8 2 vdd - vdd 4 2 boost_p bias_p vdd 4 2 boost_m bias_p vdd 4 2 vdd - vdd \
-        {*}$load_p {*}$load_m {*}$load_m {*}$load_p {*}$trim_p {*}$trim_m {*}$trim_m {*}$trim_p \
-        {*}$trim_p {*}$trim_m 4 2 vdd - vdd 0.5 3 bias_top bias_top vdd \
-        10 1 vdd - vdd 10 1 outp bias_top load_p 10 1 outn bias_top load_m 10 1 vdd - vdd]
-    # The PMOS row is shifted until no stub of it meets a stub of the NMOS row
-    set x0 0.875
-    set x_pair $x0
-    foreach {w l drain gate source} $pmos {set x_pair [expr {$x_pair + $l + 1.68}]}
-    set input_p {10 0.35 fold_p sump tail_p}
-    set input_m {10 0.35 fold_m summ tail_p}
-    lappend pmos 10 0.35 vdd - vdd {*}$input_p {*}$input_m {*}$input_m {*}$input_p 10 0.35 vdd - vdd
-    set x_p [ota_row p $x0 $yp $pmos $track $y_vdd {sump summ}]
-
-    # Pair gates from the top: the inner fingers (summ) join on Metal2, the outer ones (sump) on
-    # Metal3 above them
-    set y_gate [expr {$yp + 10.45}]
-    set x_gates {}
-    foreach finger {1 2 3 4} {
-        lappend x_gates [expr {$x_pair + $finger * 2.03 + 0.515}]
-    }
-    set y_in [expr {$y_vdd + 1.2}]
-    foreach x $x_gates {
-        square v1 $x $y_gate 0.1
-        rect m2 [expr {$x - 0.15}] [expr {$y_gate - 0.2}] [expr {$x + 0.15}] [expr {$y_in + 0.25}]
-    }
-    lassign $x_gates x1 x2 x3 x4
-    pin summ m2 [expr {$x2 - 0.15}] [expr {$y_in - 0.15}] [expr {$x3 + 0.15}] [expr {$y_in + 0.15}]
-    foreach x [list $x1 $x4] {
-        square v2 $x $y_in 0.1
-        square m3 $x $y_in 0.2
-    }
-    rect m3 [expr {$x1 - 0.15}] [expr {$y_in - 0.15}] [expr {$x4 + 0.15}] [expr {$y_in + 0.15}]
-    pin sump m3 [expr {$x1 - 0.15}] [expr {$y_in + 0.15}] [expr {$x1 + 0.15}] [expr {$y_in + 1.0}]
-
-    check_stubs
-
-    # TRACKS
+    set y_ring_n [expr {$w_n + 1.2}]
+    set y [expr {$y_ring_n + 0.7}]
+    set track {}
+    set shields {}
     foreach net $names {
-        set xs {}
-        foreach stub $stubs {
-            if {[lindex $stub 4] eq $net} {lappend xs [lindex $stub 1]}
+        if {$net eq "-"} {lappend shields $y} else {dict set track $net $y}
+        set y [expr {$y + 0.8}]
+    }
+    set yp [expr {$y + 1.1}]
+    set y_vss -0.8
+    set y_vdd [expr {$yp + $w_p + 2.0}]
+
+    # ROWS
+    set nstubs [row_stubs n 0.0 0 $nmos {}]
+    set x0 [clear_shift $nstubs $pmos $yp $track $far_gates]
+    set pstubs [row_stubs p $x0 $yp $pmos $far_gates]
+    set x_n [lindex [row n 0.0 0 $nmos $track $y_vss {}] 0]
+    lassign [row p $x0 $yp $pmos $track $y_vdd $far_gates] x_p far
+
+    # Two stubs of one net that land side by side on their track are joined into one contact
+    foreach a $nstubs {
+        foreach b $pstubs {
+            lassign $a x_a y_a net_a
+            lassign $b x_b y_b net_b
+            if {$net_a ne $net_b || abs($x_a - $x_b) >= 0.5} continue
+            set y [dict get $track $net_a]
+            rect m1 [expr {min($x_a, $x_b) - 0.15}] [expr {$y - 0.15}] [expr {max($x_a, $x_b) + 0.15}] [expr {$y + 0.15}]
+            rect v1 [expr {min($x_a, $x_b) - 0.1}] [expr {$y - 0.1}] [expr {max($x_a, $x_b) + 0.1}] [expr {$y + 0.1}]
         }
+    }
+
+    # Metal2 over the span of each track's stubs and extra points
+    set span {}
+    foreach stub [concat $nstubs $pstubs] {
+        dict lappend span [lindex $stub 2] [lindex $stub 0]
+    }
+    foreach {net x} $extra {dict lappend span $net $x}
+    set x_left 0.0
+    set x_right [expr {max($x_n, $x_p)}]
+    dict for {net xs} $span {
         set xs [lsort -real $xs]
         set y [dict get $track $net]
-        set x1 [expr {[lindex $xs 0] - 0.2}]
-        set x2 [expr {[lindex $xs end] + 0.2}]
-        if {$net eq "ib"} {set x1 -3.0}
-        if {$net in {outp outn cmc}} {set x2 [expr {max($x_n, $x_p) + 2.0}]}
-        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-        if {$net in {gnp gnm ib}} {pin $net m2 $x1 [expr {$y - 0.15}] [expr {$x1 + 1.0}] [expr {$y + 0.15}]}
-        if {$net eq "gnp"} {set x_shield [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}]]}
-        if {$net in {outp outn cmc}} {pin $net m2 [expr {$x2 - 1.0}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+        dict set ends $net [list [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
     }
 
-    # RAILS AND GUARD RINGS
-    set x_right [expr {max($x_n, $x_p)}]
-    set contacts [guard_ring psd psc -1.0 $y_vss $x_n 11.2 11.2 $y_vss]
-    lassign $x_shield x1 x2
-    foreach y $shield_ys {
-        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    # GUARD RINGS
+    # The channel side is contacted only between the stubs that cross it. Shield tracks are tied
+    # to the NMOS ring at those contacts.
+    foreach type {n p} stubs [list $nstubs $pstubs] {
+        set xs_stub($type) {}
+        foreach stub $stubs {lappend xs_stub($type) [lindex $stub 0]}
     }
-    foreach x $contacts {
-        if {$x < $x1 || $x > $x2} continue
-        wire $x 11.2 [expr {[lindex $shield_ys end] + 0.15}]
-        foreach y $shield_ys {
-            square m1 $x $y 0.15
-            square v1 $x $y 0.1
+    set contacts [guard_ring psd psc -1.0 $y_vss $x_n $y_ring_n $y_ring_n $y_vss $xs_stub(n)]
+    if {[llength $shields]} {
+        foreach y $shields {
+            rect m2 -1.0 [expr {$y - 0.15}] $x_right [expr {$y + 0.15}]
+        }
+        foreach x $contacts {
+            wire $x $y_ring_n [expr {[lindex $shields end] + 0.15}]
+            foreach y $shields {
+                square m1 $x $y 0.15
+                square v1 $x $y 0.1
+            }
         }
     }
     rect nwell -1.8 [expr {$yp - 1.7}] [expr {$x_p + 0.8}] [expr {$y_vdd + 0.7}]
-    guard_ring nsd nsc -1.0 [expr {$yp - 1.1}] $x_p $y_vdd [expr {$yp - 1.1}] $y_vdd
+    guard_ring nsd nsc -1.0 [expr {$yp - 1.1}] $x_p $y_vdd [expr {$yp - 1.1}] $y_vdd $xs_stub(p)
     pin vss m1 -1.2 [expr {$y_vss - 0.4}] [expr {$x_n + 0.2}] [expr {$y_vss + 0.4}]
     pin vdd m1 -1.2 [expr {$y_vdd - 0.4}] [expr {$x_p + 0.2}] [expr {$y_vdd + 0.4}]
+
+    # FAR GATES
+    # Taken from the top, clear of the channel: the first net joins on Metal2 above the vdd rail,
+    # the second climbs to Metal3 just below that line and joins above it
+    set y_first [expr {$y_vdd + 1.2}]
+    set y_second [expr {$y_vdd + 2.0}]
+    set far_xs {}
+    foreach gate $far {
+        lassign $gate x y net
+        square v1 $x $y 0.1
+        dict lappend far_xs $net $x
+        if {$net eq [lindex $far_gates 0]} {
+            rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y_first + 0.15}]
+        } else {
+            rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y_first - 0.45}]
+            square v2 $x [expr {$y_first - 0.6}] 0.1
+            rect m3 [expr {$x - 0.15}] [expr {$y_first - 0.8}] [expr {$x + 0.15}] [expr {$y_second + 0.15}]
+        }
+    }
+    dict for {net xs} $far_xs {
+        set xs [lsort -real $xs]
+        set layer [expr {$net eq [lindex $far_gates 0] ? "m2" : "m3"}]
+        set y [expr {$net eq [lindex $far_gates 0] ? $y_first : $y_second}]
+        rect $layer [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+        pin $net $layer [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs 0] + 0.15}] [expr {$y + 0.15}]
+    }
+
+    return [dict create track $track ends $ends x_right $x_right y_vss $y_vss y_vdd $y_vdd yp $yp]
+}
+
+# Pin at the left or right end of a track
+proc track_pin {rows net side} {
+    set y [dict get $rows track $net]
+    lassign [dict get $rows ends $net] x1 x2
+    if {$side eq "left"} {
+        rect m2 [expr {$x1 - 2.0}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        pin $net m2 [expr {$x1 - 2.0}] [expr {$y - 0.15}] [expr {$x1 - 1.0}] [expr {$y + 0.15}]
+    } else {
+        set x_end [expr {[dict get $rows x_right] + 2.0}]
+        rect m2 $x1 [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+        pin $net m2 [expr {$x_end - 1.0}] [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+    }
+}
+
+proc read_pcells {} {
+    if {[cellname list exists rppd_92] eq 0} {
+        gds readonly true
+        gds read pcells.gds
+    }
+}
+
+proc place {cell x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+# CMFB OF THE LNA
+proc lna_cmfb {} {
+    file delete -force lna_cmfb.mag lna_cmfb.gds
+    read_pcells
+    load lna_cmfb
+    box values 0 0 0 0
+
+    # NMOS ROW
+    # Followers around the reference follower, their current sources around the ib diode (split
+    # in two), the sense mirror, each group between dummies
+    set follow_p {1 1 vdd outp shift_p}
+    set follow_n {1 1 vdd outn shift_n}
+    set nmos [list 1 1 vss - vss {*}$follow_p 1 1 vdd vref reference {*}$follow_n 1 1 vss - vss \
+        1 2 vss - vss 1 2 shift_p ib vss 1 2 ib ib vss 1 2 reference ib vss 1 2 ib ib vss \
+        1 2 shift_n ib vss 1 2 vss - vss \
+        1 4 vss - vss 1 4 cmc sense vss 1 4 sense sense vss 1 4 follow follow vss 1 4 vss - vss]
+
+    # PMOS ROW
+    # The tails ABBA beside the CMFB output diode, and the sense pair split in two fingers each and
+    # laid ABBA between dummies, so both halves share one centroid
+    set tail_a {1 2 source_a vload vdd}
+    set tail_b {1 2 source_b vload vdd}
+    set sense {4 1 sense average source_a}
+    set follow {4 1 follow reference source_b}
+    set pmos [list 2 2 vdd - vdd {*}$tail_a {*}$tail_b {*}$tail_b {*}$tail_a 1.67 2 cmc cmc vdd 2 2 vdd - vdd \
+        4 1 vdd - vdd {*}$sense {*}$follow {*}$follow {*}$sense 4 1 vdd - vdd]
+
+    # RESISTORS
+    # RA and RB from the follower sources to the average node, RD between the two tails
+    set y_ra -3.0
+    set y_rb -5.0
+    set y_rd -7.0
+    set extra [list average -0.28 shift_p 50.28 average 2.72 shift_n 53.28 source_a 5.72 source_b 26.28]
+    set names {ib outp outn vref vdd shift_p shift_n reference sense cmc follow average vload source_a source_b}
+    set rows [two_rows $nmos $pmos $names {} $extra]
+    set track [dict get $rows track]
+    place rhigh_50 0 $y_ra
+    place rhigh_50 3.0 $y_rb
+    place rhigh_20 6.0 $y_rd
+    foreach {net x} $extra y [list $y_ra $y_ra $y_rb $y_rb $y_rd $y_rd] {
+        riser $x $y [dict get $track $net]
+    }
+
+    # AVERAGING CAPACITORS
+    # Right of the rows. Top plates to shift_p and shift_n through TopVia1 beside the plate, bottom
+    # plates joined on Metal5 and taken down to the average track.
+    set x_caps [expr {[dict get $rows x_right] + 8.0}]
+    set y_cap [expr {[dict get $rows yp] + 3.0}]
+    set y_tab [expr {$y_cap + 5.2}]
+    foreach net {shift_p shift_n} x [list $x_caps [expr {$x_caps + 10.0}]] {
+        square m5 $x $y_cap 3.6
+        square mimcap $x $y_cap 3.0
+        square mimcc $x $y_cap 2.8
+        square m6 $x $y_cap 2.8
+        rect m6 [expr {$x - 0.82}] [expr {$y_cap + 2.0}] [expr {$x + 0.82}] [expr {$y_tab + 0.8}]
+        square m5 $x $y_tab 0.6
+        square v5 $x $y_tab 0.31
+        square v4 $x $y_tab 0.2
+        square m4 $x $y_tab 0.25
+        via 3 $x $y_tab
+        set x_down [expr {$net eq "shift_p" ? $x - 4.5 : $x + 4.5}]
+        rect m3 [expr {min($x, $x_down) - 0.15}] [expr {$y_tab - 0.15}] [expr {max($x, $x_down) + 0.15}] [expr {$y_tab + 0.15}]
+        set y [dict get $track $net]
+        rect m3 [expr {$x_down - 0.15}] [expr {$y - 0.2}] [expr {$x_down + 0.15}] [expr {$y_tab + 0.15}]
+        square v2 $x_down $y 0.1
+        rect m2 [lindex [dict get $rows ends $net] 0] [expr {$y - 0.15}] [expr {$x_down + 0.2}] [expr {$y + 0.15}]
+    }
+    set x_mid [expr {$x_caps + 5.0}]
+    rect m5 [expr {$x_caps + 3.0}] [expr {$y_cap - 0.5}] [expr {$x_caps + 7.0}] [expr {$y_cap + 0.5}]
+    square v4 $x_mid $y_cap 0.2
+    square m4 $x_mid $y_cap 0.25
+    square v3 $x_mid $y_cap 0.15
+    set y [dict get $track average]
+    rect m3 [expr {$x_mid - 0.15}] [expr {$y - 0.2}] [expr {$x_mid + 0.15}] [expr {$y_cap + 0.25}]
+    square v2 $x_mid $y 0.1
+    rect m2 [lindex [dict get $rows ends average] 0] [expr {$y - 0.15}] [expr {$x_mid + 0.2}] [expr {$y + 0.15}]
+
+    # NMOS drains on vdd reach the rail through a Metal3 riser at the left edge
+    set x_vdd -2.6
+    set y [dict get $track vdd]
+    rect m2 [expr {$x_vdd - 0.2}] [expr {$y - 0.15}] [lindex [dict get $rows ends vdd] 0] [expr {$y + 0.15}]
+    riser $x_vdd [dict get $rows y_vdd] $y
+    rect m1 [expr {$x_vdd - 0.2}] [expr {[dict get $rows y_vdd] - 0.4}] -1.2 [expr {[dict get $rows y_vdd] + 0.4}]
+
+    # PORTS
+    foreach net {ib outp outn vref} {track_pin $rows $net left}
+    foreach net {cmc vload} {track_pin $rows $net right}
+
+    save lna_cmfb
+    gds write lna_cmfb.gds
+}
+
+# OTA OF THE LNA
+proc lna_ota {} {
+    file delete -force lna_ota.mag lna_ota.gds
+    read_pcells
+    load lna_ota
+    box values 0 0 0 0
+
+    # NMOS ROW
+    # The tail in eight fingers around the ib mirror, its copies and the replica tail; the pair
+    # ABBA ABBA with the replica pair at its ends; the cascodes ABBA with the replica cascodes at
+    # their ends; the boosters. Each group between dummies.
+    set tail {9 2 tail_n ib vss}
+    set nmos [list 9 2 vss - vss {*}[lrepeat 4 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
+        2 2 replica_tail ib vss 2 2 bias_top ib vss {*}[lrepeat 4 {*}$tail] 9 2 vss - vss]
+    set pair_p {10 1 fold_p gnp tail_n}
+    set pair_m {10 1 fold_m gnm tail_n}
+    lappend nmos 10 1 vss - vss 1.5 1 replica_fold gnp replica_tail {*}$pair_p {*}$pair_m {*}$pair_m \
+        {*}$pair_p {*}$pair_p {*}$pair_m {*}$pair_m {*}$pair_p 1.5 1 replica_fold gnm replica_tail 10 1 vss - vss
+    set cascode_p {8 2 outp boost_p fold_p}
+    set cascode_m {8 2 outn boost_m fold_m}
+    lappend nmos 8 2 vss - vss 0.45 2 vload boost_p replica_fold {*}$cascode_p {*}$cascode_m {*}$cascode_m \
+        {*}$cascode_p 0.45 2 vload boost_m replica_fold 8 2 vss - vss \
+        0.7 2 boost_p fold_p vss 0.7 2 boost_m fold_m vss
+
+    # PMOS ROW
+    # The tail in eight fingers around its mirror diode, the replica tail and the booster sources;
+    # the loads ABBA ABBA around the replica load with the CMFB trim at the ends; the cascodes
+    # ABBA around the replica cascode and the bias_top diode; the input pair ABBA with the replica
+    # pair at its ends
+    set tail {9 2 tail_p bias_p vdd}
+    set pmos [list 9 2 vdd - vdd {*}[lrepeat 4 {*}$tail] 4 2 boost_p bias_p vdd 4 2 bias_p bias_p vdd \
+        2 2 replica_tail_p bias_p vdd 4 2 boost_m bias_p vdd {*}[lrepeat 4 {*}$tail] 9 2 vdd - vdd]
+    set load_p {1.75 2 load_p vload vdd}
+    set load_m {1.75 2 load_m vload vdd}
+    set loads [list {*}$load_p {*}$load_m {*}$load_m {*}$load_p]
+    lappend pmos 4 2 vdd - vdd 4 2 load_p cmc vdd {*}$loads {*}$loads 1 2 replica_load vload vdd \
+        {*}$loads {*}$loads 4 2 load_m cmc vdd 4 2 vdd - vdd
+    lappend pmos 5 1 vdd - vdd 5 1 outp bias_top load_p 5 1 outn bias_top load_m \
+        0.56 1 vload bias_top replica_load 2 1 bias_top bias_top top_drop \
+        5 1 outn bias_top load_m 5 1 outp bias_top load_p 5 1 vdd - vdd
+    set input_p {10 0.35 fold_p sump tail_p}
+    set input_m {10 0.35 fold_m summ tail_p}
+    lappend pmos 10 0.35 vdd - vdd 0.56 0.35 replica_fold sump replica_tail_p {*}$input_p {*}$input_m \
+        {*}$input_m {*}$input_p 0.56 0.35 replica_fold summ replica_tail_p 10 0.35 vdd - vdd
+
+    # RESISTOR
+    # RT in five series pieces laid as a meander below the NMOS row
+    set pieces 5
+    set y_rt -2.6
+    set pitch 1.7
+    set x_end [expr {92.0 + 0.28}]
+    set names {- gnp - gnm - ib tail_n replica_tail fold_p fold_m boost_p boost_m replica_fold outp outn
+        vload bias_p bias_top load_p load_m cmc tail_p replica_tail_p replica_load top_drop}
+    set rows [two_rows $nmos $pmos $names {summ sump} [list top_drop $x_end]]
+    set track [dict get $rows track]
+    for {set k 0} {$k < $pieces} {incr k} {
+        set y [expr {$y_rt - $pitch * $k}]
+        place rppd_92 0 $y
+        if {$k > 0} {
+            set x [expr {$k % 2 ? $x_end : -0.28}]
+            wire $x $y [expr {$y + $pitch}]
+        }
+    }
+    riser $x_end [expr {$y_rt - $pitch * ($pieces - 1)}] [dict get $track top_drop]
+    set y_vdd [dict get $rows y_vdd]
+    riser -0.28 $y_rt $y_vdd
+    square m2 -0.28 $y_vdd 0.2
+    square v1 -0.28 $y_vdd 0.1
+
+    # PORTS
+    foreach net {gnp gnm ib} {track_pin $rows $net left}
+    foreach net {outp outn cmc vload} {track_pin $rows $net right}
 
     save lna_ota
     gds write lna_ota.gds
