@@ -752,7 +752,7 @@ proc lna_ota {} {
     set cascode_m {8 2 outn boost_m fold_m}
     lappend nmos 8 2 vss - vss 0.45 2 vload boost_p replica_fold {*}$cascode_p {*}$cascode_m {*}$cascode_m \
         {*}$cascode_p 0.45 2 vload boost_m replica_fold 8 2 vss - vss \
-        0.7 2 boost_p fold_p vss 0.7 2 boost_m fold_m vss
+        0.7 2 boost_p fold_p vss 0.7 2 boost_m fold_m vss 0.7 2 vss - vss
 
     # PMOS ROW
     # The tail in eight fingers around its mirror diode, the replica tail and the booster sources;
@@ -775,8 +775,9 @@ proc lna_ota {} {
     lappend pmos 10 0.35 vdd - vdd 0.56 0.35 replica_fold sump replica_tail_p {*}$input_p {*}$input_m \
         {*}$input_m {*}$input_p 0.56 0.35 replica_fold summ replica_tail_p 10 0.35 vdd - vdd
 
-    # RESISTOR
-    # RT in five series pieces laid as a meander below the NMOS row
+    # RESISTOR AND TRACKS
+    # RT in five series pieces laid as a meander below the NMOS row. The pair gates take the lowest
+    # tracks, each between grounded tracks so that both see the same neighbours.
     set pieces 5
     set y_rt -2.6
     set pitch 1.7
