@@ -398,6 +398,12 @@ proc mos_dummy {type x y w l y_rail} {
     rect m1 $xg [expr {$yc - 0.15}] $xd [expr {$yc + 0.25}]
 }
 
+# Fingers with their source on a rail sit closer, because the rail contact leaves room for the
+# guard ring contacts beside it
+proc gap {source} {
+    expr {$source in {vss vdd} ? 0.6 : 1.0}
+}
+
 # Stubs of one row of fingers from x0, each as x, y at the device and net. A device entry is: w l
 # drain gate source, with a gate of "-" for a dummy. Far gates and rail terminals take no stub.
 proc row_stubs {type x0 y devices far_gates} {
@@ -416,7 +422,7 @@ proc row_stubs {type x0 y devices far_gates} {
                 if {$net ne $rail_net} {lappend stubs [list $xc $y_body $net]}
             }
         }
-        set x [expr {$x + $length + 1.0}]
+        set x [expr {$x + $length + [gap $source]}]
     }
     return $stubs
 }
@@ -440,7 +446,7 @@ proc row {type x0 y devices track y_rail far_gates} {
                 if {$net eq $rail_net} {wire $xc [expr {$y + $w / 2.0}] $y_rail}
             }
         }
-        set x [expr {$x + $length + 1.0}]
+        set x [expr {$x + $length + [gap $source]}]
     }
     foreach stub [row_stubs $type $x0 $y $devices $far_gates] {
         lassign $stub xs ys net
@@ -477,7 +483,7 @@ proc ring_contacts {contact y x1 x2 xs_stub} {
     for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.05}]} {
         set free 1
         foreach xs $xs_stub {
-            if {abs($xs - $x) < 0.6} {set free 0; break}
+            if {abs($xs - $x) < 0.55} {set free 0; break}
         }
         if {$free && $x - $last >= 4.0} {
             square $contact $x $y 0.08
@@ -504,31 +510,32 @@ proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y xs_stub} {
 
 # Both rows with their tracks, guard rings and rails. names lists the tracks from the bottom, "-"
 # for a grounded shield. extra gives points outside the rows that a track must reach, as net x.
-# Returns a dict of the geometry that the cell needs for its own wiring.
-proc two_rows {nmos pmos names far_gates extra} {
+# The block starts at y0, and only a block with labelled set labels its rails. Returns a dict of
+# the geometry that the cell needs for its own wiring.
+proc two_rows {nmos pmos names far_gates extra {y0 0.0} {labelled 1}} {
     set w_n 0
     foreach {w l drain gate source} $nmos {set w_n [expr {max($w_n, $w)}]}
     set w_p 0
     foreach {w l drain gate source} $pmos {set w_p [expr {max($w_p, $w)}]}
 
     # TRACKS
-    set y_ring_n [expr {$w_n + 1.2}]
+    set y_ring_n [expr {$y0 + $w_n + 1.2}]
     set y [expr {$y_ring_n + 0.7}]
     set track {}
     set shields {}
     foreach net $names {
         if {$net eq "-"} {lappend shields $y} else {dict set track $net $y}
-        set y [expr {$y + 0.8}]
+        set y [expr {$y + 0.6}]
     }
-    set yp [expr {$y + 1.1}]
-    set y_vss -0.8
+    set yp [expr {$y + 1.3}]
+    set y_vss [expr {$y0 - 0.8}]
     set y_vdd [expr {$yp + $w_p + 2.0}]
 
     # ROWS
-    set nstubs [row_stubs n 0.0 0 $nmos {}]
+    set nstubs [row_stubs n 0.0 $y0 $nmos {}]
     set x0 [clear_shift $nstubs $pmos $yp $track $far_gates]
     set pstubs [row_stubs p $x0 $yp $pmos $far_gates]
-    set x_n [lindex [row n 0.0 0 $nmos $track $y_vss {}] 0]
+    set x_n [lindex [row n 0.0 $y0 $nmos $track $y_vss {}] 0]
     lassign [row p $x0 $yp $pmos $track $y_vdd $far_gates] x_p far
 
     # Two stubs of one net that land side by side on their track are joined into one contact
@@ -580,8 +587,13 @@ proc two_rows {nmos pmos names far_gates extra} {
     }
     rect nwell -1.8 [expr {$yp - 1.7}] [expr {$x_p + 0.8}] [expr {$y_vdd + 0.7}]
     guard_ring nsd nsc -1.0 [expr {$yp - 1.1}] $x_p $y_vdd [expr {$yp - 1.1}] $y_vdd $xs_stub(p)
-    pin vss m1 -1.2 [expr {$y_vss - 0.4}] [expr {$x_n + 0.2}] [expr {$y_vss + 0.4}]
-    pin vdd m1 -1.2 [expr {$y_vdd - 0.4}] [expr {$x_p + 0.2}] [expr {$y_vdd + 0.4}]
+    foreach net {vss vdd} y [list $y_vss $y_vdd] x2 [list $x_n $x_p] {
+        if {$labelled} {
+            pin $net m1 -1.2 [expr {$y - 0.4}] [expr {$x2 + 0.2}] [expr {$y + 0.4}]
+        } else {
+            rect m1 -1.2 [expr {$y - 0.4}] [expr {$x2 + 0.2}] [expr {$y + 0.4}]
+        }
+    }
 
     # FAR GATES
     # Taken from the top, clear of the channel: the first net joins on Metal2 above the vdd rail,
@@ -609,7 +621,7 @@ proc two_rows {nmos pmos names far_gates extra} {
         pin $net $layer [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs 0] + 0.15}] [expr {$y + 0.15}]
     }
 
-    return [dict create track $track ends $ends x_right $x_right y_vss $y_vss y_vdd $y_vdd yp $yp]
+    return [dict create track $track ends $ends x_n $x_n x_right $x_right y_vss $y_vss y_vdd $y_vdd yp $yp]
 }
 
 # Pin at the left or right end of a track
@@ -646,13 +658,13 @@ proc lna_cmfb {} {
     box values 0 0 0 0
 
     # NMOS ROW
-    # Followers around the reference follower, their current sources around the ib diode (split
-    # in two), the sense mirror, each group between dummies
+    # Followers around the reference follower, their current sources beside the ib diode, the
+    # sense mirror, each group between dummies
     set follow_p {1 1 vdd outp shift_p}
     set follow_n {1 1 vdd outn shift_n}
     set nmos [list 1 1 vss - vss {*}$follow_p 1 1 vdd vref reference {*}$follow_n 1 1 vss - vss \
-        1 2 vss - vss 1 2 shift_p ib vss 1 2 ib ib vss 1 2 reference ib vss 1 2 ib ib vss \
-        1 2 shift_n ib vss 1 2 vss - vss \
+        1 2 vss - vss 1 2 shift_p ib vss 1 2 reference ib vss 2 2 ib ib vss 1 2 shift_n ib vss \
+        1 2 vss - vss \
         1 4 vss - vss 1 4 cmc sense vss 1 4 sense sense vss 1 4 follow follow vss 1 4 vss - vss]
 
     # PMOS ROW
@@ -737,72 +749,109 @@ proc lna_ota {} {
     load lna_ota
     box values 0 0 0 0
 
-    # NMOS ROW
-    # The tail in eight fingers around the ib mirror, its copies and the replica tail; the pair
-    # ABBA ABBA with the replica pair at its ends; the cascodes ABBA with the replica cascodes at
-    # their ends; the boosters. Each group between dummies.
-    set tail {9 2 tail_n ib vss}
-    set nmos [list 9 2 vss - vss {*}[lrepeat 4 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
-        2 2 replica_tail ib vss 2 2 bias_top ib vss {*}[lrepeat 4 {*}$tail] 9 2 vss - vss]
+    # BIAS BLOCK
+    # Every mirror finger has the width of the unit it copies, because at low overdrive the kit's
+    # narrow-width effect doubles the current per micron between 2 um and 9 um fingers. The tails
+    # take the lower block: each tail in 36 fingers, half on each side of the devices that share
+    # its gate, between dummies.
+    set tail {2 2 tail_n ib vss}
+    set nmos [list 2 2 vss - vss {*}[lrepeat 18 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
+        2 2 replica_tail ib vss 2 2 bias_top ib vss {*}[lrepeat 18 {*}$tail] 2 2 vss - vss]
+    set tail {2 2 tail_p bias_p vdd}
+    set pmos [list 2 2 vdd - vdd {*}[lrepeat 18 {*}$tail] 4 2 boost_p bias_p vdd 4 2 bias_p bias_p vdd \
+        2 2 replica_tail_p bias_p vdd 4 2 boost_m bias_p vdd {*}[lrepeat 18 {*}$tail] 2 2 vdd - vdd]
+    set names {ib tail_n replica_tail bias_top bias_p boost_p boost_m tail_p replica_tail_p}
+    set bias [two_rows $nmos $pmos $names {} {}]
+
+    # SIGNAL BLOCK
+    # NMOS: the pair ABBA ABBA with the replica pair at its ends, the cascodes ABBA with the replica
+    # cascodes at their ends, the boosters, each group between dummies. PMOS: the loads ABBA around
+    # the replica load with the CMFB trim at the ends, the cascodes on either side of the replica
+    # cascode and the bias_top diode, and the input pair ABBA with the replica pair at its ends.
     set pair_p {10 1 fold_p gnp tail_n}
     set pair_m {10 1 fold_m gnm tail_n}
-    lappend nmos 10 1 vss - vss 1.5 1 replica_fold gnp replica_tail {*}$pair_p {*}$pair_m {*}$pair_m \
-        {*}$pair_p {*}$pair_p {*}$pair_m {*}$pair_m {*}$pair_p 1.5 1 replica_fold gnm replica_tail 10 1 vss - vss
+    set nmos [list 10 1 vss - vss 1.5 1 replica_fold gnp replica_tail {*}$pair_p {*}$pair_m {*}$pair_m \
+        {*}$pair_p {*}$pair_p {*}$pair_m {*}$pair_m {*}$pair_p 1.5 1 replica_fold gnm replica_tail 10 1 vss - vss]
     set cascode_p {8 2 outp boost_p fold_p}
     set cascode_m {8 2 outn boost_m fold_m}
     lappend nmos 8 2 vss - vss 0.45 2 vload boost_p replica_fold {*}$cascode_p {*}$cascode_m {*}$cascode_m \
         {*}$cascode_p 0.45 2 vload boost_m replica_fold 8 2 vss - vss \
         0.7 2 boost_p fold_p vss 0.7 2 boost_m fold_m vss 0.7 2 vss - vss
-
-    # PMOS ROW
-    # The tail in eight fingers around its mirror diode, the replica tail and the booster sources;
-    # the loads ABBA ABBA around the replica load with the CMFB trim at the ends; the cascodes
-    # ABBA around the replica cascode and the bias_top diode; the input pair ABBA with the replica
-    # pair at its ends
-    set tail {9 2 tail_p bias_p vdd}
-    set pmos [list 9 2 vdd - vdd {*}[lrepeat 4 {*}$tail] 4 2 boost_p bias_p vdd 4 2 bias_p bias_p vdd \
-        2 2 replica_tail_p bias_p vdd 4 2 boost_m bias_p vdd {*}[lrepeat 4 {*}$tail] 9 2 vdd - vdd]
-    set load_p {1.75 2 load_p vload vdd}
-    set load_m {1.75 2 load_m vload vdd}
+    set load_p {1 2 load_p vload vdd}
+    set load_m {1 2 load_m vload vdd}
     set loads [list {*}$load_p {*}$load_m {*}$load_m {*}$load_p]
-    lappend pmos 4 2 vdd - vdd 4 2 load_p cmc vdd {*}$loads {*}$loads 1 2 replica_load vload vdd \
-        {*}$loads {*}$loads 4 2 load_m cmc vdd 4 2 vdd - vdd
-    lappend pmos 5 1 vdd - vdd 5 1 outp bias_top load_p 5 1 outn bias_top load_m \
-        0.56 1 vload bias_top replica_load 2 1 bias_top bias_top top_drop \
-        5 1 outn bias_top load_m 5 1 outp bias_top load_p 5 1 vdd - vdd
+    set pmos [list 4 2 vdd - vdd 4 2 load_p cmc vdd {*}[lrepeat 3 {*}$loads] {*}$load_p {*}$load_m \
+        1 2 replica_load vload vdd {*}$load_m {*}$load_p {*}[lrepeat 3 {*}$loads] 4 2 load_m cmc vdd 4 2 vdd - vdd]
+    lappend pmos 10 1 vdd - vdd 10 1 outp bias_top load_p 0.56 1 vload bias_top replica_load \
+        2 1 bias_top bias_top top_drop 10 1 outn bias_top load_m 10 1 vdd - vdd
     set input_p {10 0.35 fold_p sump tail_p}
     set input_m {10 0.35 fold_m summ tail_p}
     lappend pmos 10 0.35 vdd - vdd 0.56 0.35 replica_fold sump replica_tail_p {*}$input_p {*}$input_m \
         {*}$input_m {*}$input_p 0.56 0.35 replica_fold summ replica_tail_p 10 0.35 vdd - vdd
 
-    # RESISTOR AND TRACKS
-    # RT in five series pieces laid as a meander below the NMOS row. The pair gates take the lowest
-    # tracks, each between grounded tracks so that both see the same neighbours.
-    set pieces 5
-    set y_rt -2.6
+    set y0 [expr {[dict get $bias y_vdd] + 3.2}]
+    set names {- gnp - gnm - tail_n replica_tail fold_p fold_m boost_p boost_m replica_fold outp outn
+        vload bias_top load_p load_m cmc tail_p replica_tail_p replica_load top_drop}
+    set signal [two_rows $nmos $pmos $names {summ sump} {} $y0 0]
+    set track [dict get $signal track]
+
+    # RT in six series pieces in a meander right of the NMOS row, ends on the left
+    set x_rt [expr {[dict get $signal x_n] + 2.0}]
+    set pieces {77 77 77 77 76 76}
     set pitch 1.7
-    set x_end [expr {92.0 + 0.28}]
-    set names {- gnp - gnm - ib tail_n replica_tail fold_p fold_m boost_p boost_m replica_fold outp outn
-        vload bias_p bias_top load_p load_m cmc tail_p replica_tail_p replica_load top_drop}
-    set rows [two_rows $nmos $pmos $names {summ sump} [list top_drop $x_end]]
-    set track [dict get $rows track]
-    for {set k 0} {$k < $pieces} {incr k} {
+    set y_rt [expr {$y0 + 9.3}]
+    set x_drop [expr {$x_rt - 1.28}]
+    set y [dict get $track top_drop]
+    rect m2 [expr {$x_drop - 0.2}] [expr {$y - 0.15}] [lindex [dict get $signal ends top_drop] 1] [expr {$y + 0.15}]
+    foreach length $pieces k {0 1 2 3 4 5} {
         set y [expr {$y_rt - $pitch * $k}]
-        place rppd_92 0 $y
-        if {$k > 0} {
-            set x [expr {$k % 2 ? $x_end : -0.28}]
-            wire $x $y [expr {$y + $pitch}]
+        place rppd_$length $x_rt $y
+        if {$k % 2} {
+            wire [expr {$x_rt + $length + 0.28}] $y [expr {$y + $pitch}]
+        } elseif {$k > 0} {
+            wire [expr {$x_rt - 0.28}] $y [expr {$y + $pitch}]
         }
     }
-    riser $x_end [expr {$y_rt - $pitch * ($pieces - 1)}] [dict get $track top_drop]
-    set y_vdd [dict get $rows y_vdd]
-    riser -0.28 $y_rt $y_vdd
-    square m2 -0.28 $y_vdd 0.2
-    square v1 -0.28 $y_vdd 0.1
+    set y_last [expr {$y_rt - $pitch * 5}]
+    rect m1 $x_drop [expr {$y_last - 0.13}] [expr {$x_rt - 0.28}] [expr {$y_last + 0.13}]
+    square m1 $x_drop $y_last 0.2
+    riser $x_drop $y_last [dict get $track top_drop]
+    set y_vdd [dict get $signal y_vdd]
+    riser [expr {$x_rt - 0.28}] $y_rt $y_vdd
+    square m2 [expr {$x_rt - 0.28}] $y_vdd 0.2
+    square v1 [expr {$x_rt - 0.28}] $y_vdd 0.1
+
+    # LINKS BETWEEN THE BLOCKS
+    # Shared nets on Metal3 risers right of both blocks, rails on Metal3 risers at the left edge
+    set x [expr {max([dict get $signal x_right], $x_rt + 77.5) + 1.5}]
+    foreach net {tail_n tail_p replica_tail replica_tail_p boost_p boost_m bias_top} {
+        set y1 [dict get $bias track $net]
+        set y2 [dict get $track $net]
+        foreach block [list $bias $signal] y [list $y1 $y2] {
+            set x1 [lindex [dict get $block ends $net] 1]
+            rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+        }
+        rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
+        square v2 $x $y1 0.1
+        square v2 $x $y2 0.1
+        set x [expr {$x + 0.6}]
+    }
+    foreach net {vss vdd} x {-2.0 -2.8} {
+        set y1 [dict get $bias y_$net]
+        set y2 [dict get $signal y_$net]
+        foreach y [list $y1 $y2] {
+            rect m1 [expr {$x - 0.2}] [expr {$y - 0.4}] -1.2 [expr {$y + 0.4}]
+            square m2 $x $y 0.2
+            square v1 $x $y 0.1
+            square v2 $x $y 0.1
+        }
+        rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
+    }
 
     # PORTS
-    foreach net {gnp gnm ib} {track_pin $rows $net left}
-    foreach net {outp outn cmc vload} {track_pin $rows $net right}
+    track_pin $bias ib left
+    foreach net {gnp gnm} {track_pin $signal $net left}
+    foreach net {outp outn cmc vload} {track_pin $signal $net right}
 
     save lna_ota
     gds write lna_ota.gds

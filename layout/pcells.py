@@ -10,7 +10,7 @@ sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # Magic draws rhigh without its nSD and EXTBlock layers, so the kit's PCells are placed read-only
-RESISTORS = (("rhigh", 50), ("rhigh", 20), ("rppd", 92))
+RESISTORS = (("rhigh", 50), ("rhigh", 20), ("rppd", 77), ("rppd", 76))
 
 
 def main():
