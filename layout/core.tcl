@@ -338,11 +338,11 @@ proc fbarray {} {
     gds write fbarray.gds
 }
 
-# TWO-ROW CELLS
-# lna_cmfb and lna_ota share one plan: NMOS along y = 0 with their gate contacts above, PMOS in one
-# well above with their gate contacts below, and every net of the two rows on its own Metal2 track
-# in the channel between them. Multiplied devices are split into fingers, which LVS merges again.
-# Resistors are the kit's PCells, laid below the NMOS row.
+# TWO-ROW BLOCKS
+# lna_cmfb is one block and lna_ota two stacked blocks, each drawn on one plan: NMOS along the
+# bottom with their gate contacts above, PMOS in one well above with their gate contacts below, and
+# every net of the two rows on its own Metal2 track in the channel between them. Multiplied devices
+# are split into fingers, which LVS merges again. Resistors are the kit's PCells, placed read-only.
 
 # One MOS finger: source contact on the left, drain on the right, gate contact facing the channel
 # (or the far side with far set)
