@@ -639,7 +639,7 @@ proc track_pin {rows net side} {
 }
 
 proc read_pcells {} {
-    if {[cellname list exists rppd_92] eq 0} {
+    if {[cellname list exists rppd_75p685] eq 0} {
         gds readonly true
         gds read pcells.gds
     }
@@ -795,27 +795,17 @@ proc lna_ota {} {
     set signal [two_rows $nmos $pmos $names {summ sump} {} $y0 0]
     set track [dict get $signal track]
 
-    # RT in six series pieces in a meander right of the NMOS row, ends on the left
+    # RT folded into six legs right of the NMOS row, both ends on the left
     set x_rt [expr {[dict get $signal x_n] + 2.0}]
-    set pieces {77 77 77 77 76 76}
-    set pitch 1.7
-    set y_rt [expr {$y0 + 9.3}]
+    set y_rt [expr {$y0 + 6.0}]
+    set y_end [expr {$y_rt - 3.4}]
     set x_drop [expr {$x_rt - 1.28}]
     set y [dict get $track top_drop]
     rect m2 [expr {$x_drop - 0.2}] [expr {$y - 0.15}] [lindex [dict get $signal ends top_drop] 1] [expr {$y + 0.15}]
-    foreach length $pieces k {0 1 2 3 4 5} {
-        set y [expr {$y_rt - $pitch * $k}]
-        place rppd_$length $x_rt $y
-        if {$k % 2} {
-            wire [expr {$x_rt + $length + 0.28}] $y [expr {$y + $pitch}]
-        } elseif {$k > 0} {
-            wire [expr {$x_rt - 0.28}] $y [expr {$y + $pitch}]
-        }
-    }
-    set y_last [expr {$y_rt - $pitch * 5}]
-    rect m1 $x_drop [expr {$y_last - 0.13}] [expr {$x_rt - 0.28}] [expr {$y_last + 0.13}]
-    square m1 $x_drop $y_last 0.2
-    riser $x_drop $y_last [dict get $track top_drop]
+    place rppd_75p685 $x_rt $y_rt
+    rect m1 $x_drop [expr {$y_end - 0.13}] [expr {$x_rt - 0.28}] [expr {$y_end + 0.13}]
+    square m1 $x_drop $y_end 0.2
+    riser $x_drop $y_end $y
     set y_vdd [dict get $signal y_vdd]
     riser [expr {$x_rt - 0.28}] $y_rt $y_vdd
     square m2 [expr {$x_rt - 0.28}] $y_vdd 0.2
@@ -823,7 +813,7 @@ proc lna_ota {} {
 
     # LINKS BETWEEN THE BLOCKS
     # Shared nets on Metal3 risers right of both blocks, rails on Metal3 risers at the left edge
-    set x [expr {max([dict get $signal x_right], $x_rt + 77.5) + 1.5}]
+    set x [expr {max([dict get $signal x_right], $x_rt + 78.0) + 1.5}]
     foreach net {tail_n tail_p replica_tail replica_tail_p boost_p boost_m bias_top} {
         set y1 [dict get $bias track $net]
         set y2 [dict get $track $net]

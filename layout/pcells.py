@@ -10,17 +10,18 @@ sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # Magic draws rhigh without its nSD and EXTBlock layers, so the kit's PCells are placed read-only
-RESISTORS = (("rhigh", 50), ("rhigh", 20), ("rppd", 77), ("rppd", 76))
+# RT is one rppd folded into six legs, because series pieces left the DC solver without a solution
+RESISTORS = (("rhigh", 50, 0), ("rhigh", 20, 0), ("rppd", 75.685, 5))
 
 
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    for kind, length in RESISTORS:
-        pcell = layout.create_cell(kind, "SG13_dev", {"w": "0.5u", "l": f"{length}u", "b": "0"})
+    for kind, length, bends in RESISTORS:
+        pcell = layout.create_cell(kind, "SG13_dev", {"w": "0.5u", "l": f"{length}u", "b": str(bends)})
         if pcell is None:
             sys.exit(f"the SG13_dev library has no {kind} PCell")
-        cell = layout.create_cell(f"{kind}_{length}")
+        cell = layout.create_cell(f"{kind}_{length:g}".replace(".", "p"))
         cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DTrans.R270, db.DVector(0, 0.25))))
     layout.write(sys.argv[1])
 
