@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the kit's resistor PCells that the Magic script places, laid along x with the body centred on y = 0."""
+"""Write the kit's resistor PCells that the Magic script places, laid along x with one contact just left of the origin."""
 import os
 import sys
 
@@ -10,7 +10,7 @@ sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # Magic draws rhigh without its nSD and EXTBlock layers, so the kit's PCells are placed read-only
-# RT is one rppd folded into six legs, because series pieces left the DC solver without a solution
+# RT is one rppd folded into six legs, which extracts as one device of the schematic's length
 RESISTORS = (("rhigh", 50, 0), ("rhigh", 20, 0), ("rppd", 75.685, 5))
 
 
