@@ -212,7 +212,7 @@ proc fbarray {} {
     }
     foreach c $shield_gaps {
         set x [expr {[cx $c] + 4.5}]
-        rect m6 [expr {$x - 0.82}] [expr {[cy -1] - 1.85}] [expr {$x + 0.82}] [expr {[cy $rows] + 1.85}]
+        rect m6 [expr {$x - 0.95}] [expr {[cy -1] - 1.85}] [expr {$x + 0.95}] [expr {[cy $rows] + 1.85}]
         rect m4 [expr {$x - 0.25}] [expr {[cy -1] - 0.25}] [expr {$x + 0.25}] [expr {[cy $rows] + 0.25}]
         rect m5 [expr {$x - 0.5}] [cy -1] [expr {$x + 0.5}] [cy $rows]
         foreach j [list -1 $rows] {
@@ -253,7 +253,7 @@ proc fbarray {} {
         set x [cx $c]
         if {[lsearch $sum_columns $c] >= 0} {
             set bottom [expr {$c == $centre ? -1 : 0}]
-            rect m7 [expr {$x - 1.0}] [expr {[cy $bottom] - 1.0}] [expr {$x + 1.0}] $strap_top
+            rect m7 [expr {$x - 1.2}] [expr {[cy $bottom] - 1.2}] [expr {$x + 1.2}] $strap_top
             continue
         }
         set bit [string trim $pattern($c) d]
@@ -293,18 +293,17 @@ proc fbarray {} {
     }
 
     # SUMMING NODE
-    # The sum straps meet in a TopMetal2 bar above the array, which runs down the right side, clear
-    # of every other net, to the sum line of the switches. The right side is nearer the switches,
-    # which keeps the Metal3 sum line short.
-    set x_sum [expr {[cx $columns] + 14.0}]
+    # The sum straps meet in a TopMetal2 bar above the array, which runs down the left side, clear of
+    # every other net, to the sum line of the switches.
+    set x_sum -20.0
     set y_sum -48.5
-    rect m7 [expr {[cx 0] - 1.0}] [expr {$strap_top - 2.0}] [expr {$x_sum + 1.0}] $strap_top
-    rect m7 [expr {$x_sum - 1.0}] [expr {$y_sum - 1.0}] [expr {$x_sum + 1.0}] $strap_top
+    rect m7 [expr {$x_sum - 1.2}] [expr {$strap_top - 3.0}] [expr {[cx $last] + 1.2}] $strap_top
+    rect m7 [expr {$x_sum - 1.2}] [expr {$y_sum - 1.2}] [expr {$x_sum + 1.2}] $strap_top
     bus_stack $x_sum $y_sum
     set x_end [expr {[dict get $slice_x 3] + 1.0}]
     rect m3 [expr {$x_ground - 0.3}] -50.3 [expr {[dict get $slice_x 3] + 5.5}] -49.7
     via 2 $x_ground -50.0
-    pin sum m3 [expr {[dict get $slice_x 0] + 0.3}] [expr {$y_sum - 0.3}] [expr {$x_sum + 0.5}] [expr {$y_sum + 0.3}]
+    pin sum m3 [expr {$x_sum - 0.5}] [expr {$y_sum - 0.3}] $x_end [expr {$y_sum + 0.3}]
 
     # SWITCH SLICES
     set y_top -38.0
