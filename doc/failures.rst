@@ -132,6 +132,16 @@ Benches
 - **Node errors refused hid every figure at fast_hot.** Where the error is real, refusing the run
   left the rows without a figure, so every bench prints node_error_mv, and the gain bench's row
   judges it.
+- **Newton needed over 1000 iterations.** From the recorded power-up state, four codes at tt and
+  code 0 at fast_hot failed the DC solve with ngspice's 100 iterations, and gmin and source stepping,
+  which restart from zero, then ran into NaN. 5000 iterations solve every code at the three corners.
+  Stepping is now off in the DC pass, so a failure ends after Newton.
+- **DC solve fails on some mismatch samples.** At slow_cold, 8 of the first 13 gain samples found no
+  DC point from their own power-up state, with the internal device nodes node-set as well. The
+  samples that solved give the same gain as the nominal run within 0.02 dB. Open, listed in
+  signoff/pending.
+- **Power-up stopped at the reset edge.** The startup bench's 100 ns step limit let the solver step
+  into the falling edge of por (6e-20 s steps at slow_cold). Steps of 20 ns at most run through.
 
 Layout
 ------
@@ -155,3 +165,20 @@ Layout
   fault is now a slip in one column pattern that makes a dummy a live bit-0 unit.
 - **Latch-up tie spacing and a crowded rail.** LU.d and LU.d1 fired on the bare channel side of the
   guard rings, and gate pads in lna_ota sat too close to the vdd rail. Both were moved.
+- **Dummy ground split by the two new input units.** Placing units 90 and 91 in the ring above and
+  below the centre column cut the dummies' ground in two, and 45 dummies floated with 55.7 fF to the
+  summing node while LVS still passed, since floating dummies drop out of the comparison. A Metal3
+  bridge under each new unit joins the ground again.
+- **Wide fingers latched the LNA.** Tail fingers of 9 um against a 2 um diode, and 1.75 um load
+  fingers, copied about twice the current per micron at slow_cold (48.8 against 24.5 uA for the same
+  total width), and the extracted LNA settled with its outputs at 0.03 V. Every mirror finger is now
+  as wide as the unit it copies, which made lna_ota two stacked blocks.
+- **RT extracted in pieces.** Series pieces of the cascode-bias resistor extracted as separate
+  devices. RT is one kit PCell folded into six legs, and each leg is 75.685 um because Magic adds
+  about 1.18 um per bend.
+- **Extracted OTA and CMFB find no DC point.** With the redrawn lna_ota and lna_cmfb extracted, the
+  gain and thd benches at slow_cold found no DC point from their power-up state, and a thinner
+  summing-node strap in the array (164 fF against 177 fF to ground) already made one code fail. The
+  two cells are drawn, DRC clean and LVS matched, but the locked rows still simulate them from their
+  schematics. Open, listed in signoff/pending.
+
