@@ -120,6 +120,8 @@ def main():
                         help="a node set that replaces the recorded state of that node")
     parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
                         help="give no node set to the nodes under this instance path, bar those of --nodeset")
+    parser.add_argument("--stepping", action="store_true",
+                        help="let gmin and source stepping follow a failed Newton, for a start far from the state")
     parser.add_argument("--post", help="measurement script run on the folder afterwards")
     arguments = parser.parse_args()
 
@@ -142,9 +144,9 @@ def main():
 
         # DC POINT OF EACH CODE FROM ITS RECORDED STATE
         # Newton alone, from the recorded state. Gmin and source stepping restart from zero volts and cost
-        # minutes per code when Newton has already failed, and the transient fallback is cut to 1 ns, so a
-        # failed DC solve ends quickly and is refused by its log line.
-        fallback_off = ["optran 1 0 0 1n 1n 0"]
+        # minutes per code when Newton has already failed, so only a start far from the state (--stepping)
+        # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
+        fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
