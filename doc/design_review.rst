@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete cases
 through it. The first review found DR-1 to DR-8, and a second review of the plan added the three
 cases R2-1 to R2-3. Each row gives the failing case, its severity, the fix or the reason for none, the
-test or run that covers it, and that run's result. Results come from the sign-off run named in the
-README (schematic netlists, ``signoff run signoff/duiker.toml`` of 2026-12-20, the clean-clone CI run named there).
+test or run that covers it, and that run's result. The first chain was
+reviewed again from its simulated figures, which added R3-1 to R3-9. Results come from the corner runs
+named in the README (``signoff sim`` one bench at a time on commit e666f1b of 2026-12-20, feedback
+array extracted, the other cells from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,8 @@ README (schematic netlists, ``signoff run signoff/duiker.toml`` of 2026-12-20, t
        named net from a replica.
      - gain bench, DC check at the default gmin and at 1e-15, row pseudo_node_error, with tail_n_mv and
        tail_p_mv printed
-     - 3.7 mV at tt, 17.5 mV at fast_hot; slow_cold not measured, listed in signoff/pending
+     - 2.7 mV at slow_cold; 25.0 mV at tt and 151.6 mV at fast_hot at code 0, listed in
+       signoff/pending
    * - DR-2
      - From zero supply the AC-coupled nodes come up only through the pseudo-resistors, over 10 ms at
        tt and seconds at slow_cold.
@@ -35,14 +38,16 @@ README (schematic netlists, ``signoff run signoff/duiker.toml`` of 2026-12-20, t
        settles. DC benches start from node sets and reject a transient fallback.
      - startup bench, both ramps at every corner, rows startup and ready; every post script refuses a
        transient fallback
-     - start 0.51 us and ready 40 us at tt; slow_cold refused (gain offset), listed in signoff/pending
+     - start 0.58, 7.1 and 0 us at tt, slow_cold and fast_hot; ready 12.4 us at tt and 5.8 us at
+       fast_hot; on the 1 ms ramp at slow_cold the gain is not within 0.5 dB by 1.26 ms, listed
    * - DR-3
      - A voltage-mode mixer load clips at 0.38 V at slow_cold, while THD at the outputs still passes.
      - high
      - The bench load is the current-mode mixer: 50 kOhm rppd into 5u/0.13u switches, baseband held
        by 2 kOhm and 20 pF.
-     - thd bench prints bb_thd_pct beside thd_pct; chain bench runs the LO at 300 kHz with a 10 mV echo
-     - the 30 mV chain run is not built; listed in signoff/pending
+     - thd bench prints bb_thd_pct beside thd_pct; chain bench runs the LO at 300 kHz with 10 and
+       30 mV echoes
+     - baseband THD 0.026 to 0.13%; chain error 0.015 to 0.125 dB at 30 mV over the three corners
    * - DR-4
      - The cap_cmim corner, the loop error and coupling into the summing node take the top code out of
        the 0.5 dB window.
@@ -50,59 +55,121 @@ README (schematic netlists, ``signoff run signoff/duiker.toml`` of 2026-12-20, t
      - C_in of about 90 units, gain-boosted OTA, array plates on the output side.
      - ota_open bench, rows ota_dc_gain and ota_gbw; gain bench err_db at every corner; extracted core
        not built
-     - OTA 76.8 to 82.2 dB and 133 to 142 MHz over the corners; gain error 0.02 dB at tt and 0.09 dB at
-       fast_hot; slow_cold not measured, listed in signoff/pending
+     - OTA 83.8 to 85.3 dB and 95 to 105 MHz; gain error 0.03, 0.14 and 0.05 dB at tt, slow_cold and
+       fast_hot with the array extracted; 0.44 fF from output and parked plates into the summing node
    * - DR-5
      - rhigh in the reference drops gm to 0.69 at slow_cold and the bandwidth under 2 MHz.
      - high
      - The reference uses rppd.
      - gain bench bw_mhz at every corner
-     - 5.4 MHz at tt, 6.4 MHz at fast_hot; slow_cold not measured, listed in signoff/pending
+     - 8.5, 6.8 and 10.3 MHz at tt, slow_cold and fast_hot
    * - DR-6
      - A CMFB pair in weak inversion is linear to 52 mV while each output swings 164 mV.
      - high
      - Both CMFBs sense passively through rhigh resistors bypassed by cap_cmim.
      - thd bench prints cm_excursion_mv, also on the 20 slow_cold samples; stability bench CM loops
-     - the stability bench does not force 0.16 V of differential DC; listed in signoff/pending
+     - CM loops measured with 0.16 V of differential DC on the outputs: LNA CM 54.8 deg or more,
+       buffer CM 62.6 deg or more; cm_excursion_mv 0.5 to 2.3 mV at code 12
    * - DR-7
      - At power-up the buffer can rest with its first stage off and its outputs high.
      - high
      - The power-on reset shorts each buffer input to its output, and buf_cmfb can pull the outputs down.
      - startup bench prints buffer_cm_100us; the buffer's DC run from a 0.8 V node set was run on the
        block alone while it was designed
-     - buffer_cm_100us is printed by the startup bench; the chain-level 0.8 V node-set run is listed in
-       signoff/pending
+     - buffer_cm_100us 0.37 to 0.46 V at the three corners; the buffer_start bench (chain DC from
+       0.8 V on the buffer) finds no DC point at all, listed in signoff/pending
    * - DR-8
      - The buffer loop is least stable at code 15, the LNA loop at code 0; the power table was short.
      - low
      - The stability bench sweeps every code for all four loops; budgets were corrected in the plan.
      - stability bench, LOOP_pm_deg and LOOP_worst_code for all four loops
-     - LNA CM 52 deg at tt and 39 deg at fast_hot (listed); the other loops 64 deg or more at tt and
-       fast_hot; slow_cold not measured
+     - every loop 54.8 deg or more at every code and corner; LNA CM worst at code 15, buffer DM at
+       code 15
    * - R2-1
      - A single-gate pseudo-resistor across the buffer's feedback capacitor rectifies the 164 mV swing,
        about 5% THD at slow_cold.
      - high
-     - Each DC path is a T network: the first pseudo-resistor takes the swing into a filtered node, so
-       the one on the amplifier input sees almost none. The midpoint-following gate of the review's
-       suggestion was not built.
+     - Each DC path is a T network whose pseudo-resistor gates follow their own midpoint through a
+       PMOS follower at about 1.5 nA.
      - thd bench at every corner and on the 20 slow_cold samples
-     - THD at slow_cold is over 1%; listed in signoff/pending
+     - THD 0.027, 0.056 and 0.129% at 1.08 V; the DC paths' share 0.0002% at slow_cold
    * - R2-2
      - The benches left out the pin capacitance between C_DUP and C_in; 1 pF costs 0.72 dB at every code.
      - high
      - Every bench has 1 pF of pad, ESD and clamp-diode capacitance per pin, and C_in is enlarged for
        its nominal value. The reference ratio is unchanged.
      - gain bench, err_db at every corner and sample
-     - gain error 0.02 dB at tt and 0.09 dB at fast_hot with the 1 pF in place
+     - gain at code 0 of 11.14 to 11.30 dB with the 1 pF in place
    * - R2-3
      - No planned run holds the rows to the extracted core, so coupling in the drawn array could pass
        unseen.
      - high
      - An analog configuration that runs the chain benches with the extracted lna_ota, lna_cmfb and
        fbarray goes in with the layout.
-     - not built
-     - listed in signoff/pending under the drawn core
+     - signoff/core.toml (kind analog): DRC, LVS and the coupling row; the locked rows with fbarray
+       extracted
+     - core SIGNOFF PASS; lna_ota and lna_cmfb still simulated from their schematics, listed
+   * - R3-1
+     - At slow_cold Newton failed from code 1 on and the transient fallback ended inside the reset, so
+       most rows had no figure; node sets chosen by supply gave slow_cold's state to other corners.
+     - high
+     - Every bench powers the chip up, records each code's state and solves each DC point from its own
+       state by Newton (5000 iterations), with the fallback refused.
+     - every row at every corner; gain bench node_error_mv
+     - every locked row has a figure at the three corners; 8 of 13 mismatch samples found no DC point,
+       listed
+   * - R3-2
+     - The LNA output at code 12 and 30 mV reached the folding node at slow_cold, THD 3.56%.
+     - high
+     - The buffer takes a gain of 2 and C_f doubles; vcml sits at the window's centre from a replica.
+     - thd bench: thd_pct, lna_thd_pct, lna_headroom_mv
+     - THD 0.056% at slow_cold (LNA 0.004%), headroom 51.6 mV
+   * - R3-3
+     - The CMFB had to steer 73% of its current at 1.08 V and left the output CM 118 mV low.
+     - high
+     - A replica of the output branch sets the fixed load, the CMFB only trims, and its tails follow
+       the replica.
+     - thd bench cm_error_mv; stability bench CM margins
+     - -18.3 mV at slow_cold, -2.1 at tt and 7.9 at fast_hot (1.08 V)
+   * - R3-4
+     - The gain at 1.08 V read 1.2 dB above the ratio at code 15 through the T network's lagging current.
+     - high
+     - R3-3's CM loop and midpoint-following pseudo-resistor gates.
+     - gain bench excess_NN_db and loop_NN_mag, loop_NN_deg at 300 kHz
+     - excess -0.14 to +0.05 dB over the codes and corners
+   * - R3-5
+     - LNA CM margin of 39 deg at fast_hot with the lshift pole inside the loop.
+     - high
+     - The CMFB senses the outputs through its own followers, away from the parked units.
+     - stability bench with 0.16 V of differential DC
+     - 54.8 deg at fast_hot, 61.4 at tt, 68.1 at slow_cold
+   * - R3-6
+     - The stability bench passed the 30-minute time-out and CI took 37 minutes.
+     - medium
+     - The locked figures name one bench, stability, so it stays one bench; it runs in under a
+       minute per corner.
+     - CI prints the wall time of make test
+     - the mismatch samples that find no DC point make the run longer; see the CI run
+   * - R3-7
+     - 98 uW at tt with the buffer output stage at 36 uW for a 3.3 uA peak load.
+     - medium
+     - Output sources from 9 to 6.6 uA a side; 4.8 uA clipped at slow_cold, so 5.9 uW came back, not 10.
+     - chain bench power_uw
+     - 97.2 uW at tt
+   * - R3-8
+     - C_in as one large plate matches the units only through the perimeter term.
+     - low
+     - C_in is 91 units inside the drawn array; the two units above 89 make up for the extracted
+       bottom-plate capacitance on the input.
+     - gain bench gain_bottom; extracted array
+     - 11.14 to 11.30 dB at code 0
+   * - R3-9
+     - After the gain split the OTA noise alone gave 25.2 nV/rtHz at fast_hot.
+     - high
+     - More NMOS tail current, twice the buffer pair's gm, larger coupling capacitors, quieter
+       pseudo-resistor followers.
+     - noise bench with its five largest contributors
+     - 24.98 nV/rtHz at fast_hot, the PMOS pair 21.6% a side
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.
