@@ -87,8 +87,8 @@ Results
    * - start-up and ready, us
      - solver stopped
      - 0 / 5.8
-     - see below
-     - not run
+     - 0.13 / 12.4
+     - not finished
 
 Failures and what was done
 --------------------------
@@ -105,7 +105,7 @@ Failures and what was done
 - The ota_open power-up transient at fast_cold stopped with a solver error, so that crossing has no
   OTA figure. The startup bench at slow_fast_passives stopped with a 2.5e-20 s step at 648 us, at the
   reset's release on the 1 ms ramp, as the locked corners did before the 20 ns step limit. The
-  startup runs at fast_cold and slow_hot_high had not ended when these results were written.
+  startup run at slow_hot_high had not ended when these results were written.
 - The DC path's share of THD at the hot crossings reads 8 to 10% of the signal current through C_f
   while the whole THD is 0.13% or less, so that figure is not trusted above room temperature. At
   slow_fast_passives it is 0.0002%.

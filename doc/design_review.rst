@@ -38,7 +38,7 @@ array extracted, the other cells from their schematics).
        settles. DC benches start from node sets and reject a transient fallback.
      - startup bench, both ramps at every corner, rows startup and ready; every post script refuses a
        transient fallback
-     - start 0.58, 7.1 and 0 us at tt, slow_cold and fast_hot; ready 12.4 us at tt and 5.8 us at
+     - start 0.58, 7.1 and 0 us at tt, slow_cold and fast_hot; ready 12.4 us at tt and 9.1 us at
        fast_hot; on the 1 ms ramp at slow_cold the gain is not within 0.5 dB by 1.26 ms, listed
    * - DR-3
      - A voltage-mode mixer load clips at 0.38 V at slow_cold, while THD at the outputs still passes.

@@ -71,7 +71,8 @@ def powerup_control(codes, settle_us, step_us):
     ends = [settle_us + step_us * index for index in range(len(codes))]
     for end in ends[:-1]:
         lines.append(f"stop when time = {end}u")
-    lines.append(f"tran 20n {ends[-1]}u 0 50n uic")
+    # Steps of 20 ns at most: with 50 ns the solver stepped into the falling edge of por and stopped.
+    lines.append(f"tran 20n {ends[-1]}u 0 20n uic")
     for index, code in enumerate(codes):
         lines.append(f"wrnodev state_{code:02d}.ic")
         if index + 1 < len(codes):

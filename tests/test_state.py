@@ -130,7 +130,7 @@ def test_bad_decks_fail(deck, reason):
 def test_powerup_records_each_code_after_its_own_settling():
     lines = twopass.powerup_control([3, 12], 150, 10)
     assert lines[1] == "stop when time = 150u"
-    assert lines[2] == "tran 20n 160u 0 50n uic"
+    assert lines[2] == "tran 20n 160u 0 20n uic"
     assert lines[3] == "wrnodev state_03.ic"
     # code 12 is 1100 in binary: bits 3 and 2 to vdd, bits 1 and 0 to vss
     assert "alter @r.xbench.xcode.rh3[resistance] = 1e4" in lines

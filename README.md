@@ -47,8 +47,8 @@ commit before (07:43 UTC), stopped after 13 samples.
 | phase margin, buffer DM / CM | at least 50 deg | 68.1 / 65.5 | 73.0 / 68.2 | 64.3 / 62.6 | | met |
 | power | at most 100 uW | 97.2 | | | | met |
 | chain echo gain error, code 12, 10 / 30 mV | at most 0.5 dB | 0.017 / 0.015 | 0.124 / 0.125 | 0.036 / 0.014 | | met |
-| reference start-up | at most 100 us | 0.58 | 7.10 | see pending | | pending |
-| ready after power-up (own row) | at most 200 us | 12.4 | not reached on the 1 ms ramp | see pending | | pending |
+| reference start-up | at most 100 us | 0.58 | 7.10 | 0 | | met |
+| ready after power-up (own row) | at most 200 us | 12.4 | not reached on the 1 ms ramp | 9.1 | | pending |
 | OTA DC gain in place (own row) | at least 75 dB | 85.2 | 85.3 | 83.8 | | met |
 | OTA unity-gain frequency (own row) | at least 80 MHz | 102.4 | 95.0 | 105.1 | | met |
 | pseudo-resistor node error (own row) | at most 20 mV | 25.0 | 2.7 | 151.6 | | pending |
