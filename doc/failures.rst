@@ -133,8 +133,8 @@ Benches
   left the rows without a figure, so every bench prints node_error_mv, and the gain bench's row
   judges it.
 - **Newton needed over 1000 iterations.** From the recorded power-up state, four codes at tt and
-  code 0 at fast_hot failed the DC solve with ngspice's 100 iterations, and gmin and source stepping,
-  which restart from zero, then ran into NaN. 5000 iterations solve every code at the three corners.
+  code 0 at fast_hot failed the DC solve with ngspice's 100 iterations, and gmin and source stepping
+  then ended in NaN. 5000 iterations solve every code at the three corners.
   Stepping is now off in the DC pass, so a failure ends after Newton.
 - **DC solve fails on some mismatch samples.** At slow_cold, 8 of the first 13 gain samples found no
   DC point from their own power-up state, with the internal device nodes node-set as well. The

@@ -144,8 +144,8 @@ def main():
         print(run_ngspice(folder, "powerup", powerup))
 
         # DC POINT OF EACH CODE FROM ITS RECORDED STATE
-        # Newton alone, from the recorded state. Gmin and source stepping restart from zero volts and cost
-        # minutes per code when Newton has already failed, so only a start far from the state (--stepping)
+        # Newton alone, from the recorded state. Where Newton had failed, gmin and source stepping ended in
+        # NaN at every code seen and cost minutes per code, so only a start far from the state (--stepping)
         # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
         fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
         top = [line for line in plain if not line.lstrip().startswith(".")]
