@@ -62,7 +62,8 @@ RL0 g0 0 {code%2 > 0.5 ? 1e13 : 10k}
 
 * TESTBED
 * Everything around XDUT that the benches share. powerup=1 ramps the supplies from zero for the
-* power-up pass, and lo=1 runs the 300 kHz four-phase LO, otherwise its I phase is held on.
+* power-up pass, and lo=1 runs the 300 kHz four-phase LO, otherwise its I phase is held on, with a
+* period of 1 s so that no LO edge cuts the time steps of the settling runs.
 * The chip's own supply current flows in VSUPPLY alone, since the LO drivers have their own.
 .param powerup=0 ramp=1u
 .subckt testbed vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin code=12 lo=0
@@ -72,9 +73,9 @@ VLO vlo 0 pwl(0 {powerup > 0.5 ? 0 : vdd} {ramp} {vdd})
 VHOLD hold 0 0.36
 XSENSOR srcp srcn inp inn sensor
 XCODE vdd g3 g2 g1 g0 codepins code={code}
-VP0 phase0 0 pulse({vdd} {lo > 0.5 ? 0 : vdd} {1/1.2meg-1n} 1n 1n {3/1.2meg-2n} {1/300k})
-VP1 phase1 0 pulse(0 {lo > 0.5 ? vdd : 0} {1/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
-VP2 phase2 0 pulse(0 {lo > 0.5 ? vdd : 0} {2/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
-VP3 phase3 0 pulse(0 {lo > 0.5 ? vdd : 0} {3/1.2meg} 1n 1n {1/1.2meg-2n} {1/300k})
+VP0 phase0 0 pulse({vdd} {lo > 0.5 ? 0 : vdd} {1/1.2meg-1n} 1n 1n {3/1.2meg-2n} {lo > 0.5 ? 1/300k : 1})
+VP1 phase1 0 pulse(0 {lo > 0.5 ? vdd : 0} {1/1.2meg} 1n 1n {1/1.2meg-2n} {lo > 0.5 ? 1/300k : 1})
+VP2 phase2 0 pulse(0 {lo > 0.5 ? vdd : 0} {2/1.2meg} 1n 1n {1/1.2meg-2n} {lo > 0.5 ? 1/300k : 1})
+VP3 phase3 0 pulse(0 {lo > 0.5 ? vdd : 0} {3/1.2meg} 1n 1n {1/1.2meg-2n} {lo > 0.5 ? 1/300k : 1})
 XMIX vlo outp outn hold phase0 phase1 phase2 phase3 bbip bbin bbqp bbqn mixer
 .ends

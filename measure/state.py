@@ -107,8 +107,8 @@ def started(nodes, pairs=(), released=()):
     return kept | chosen
 
 
-def nodeset_lines(states):
-    """.nodeset lines from {code: {node: volts}}, each node's value chosen by the deck's parameter code."""
+def nodeset_lines(states, keyword=".nodeset"):
+    """.nodeset (or .ic) lines from {code: {node: volts}}, each node's value chosen by the deck's parameter code."""
     if not states:
         raise MeasureError("no states")
     codes = sorted(states)
@@ -121,7 +121,7 @@ def nodeset_lines(states):
         value = f"{states[codes[-1]][name]:.6g}"
         for code in reversed(codes[:-1]):
             value = f"code == {code} ? {states[code][name]:.6g} : {value}"
-        lines.append(f".nodeset v({name})={{{value}}}")
+        lines.append(f"{keyword} v({name})={{{value}}}")
     return lines
 
 

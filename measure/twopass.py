@@ -86,10 +86,19 @@ def powerup_control(codes, settle_us, step_us):
     return lines
 
 
-def dc_control(codes, preamble):
-    lines = [".control", *preamble]
+def settle_control(codes, settle_ms):
+    """Hold each code for settle_ms from its recorded state, with steps of up to 20 us, and record the end."""
+    lines = [".control"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", "op", f"wrnodev dc_{code:02d}.ic"]
+        lines += [f"alterparam code={code}", "reset", f"tran 1u {settle_ms}m 0 20u", f"wrnodev settled_{code:02d}.ic", "destroy all"]
+    return lines + [".endc"]
+
+
+def dc_control(codes, preamble):
+    # reset restores the deck's own options, so the solver settings follow each reset
+    lines = [".control"]
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset", *preamble, "op", f"wrnodev dc_{code:02d}.ic"]
     return lines + [".endc"]
 
 
@@ -117,10 +126,11 @@ def main():
     parser.add_argument("--ramp-us", type=float, default=20, help="supply ramp from zero")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time at the first code")
     parser.add_argument("--step-us", type=float, default=10, help="time at each further code")
+    parser.add_argument("--settle-ms", type=float, default=20, help="time that each code is held before its DC solve; 0 solves from the power-up state")
     parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
-                        help="a node set that replaces the recorded state of that node")
+                        help="a start that replaces the recorded state of that node, before the settling run")
     parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
-                        help="give no node set to the nodes under this instance path, bar those of --nodeset")
+                        help="give no start to the nodes under this instance path, bar those of --nodeset")
     parser.add_argument("--stepping", action="store_true",
                         help="let gmin and source stepping follow a failed Newton, for a start far from the state")
     parser.add_argument("--post", help="measurement script run on the folder afterwards")
@@ -143,15 +153,25 @@ def main():
         powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
         print(run_ngspice(folder, "powerup", powerup))
 
-        # DC POINT OF EACH CODE FROM ITS RECORDED STATE
-        # Newton alone, from the recorded state. Where Newton had failed, gmin and source stepping ended in
-        # NaN at every code seen and cost minutes per code, so only a start far from the state (--stepping)
-        # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
-        fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
+        # SETTLING OF EACH CODE
+        # The gigaohm nodes settle with time constants of about 4 ms (the NMOS pair's gates behind C_c at
+        # slow_cold), and from the 10 us state Newton ended in NaN on some mismatch samples. Each code is held
+        # for --settle-ms from its recorded state, the .ic values held only in the transient's first point.
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
         states = {code: state.started(nodes, arguments.nodeset, arguments.release) for code, nodes in states.items()}
+        if arguments.settle_ms > 0:
+            held = state.nodeset_lines(states, keyword=".ic")
+            settle = [".option reltol=1e-4", *held]
+            print(run_ngspice(folder, "settle", compose(title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
+            states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
+
+        # DC POINT OF EACH CODE FROM ITS SETTLED STATE
+        # Newton alone, from the settled state. Where Newton had failed, gmin and source stepping ended in
+        # NaN at every code seen and cost minutes per code, so only a start far from the state (--stepping)
+        # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
+        fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
         text = run_ngspice(folder, "dc", compose(title, header, netlist, circuit, dc_control(simulated, fallback_off)))
         print(text)

@@ -85,6 +85,7 @@ def test_nodesets_choose_by_code():
     lines = state.nodeset_lines({3: {"a": 0.25, "b": 1.0}, 12: {"a": 0.5, "b": 2.0}})
     assert lines == [".nodeset v(a)={code == 3 ? 0.25 : 0.5}", ".nodeset v(b)={code == 3 ? 1 : 2}"]
     assert state.nodeset_lines({12: {"a": 0.5}}) == [".nodeset v(a)={0.5}"]
+    assert state.nodeset_lines({3: {"a": 0.25}, 12: {"a": 0.5}}, keyword=".ic") == [".ic v(a)={code == 3 ? 0.25 : 0.5}"]
 
 
 def test_nodesets_refuse_unequal_node_lists():
@@ -157,11 +158,17 @@ def test_started_refuses_bad_node_sets(pair, reason):
         state.started({"outp": 0.35}, [pair])
 
 
+def test_settling_holds_each_code_in_turn():
+    lines = twopass.settle_control([3, 12], 20)
+    assert lines[1:5] == ["alterparam code=3", "reset", "tran 1u 20m 0 20u", "wrnodev settled_03.ic"]
+    assert lines[6:10] == ["alterparam code=12", "reset", "tran 1u 20m 0 20u", "wrnodev settled_12.ic"]
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+
+
 def test_dc_pass_solves_each_code_in_turn():
-    lines = twopass.dc_control([3, 12], ["optran 1 1 1 1n 1n 0"])
-    assert lines[:2] == [".control", "optran 1 1 1 1n 1n 0"]
-    assert lines[2:6] == ["alterparam code=3", "reset", "op", "wrnodev dc_03.ic"]
-    assert lines[6:10] == ["alterparam code=12", "reset", "op", "wrnodev dc_12.ic"]
+    lines = twopass.dc_control([3, 12], ["optran 1 0 0 1n 1n 0"])
+    assert lines[:6] == [".control", "alterparam code=3", "reset", "optran 1 0 0 1n 1n 0", "op", "wrnodev dc_03.ic"]
+    assert lines[6:11] == ["alterparam code=12", "reset", "optran 1 0 0 1n 1n 0", "op", "wrnodev dc_12.ic"]
     assert lines[-1] == ".endc"
 
 
