@@ -4,17 +4,23 @@ duiker chain with a running mixer, echo burst at the 20 dB code
 .include $ROOT/spice/buffer.spice
 .include $ROOT/spice/duiker.spice
 .include state.spice
-.param code=12 echo=10m
+.param code=12 echo=10m lo=0
 
-* five-cycle Hamming echo at 300 kHz, split about ground, silent in the power-up pass
-BSP srcp 0 v = time < 5/300e3 ? {echo/2*(1-powerup)}*(0.54-0.46*cos(2*pi*300e3*time/5))*sin(2*pi*300e3*time) : 0
-BSN srcn 0 v = time < 5/300e3 ? {-echo/2*(1-powerup)}*(0.54-0.46*cos(2*pi*300e3*time/5))*sin(2*pi*300e3*time) : 0
+* five-cycle Hamming echo at 300 kHz, split about ground, silent in the power-up and hold passes
+BSP srcp 0 v = time < 5/300e3 ? {echo/2*(1-quiet)}*(0.54-0.46*cos(2*pi*300e3*time/5))*sin(2*pi*300e3*time) : 0
+BSN srcn 0 v = time < 5/300e3 ? {-echo/2*(1-quiet)}*(0.54-0.46*cos(2*pi*300e3*time/5))*sin(2*pi*300e3*time) : 0
 XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker
-XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code} lo=1
+XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code} lo={lo}
 
 .control
 set wr_vecnames
 set wr_singlescale
+
+* LO RUNNING
+* The power-up, hold and DC passes keep the LO in its I phase, which is also its state at time zero,
+* so the DC point is the same and the hold takes no LO edges.
+alterparam lo=1
+reset
 op
 wrnodev op_10mv.ic
 tran 5n 40u 0 20n

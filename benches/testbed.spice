@@ -65,7 +65,8 @@ RL0 g0 0 {code%2 > 0.5 ? 1e13 : 10k}
 * power-up pass, and lo=1 runs the 300 kHz four-phase LO, otherwise its I phase is held on, with a
 * period of 1 s so that no LO edge cuts the time steps of the settling runs.
 * The chip's own supply current flows in VSUPPLY alone, since the LO drivers have their own.
-.param powerup=0 ramp=1u
+* quiet=1 silences a bench's signal sources.
+.param powerup=0 ramp=1u quiet=0
 .subckt testbed vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin code=12 lo=0
 VSUPPLY supply 0 pwl(0 {powerup > 0.5 ? 0 : vdd} {ramp} {vdd})
 RSUPPLY supply vdd 10

@@ -6,9 +6,9 @@ duiker THD at the highest-gain code, 30 mV peak
 .include state.spice
 .param code=15
 
-* 30 mV peak differential at 300 kHz, silent in the power-up pass
-VSP srcp 0 dc 0 sin(0 {15m*(1-powerup)} 300k)
-VSN srcn 0 dc 0 sin(0 {-15m*(1-powerup)} 300k)
+* 30 mV peak differential at 300 kHz, silent in the power-up and hold passes
+VSP srcp 0 dc 0 sin(0 {15m*(1-quiet)} 300k)
+VSN srcn 0 dc 0 sin(0 {-15m*(1-quiet)} 300k)
 XDUT vdd 0 inp inn outp outn g3 g2 g1 g0 duiker
 XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 

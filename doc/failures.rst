@@ -137,9 +137,24 @@ Benches
   then ended in NaN. 5000 iterations solve every code at the three corners.
   Stepping is now off in the DC pass, so a failure ends after Newton.
 - **DC solve fails on some mismatch samples.** At slow_cold, 8 of the first 13 gain samples found no
-  DC point from their own power-up state, with the internal device nodes node-set as well. The
-  samples that solved give the same gain as the nominal run within 0.02 dB. Open, listed in
-  signoff/pending.
+  DC point from their own power-up state, with the internal device nodes node-set as well. At the
+  end of the 150 us power-up the NMOS pair gates still sit 60 to 80 mV above vbn and settle with a
+  time constant of about 4 ms, and Newton from there ended in NaN. Each code is now held for 20 ms
+  from its power-up state before the DC solve, and every sample solves by Newton. The testbed's held
+  LO still set an edge every 0.8 us, which kept the steps near 40 ns, so its period is 1 s when the
+  LO is held.
+- **Signal sources ran through the hold.** The thd deck's 300 kHz sine ran during the 20 ms hold, so
+  one code took over ten minutes. The testbed's quiet parameter now silences the bench sources in the
+  power-up and hold passes.
+- **Chain from its power-up state.** With the extracted OTA and CMFB, the chain found no DC point from
+  its 150 us state. The passes now keep its LO in the I phase, which is the LO's state at time zero,
+  and the deck starts the LO itself, so the chain is held 20 ms like the other benches.
+- **Extracted OTA renames its devices.** The thd bench reads V_DS and V_DSsat of the OTA's stacked
+  devices by instance name, which the extracted netlist replaces with numbers. Each reference now
+  goes to the extracted device with the same model, gate, drain and source.
+- **optran did not turn stepping off.** `reset` restores the deck's own options, so the DC pass ran
+  gmin and source stepping after a failed Newton although optran had been set before it. optran now
+  follows each reset.
 - **Power-up stopped at the reset edge.** The startup bench's 100 ns step limit let the solver step
   into the falling edge of por (6e-20 s steps at slow_cold). Steps of 20 ns at most run through.
 

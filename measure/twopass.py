@@ -8,7 +8,7 @@ from pathlib import Path
 # run by path from the project root, so the package is found through the parent folder
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, oplog, state  # noqa: E402
+from measure import MeasureError, extracted, oplog, state  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STATE_FILE = "state.spice"
@@ -133,12 +133,22 @@ def main():
                         help="give no start to the nodes under this instance path, bar those of --nodeset")
     parser.add_argument("--stepping", action="store_true",
                         help="let gmin and source stepping follow a failed Newton, for a start far from the state")
+    parser.add_argument("--cell-path", action="append", default=[], metavar="PREFIX=CELL",
+                        help="device references under this instance path go to the extracted devices of CELL on the same nets")
     parser.add_argument("--post", help="measurement script run on the folder afterwards")
     arguments = parser.parse_args()
 
     try:
         folder, header, netlist = environment()
         title, circuit, control = split_deck((ROOT / arguments.deck).read_text())
+        for pair in arguments.cell_path:
+            prefix, equals, cell = pair.partition("=")
+            if not equals or not prefix or not cell:
+                raise MeasureError(f"cell path '{pair}' is not PREFIX=CELL")
+            schematic = extracted.subckt_devices((ROOT / "build" / "xschem" / f"{cell}.spice").read_text(), cell)
+            drawn = extracted.subckt_devices(netlist.read_text(), cell)
+            circuit = extracted.map_references(circuit, prefix, schematic, drawn)
+            control = extracted.map_references(control, prefix, schematic, drawn)
         included = [line for line in circuit if re.fullmatch(rf"(?i)\s*\.include\s+{re.escape(STATE_FILE)}\s*", line)]
         if len(included) != 1:
             raise MeasureError(f"the deck must include {STATE_FILE} once")
@@ -149,7 +159,7 @@ def main():
         plain = [line for line in circuit if line not in included]
         # With a 1 us ramp, the default reltol or a 200 ns step limit, some slow_cold samples stopped with
         # "timestep too small" in the bias core while it started. The startup bench keeps the 1 us ramp.
-        start = [".option reltol=1e-4", f".param powerup=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
+        start = [".option reltol=1e-4", f".param powerup=1 quiet=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
         powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
         print(run_ngspice(folder, "powerup", powerup))
 
@@ -163,7 +173,7 @@ def main():
         states = {code: state.started(nodes, arguments.nodeset, arguments.release) for code, nodes in states.items()}
         if arguments.settle_ms > 0:
             held = state.nodeset_lines(states, keyword=".ic")
-            settle = [".option reltol=1e-4", *held]
+            settle = [".option reltol=1e-4", ".param quiet=1", *held]
             print(run_ngspice(folder, "settle", compose(title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
             states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
 
