@@ -242,7 +242,7 @@ proc fbarray {} {
     # SWITCHES
     # Each slice sits outside the spans of the buses below its own, so that its riser crosses none
     set slice_x {0 120.0 1 150.0 2 186.0 3 205.0}
-    set widths {0 1.0 1 2.0 2 4.0 3 8.0}
+    set widths {0 0.3 1 0.3 2 0.3 3 0.6}
     foreach bit {0 1 2 3} {
         set xs_of($bit) [list [expr {[dict get $slice_x $bit] + 2.15}]]
     }
@@ -306,7 +306,7 @@ proc fbarray {} {
     pin sum m3 [expr {$x_sum - 0.5}] [expr {$y_sum - 0.3}] $x_end [expr {$y_sum + 0.3}]
 
     # SWITCH SLICES
-    set y_top -38.0
+    set y_top -40.0
     set y_park -51.5
     set y_inverter -58.0
     foreach bit {0 1 2 3} {
@@ -855,6 +855,19 @@ proc nswitch {x yt w} {
     rect poly [expr {$x + 0.255}] [expr {$yb - 0.6}] [expr {$x + 0.555}] [expr {$yb - 0.3}]
     rect pc [expr {$x + 0.325}] [expr {$yb - 0.53}] [expr {$x + 0.485}] [expr {$yb - 0.37}]
     rect m1 [expr {$x + 0.275}] [expr {$yb - 0.72}] [expr {$x + 0.535}] [expr {$yb - 0.32}]
+
+    # Under 0.67 um the contacts are single squares on the centre line. Their pads run outwards to
+    # vias clear of the diffusion, so the two sides' Metal2 still never run side by side.
+    if {$w < 0.67} {
+        set y [expr {$yt - $w / 2.0}]
+        rect ndc [expr {$x + 0.07}] [expr {$y - 0.08}] [expr {$x + 0.23}] [expr {$y + 0.08}]
+        rect m1 [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.28}] [expr {$y + 0.15}]
+        rect ndc [expr {$x + 0.58}] [expr {$y - 0.08}] [expr {$x + 0.74}] [expr {$y + 0.08}]
+        rect m1 [expr {$x + 0.53}] [expr {$y - 0.15}] [expr {$x + 1.26}] [expr {$y + 0.15}]
+        square v1 [expr {$x - 0.25}] $y 0.1
+        square v1 [expr {$x + 1.06}] $y 0.1
+        return
+    }
     rect ndc [expr {$x + 0.07}] [expr {$yt - 0.6}] [expr {$x + 0.23}] [expr {$yt - 0.07}]
     rect m1 [expr {$x + 0.02}] [expr {$yt - 0.65}] [expr {$x + 0.28}] [expr {$yt - 0.02}]
     rect ndc [expr {$x + 0.58}] [expr {$yb + 0.07}] [expr {$x + 0.74}] [expr {$yb + 0.6}]
@@ -871,14 +884,27 @@ proc switch_slice {bit xs w yt y_bus y_sum y_park y0} {
     nswitch $xs $yt $w
     nswitch $xp $yt $w
 
+    # Via columns of the two sides, where nswitch puts them
+    if {$w < 0.67} {
+        set dx_node -0.25
+        set dx_line 1.06
+        set y_node_via [expr {$yt - $w / 2.0 - 0.15}]
+        set y_line_via [expr {$yt - $w / 2.0 + 0.15}]
+    } else {
+        set dx_node 0.15
+        set dx_line 0.66
+        set y_node_via [expr {$yt - 0.45}]
+        set y_line_via [expr {$yb + 0.5}]
+    }
+
     # Switch node up to its bus
     set y_node [expr {$yt + 0.8}]
     foreach x [list $xs $xp] {
-        set x [expr {$x + 0.15}]
-        rect m2 [expr {$x - 0.15}] [expr {$yt - 0.45}] [expr {$x + 0.15}] [expr {$y_node + 0.25}]
+        set x [expr {$x + $dx_node}]
+        rect m2 [expr {$x - 0.15}] $y_node_via [expr {$x + 0.15}] [expr {$y_node + 0.25}]
         square v2 $x $y_node 0.1
     }
-    rect m3 [expr {$xs - 0.1}] [expr {$y_node - 0.25}] [expr {$xp + 0.4}] [expr {$y_node + 0.25}]
+    rect m3 [expr {$xs + $dx_node - 0.25}] [expr {$y_node - 0.25}] [expr {$xp + 0.4}] [expr {$y_node + 0.25}]
     set x [expr {$xs + 2.15}]
     square v2 $x $y_node 0.1
     rect m2 [expr {$x - 0.15}] [expr {$y_node - 0.25}] [expr {$x + 0.15}] [expr {$y_bus + 0.25}]
@@ -886,8 +912,8 @@ proc switch_slice {bit xs w yt y_bus y_sum y_park y0} {
 
     # Sum and park down to their lines
     foreach x [list $xs $xp] y [list $y_sum $y_park] {
-        set x [expr {$x + 0.66}]
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.25}] [expr {$x + 0.1}] [expr {$yb + 0.5}]
+        set x [expr {$x + $dx_line}]
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.25}] [expr {$x + 0.1}] $y_line_via
         square v2 $x $y 0.1
         square m3 $x $y 0.25
     }

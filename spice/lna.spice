@@ -19,11 +19,19 @@ XRGN gnm vbn vctln vdd vss pseudores
 
 * DC PATH
 * The first pseudo-resistor takes the lshift swing, so the one on the summing node sees almost none.
-* 0.1 pF keeps the low-frequency pole pair at Q 0.5 with the smallest C_f.
+* 0.1 pF keeps the low-frequency pole pair at Q 0.5 or under with the smallest C_f.
+* R1 is four pseudo-resistors in parallel. The summing node's leakage crosses both halves of the T,
+* but only R2's noise reaches the summing node, since XCDP shunts R1's, so R1 is cut to a quarter.
 XR1P lsp dcp vctls vdd vss pseudores
+XR1PB lsp dcp vctls vdd vss pseudores
+XR1PC lsp dcp vctls vdd vss pseudores
+XR1PD lsp dcp vctls vdd vss pseudores
 XR2P dcp sump vctls vdd vss pseudores
 XCDP dcp vss cap_cmim w=8u l=8u m=1
 XR1N lsn dcn vctls vdd vss pseudores
+XR1NB lsn dcn vctls vdd vss pseudores
+XR1NC lsn dcn vctls vdd vss pseudores
+XR1ND lsn dcn vctls vdd vss pseudores
 XR2N dcn summ vctls vdd vss pseudores
 XCDN dcn vss cap_cmim w=8u l=8u m=1
 

@@ -44,16 +44,16 @@ C {lab_pin.sym} 320 120 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l11 sig_type=std_logic lab=parked0}
 C {lab_pin.sym} 20 60 0 1 {name=l200 sig_type=std_logic lab=select0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 30 0 1 {name=l12 sig_type=std_logic lab=top0}
 C {lab_pin.sym} 680 60 0 0 {name=l13 sig_type=std_logic lab=select0}
 C {lab_pin.sym} 720 90 0 1 {name=l14 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 720 60 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {2 units, about 10 kOhm per unit} 760 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {2 units, 0.3 um: the gate current of an on switch flows into the summing node, so the switches are narrow} 760 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 30 0 1 {name=l16 sig_type=std_logic lab=top0}
 C {lab_pin.sym} 1080 60 0 0 {name=l17 sig_type=std_logic lab=parked0}
@@ -88,16 +88,16 @@ C {lab_pin.sym} 320 520 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 550 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 460 0 1 {name=l30 sig_type=std_logic lab=parked1}
 C {lab_pin.sym} 20 460 0 1 {name=l201 sig_type=std_logic lab=select1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 460 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 460 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 680 460 0 0 {name=l32 sig_type=std_logic lab=select1}
 C {lab_pin.sym} 720 490 0 1 {name=l33 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 720 460 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {4 units, about 10 kOhm per unit} 760 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 460 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {4 units, 0.3 um, the narrowest switch with a contact of its own} 760 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 460 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 430 0 1 {name=l35 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 1080 460 0 0 {name=l36 sig_type=std_logic lab=parked1}
@@ -131,16 +131,16 @@ C {lab_pin.sym} 320 920 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 950 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 860 0 1 {name=l49 sig_type=std_logic lab=parked2}
 C {lab_pin.sym} 20 860 0 1 {name=l202 sig_type=std_logic lab=select2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 830 0 1 {name=l50 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 680 860 0 0 {name=l51 sig_type=std_logic lab=select2}
 C {lab_pin.sym} 720 890 0 1 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 720 860 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {8 units, about 10 kOhm per unit} 760 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 860 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {8 units, 0.3 um, its RC still far above the loop crossing at code 0} 760 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 860 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 830 0 1 {name=l54 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1080 860 0 0 {name=l55 sig_type=std_logic lab=parked2}
@@ -174,16 +174,16 @@ C {lab_pin.sym} 320 1320 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1350 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1260 0 1 {name=l68 sig_type=std_logic lab=parked3}
 C {lab_pin.sym} 20 1260 0 1 {name=l203 sig_type=std_logic lab=select3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1260 0 0 {name=MS3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1260 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 1230 0 1 {name=l69 sig_type=std_logic lab=top3}
 C {lab_pin.sym} 680 1260 0 0 {name=l70 sig_type=std_logic lab=select3}
 C {lab_pin.sym} 720 1290 0 1 {name=l71 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 720 1260 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {16 units, about 10 kOhm per unit} 760 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1260 0 0 {name=MP3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+T {16 units, twice the width for the same RC as bit 2} 760 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1260 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 1230 0 1 {name=l73 sig_type=std_logic lab=top3}
 C {lab_pin.sym} 1080 1260 0 0 {name=l74 sig_type=std_logic lab=parked3}
