@@ -23,6 +23,29 @@ Bias and pseudo-resistors
   current lifted the LNA summing node by 112 mV at tt. The rise turns the summing-side pseudo-resistor
   further off, so the error grows on itself. The replicas now set about 0.16 GOhm on the summing
   path and 0.2 GOhm elsewhere, and the PMOS input pair shrank from 40u/0.5u to 20u/0.35u.
+- **Summing node 152 mV above lsp at fast_hot.** With the midpoint-following gates the node error
+  was still 25.0 mV at tt and 151.6 mV at fast_hot, worst at code 0. Ammeters on every branch of the
+  summing node at code 0, fast_hot, gmin 1e-15, showed 165 pA into the T network: 141 pA from the
+  array, nearly all of it gate current of the four select switches (15 um of thin oxide with vdd on
+  the gate), and 25 pA from the PMOS input pair. A pseudo-resistor saturates near its own bias
+  current, so the drop grew faster than the current. The select and park switches are now 0.3, 0.3,
+  0.3 and 0.6 um wide, and R1 of each T network is four
+  pseudo-resistors in parallel, since XCDP shunts R1's noise away from the summing node. The small
+  switches draw single contacts with their vias outside the diffusion, and sit 2 um lower to keep
+  the substrate tie within reach.
+
+  +---------------------------+---------+-----------+----------+
+  | node error, mV            | tt      | slow_cold | fast_hot |
+  +===========================+=========+===========+==========+
+  | before                    | 25.0    | 2.7       | 151.6    |
+  +---------------------------+---------+-----------+----------+
+  | after                     | 3.6     | 1.4       | 16.1     |
+  +---------------------------+---------+-----------+----------+
+
+  The figures after the change are from `signoff sim signoff/duiker.toml gain --samples 0` at each
+  corner on commit cf7f2f2. Those before are from the same bench on commit 4284bd4 at tt and
+  fast_hot, and from the corner runs in the README at slow_cold. Noise at fast_hot on cf7f2f2 reads
+  24.91 nV/rtHz against 24.98 before, and gain error, bandwidth and low corner stayed met.
 
 LNA
 ---
