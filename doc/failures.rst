@@ -45,7 +45,9 @@ Bias and pseudo-resistors
   The figures after the change are from `signoff sim signoff/duiker.toml gain --samples 0` at each
   corner on commit cf7f2f2. Those before are from the same bench on commit 4284bd4 at tt and
   fast_hot, and from the corner runs in the README at slow_cold. Noise at fast_hot on cf7f2f2 reads
-  24.91 nV/rtHz against 24.98 before, and gain error, bandwidth and low corner stayed met.
+  24.91 nV/rtHz against 24.98 before, and gain error, bandwidth and low corner stayed met. The
+  switches' resistance costs the LNA's differential loop some margin, worst at code 3: 68.2, 70.8
+  and 64.2 degrees at tt, slow_cold and fast_hot, against 71.6, 75.6 and 67.0 before.
 
 LNA
 ---

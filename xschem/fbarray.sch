@@ -138,7 +138,7 @@ C {lab_pin.sym} 720 830 0 1 {name=l50 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 680 860 0 0 {name=l51 sig_type=std_logic lab=select2}
 C {lab_pin.sym} 720 890 0 1 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 720 860 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {8 units, 0.3 um, its RC still far above the loop crossing at code 0} 760 810 0 0 0.2 0.2 {}
+T {8 units, 0.3 um; with bit 3 its RC costs the LNA loop 3 to 5 degrees of margin at code 3} 760 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 860 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
