@@ -47,7 +47,8 @@ Bias and pseudo-resistors
   fast_hot, and from the corner runs in the README at slow_cold. Noise at fast_hot on cf7f2f2 reads
   24.91 nV/rtHz against 24.98 before, and gain error, bandwidth and low corner stayed met. The
   switches' resistance costs the LNA's differential loop some margin, worst at code 3: 68.2, 70.8
-  and 64.2 degrees at tt, slow_cold and fast_hot, against 71.6, 75.6 and 67.0 before.
+  and 64.2 degrees at tt, slow_cold and fast_hot (stability bench on cf7f2f2), against 71.6, 75.6
+  and 67.0 in the README's corner runs.
 
 LNA
 ---
