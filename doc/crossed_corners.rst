@@ -109,3 +109,28 @@ Failures and what was done
 - The DC path's share of THD at the hot crossings reads 8 to 10% of the signal current through C_f
   while the whole THD is 0.13% or less, so that figure is not trusted above room temperature. At
   slow_fast_passives it is 0.0002%.
+
+Second pass
+-----------
+
+After the summing-node leakage was cut (narrow array switches, R1 split four ways) and every bench
+was held 20 ms before its DC solve, the crossings that had failed were run again with
+``signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0 -j 1`` on commit a0e0238, with
+the array, lna_ota and lna_cmfb extracted, on 2026-12-20 between 17:40 and 18:02 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - result
+   * - gain, fast_hot_low
+     - node error 11.5 mV, gain error 0.091 dB, 26.86 / 11.34 dB, 8.18 MHz, 1.68 kHz
+   * - gain, slow_hot_high
+     - node error 8.8 mV, gain error 0.173 dB, 26.64 / 11.12 dB, 6.76 MHz, 0.30 kHz
+   * - ota_open, fast_cold
+     - 88.6 dB, 103.3 MHz
+   * - startup, slow_fast_passives
+     - start-up 7.0 us; the 1 ms ramp runs to its end, and the output is not within 0.5 dB of the
+       ratio by then, as at slow_cold (ready row, signoff/pending)
+
+The node error now holds at both hot crossings, and the two solver stops are gone.
