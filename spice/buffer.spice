@@ -27,11 +27,15 @@ XR2N dcn sump vctlb vdd vss pseudores
 XCDN dcn vss cap_cmim w=25.5u l=25.5u m=1
 
 * POWER-ON RESET
+* The inputs and middle nodes are reset to vcmb, not to the outputs. On a slow supply ramp the outputs
+* sit at vdd until the pair can conduct, and a short to them pulled the inputs into the high state.
 * 0.5 um length keeps the off leakage into the pseudo-resistor nodes low.
-XRSP1 summ por outp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSP2 dcp por outp vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSN1 sump por outn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRSN2 dcn por outn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP1 summ por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSP2 dcp por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN1 sump por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRSN2 dcn por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The output short replaces the differential feedback during the reset, so an offset cannot rail the outputs.
+XRSO outp por outn vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 1 kOhm, 7 mV with the first stage railed
 
 * WIRE ESTIMATES
 CWSP sump vss 5f  ; short runs to the pair gates
