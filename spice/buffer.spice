@@ -35,7 +35,7 @@ XRSP2 dcp por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p p
 XRSN1 sump por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSN2 dcn por vcmb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * The output short replaces the differential feedback during the reset, so an offset cannot rail the outputs.
-XRSO outp por outn vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 2 kOhm against the 6.6 uA output source
+XRSO outp por outn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a few kOhm against the 6.6 uA output source
 
 * WIRE ESTIMATES
 CWSP sump vss 5f  ; short runs to the pair gates
