@@ -38,8 +38,7 @@ array extracted, the other cells from their schematics).
        settles. DC benches start from node sets and reject a transient fallback.
      - startup bench, both ramps at every corner, rows startup and ready; every post script refuses a
        transient fallback
-     - start 0.58, 7.1 and 0 us at tt, slow_cold and fast_hot; ready 12.4 us at tt and 9.1 us at
-       fast_hot; on the 1 ms ramp at slow_cold the gain is not within 0.5 dB by 1.26 ms, listed
+     - start 0.58, 7.1 and 0 us at tt, slow_cold and fast_hot; ready 12.4, 25.8 and 9.1 us
    * - DR-3
      - A voltage-mode mixer load clips at 0.38 V at slow_cold, while THD at the outputs still passes.
      - high
@@ -73,7 +72,9 @@ array extracted, the other cells from their schematics).
    * - DR-7
      - At power-up the buffer can rest with its first stage off and its outputs high.
      - high
-     - The power-on reset shorts each buffer input to its output, and buf_cmfb can pull the outputs down.
+     - The power-on reset holds each buffer input and T-network middle node at vcmb and shorts the
+       outputs together, so a slow supply ramp cannot leave the inputs high. Shorting each input to
+       its output held them high on the 1 ms ramp at slow_cold (doc/failures.rst).
      - startup bench prints buffer_cm_100us; the buffer's DC run from a 0.8 V node set was run on the
        block alone while it was designed
      - buffer_cm_100us 0.37 to 0.46 V at the three corners; the buffer_start bench (chain DC from

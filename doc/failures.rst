@@ -109,6 +109,17 @@ Buffer
 - **DC path set to Q 0.5 gave 0.35% THD.** The T network's middle capacitor cut to C2 (0.125 pF) to
   remove the low-frequency peak let the output-side pseudo-resistor's harmonic current reach the
   summing node. 1 pF keeps it at 0.07% at slow_cold, and the peak of about 1.3 dB near 1 kHz stays.
+- **Buffer held high after a slow power-up.** On the 1 ms supply ramp at slow_cold the chain gain
+  stayed 45 to 50 dB under the ratio until the end of the 1.26 ms run, while the LNA alone was within
+  0.2 dB. The power-on reset is asserted from about 0.4 V of supply, and until the buffer's PMOS pair
+  can conduct, its outputs sit at vdd. The reset switches tied each input to the opposite output, so
+  they lifted the inputs to 0.77 V. After the release at 0.86 V the pair stayed off and the inputs
+  could come down only through the pseudo-resistors, which is the second state of DR-7. The inputs
+  and the T-network middle nodes are now reset to vcmb, and a 1u/0.13u switch between the outputs
+  stands in for the differential feedback during the reset. The LNA's summing nodes and NMOS gates
+  also trail vcml and vbn by 35 to 80 mV after that release, but this costs only about 0.1 dB. The
+  1 ms ramp is now within 0.22 dB from the first period after the release, and ready_us at slow_cold
+  is 25.8 us, set by the 1 us ramp (startup bench, commit 8165cd5).
 
 Benches
 -------
@@ -142,6 +153,12 @@ Benches
   signoff/pending.
 - **Power-up stopped at the reset edge.** The startup bench's 100 ns step limit let the solver step
   into the falling edge of por (6e-20 s steps at slow_cold). Steps of 20 ns at most run through.
+- **Power-up stopped with some output reset switches.** The startup and gain power-ups at
+  slow_cold stopped with a timestep too small at the node vn of bias: at 27.7 us in the gain bench
+  with the buffer's output switch at 2u/0.13u, at 12.0 us on the startup bench's 1 us ramp at
+  2u/0.5u, and at 644 us on its 1 ms ramp at 1u/0.5u. The steps fail at fast events elsewhere (the
+  LNA's booster turning on, the reset edge), not at the switch. At 1u/0.13u both benches run
+  through. The solver's cause was not found, so the power-up transients remain fragile.
 
 Layout
 ------

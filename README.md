@@ -32,7 +32,8 @@ at a time, on commit e666f1b of 2026-12-20 (08:08 to 08:30 UTC). The feedback ar
 its extracted layout; lna_ota and lna_cmfb are drawn, DRC clean and LVS matched, but simulated from
 their schematics (see signoff/pending); the rest is schematic. THD is taken at 1.08 V at every
 corner. The mismatch column is from a partial 20-sample run of the gain bench at slow_cold on the
-commit before (07:43 UTC), stopped after 13 samples.
+commit before (07:43 UTC), stopped after 13 samples. The ready row comes from the startup bench on
+commit 8165cd5, after the buffer's reset was changed (doc/failures.rst).
 
 | row | limit | tt | slow_cold | fast_hot | mismatch, slow_cold | status |
 |---|---|---|---|---|---|---|
@@ -48,7 +49,7 @@ commit before (07:43 UTC), stopped after 13 samples.
 | power | at most 100 uW | 97.2 | | | | met |
 | chain echo gain error, code 12, 10 / 30 mV | at most 0.5 dB | 0.017 / 0.015 | 0.124 / 0.125 | 0.036 / 0.014 | | met |
 | reference start-up | at most 100 us | 0.58 | 7.10 | 0 | | met |
-| ready after power-up (own row) | at most 200 us | 12.4 | not reached on the 1 ms ramp | 9.1 | | pending |
+| ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 9.1 | | met |
 | OTA DC gain in place (own row) | at least 75 dB | 85.2 | 85.3 | 83.8 | | met |
 | OTA unity-gain frequency (own row) | at least 80 MHz | 102.4 | 95.0 | 105.1 | | met |
 | pseudo-resistor node error (own row) | at most 20 mV | 25.0 | 2.7 | 151.6 | | pending |
