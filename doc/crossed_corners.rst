@@ -131,6 +131,9 @@ the array, lna_ota and lna_cmfb extracted, on 2026-12-20 between 17:40 and 18:02
      - 88.6 dB, 103.3 MHz
    * - startup, slow_fast_passives
      - start-up 7.0 us; the 1 ms ramp runs to its end, and the output is not within 0.5 dB of the
-       ratio by then, as at slow_cold (ready row, signoff/pending)
+       ratio by then, as at slow_cold
+   * - startup, slow_fast_passives, commit 1291b0c (buffer reset to vcmb), 18:05 to 18:20 UTC
+     - start-up 7.0 us, ready 19.1 us
 
-The node error now holds at both hot crossings, and the two solver stops are gone.
+The node error now holds at both hot crossings, the two solver stops are gone, and with the buffer's
+inputs reset to vcmb the ready row holds at slow_fast_passives as it does at slow_cold.
