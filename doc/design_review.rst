@@ -77,8 +77,9 @@ array extracted, the other cells from their schematics).
        its output held them high on the 1 ms ramp at slow_cold (doc/failures.rst).
      - startup bench prints buffer_cm_100us; the buffer's DC run from a 0.8 V node set was run on the
        block alone while it was designed
-     - buffer_cm_100us 0.37 to 0.46 V at the three corners; the buffer_start bench (chain DC from
-       0.8 V on the buffer) finds no DC point at all, listed in signoff/pending
+     - buffer_cm_100us 0.37 to 0.46 V at the three corners; buffer_start (20 ms hold from 0.8 V on
+       the buffer, then Newton) returns at tt to the power-up state (0.419 V); at slow_cold the hold
+       stopped at 2.9 ms with a timestep too small in the bias core, listed
    * - DR-8
      - The buffer loop is least stable at code 15, the LNA loop at code 0; the power table was short.
      - low
@@ -109,16 +110,17 @@ array extracted, the other cells from their schematics).
        fbarray goes in with the layout.
      - signoff/core.toml (kind analog): DRC, LVS and the coupling row; the locked rows with fbarray
        extracted
-     - core SIGNOFF PASS; lna_ota and lna_cmfb still simulated from their schematics, listed
+     - core SIGNOFF PASS; the locked rows run with fbarray, lna_ota and lna_cmfb extracted
    * - R3-1
      - At slow_cold Newton failed from code 1 on and the transient fallback ended inside the reset, so
        most rows had no figure; node sets chosen by supply gave slow_cold's state to other corners.
      - high
-     - Every bench powers the chip up, records each code's state and solves each DC point from its own
-       state by Newton (5000 iterations), with the fallback refused.
+     - Every bench powers the chip up, records each code's state, holds each code 20 ms from there
+       (the NMOS pair gates settle with about 4 ms) and solves each DC point by Newton (5000
+       iterations) from the held state, with the fallback refused.
      - every row at every corner; gain bench node_error_mv
-     - every locked row has a figure at the three corners; 8 of 13 mismatch samples found no DC point,
-       listed
+     - every locked row has a figure at the three corners, and all 20 slow_cold samples of the gain
+       and thd benches solve
    * - R3-2
      - The LNA output at code 12 and 30 mV reached the folding node at slow_cold, THD 3.56%.
      - high
