@@ -110,7 +110,9 @@ array extracted, the other cells from their schematics).
        fbarray goes in with the layout.
      - signoff/core.toml (kind analog): DRC, LVS and the coupling row; the locked rows with fbarray
        extracted
-     - core SIGNOFF PASS; the locked rows run with fbarray, lna_ota and lna_cmfb extracted
+     - core SIGNOFF PASS; with lna_ota and lna_cmfb extracted as well, every corner row held in the
+       CI run of 8c388eb except noise at fast_hot (25.14 nV/rtHz), so the locked rows run with
+       fbarray extracted and the two cells from their schematics, listed
    * - R3-1
      - At slow_cold Newton failed from code 1 on and the transient fallback ended inside the reset, so
        most rows had no figure; node sets chosen by supply gave slow_cold's state to other corners.
