@@ -33,17 +33,19 @@ their extracted layouts and the other cells from their schematics. THD is taken 
 corner. That run missed the noise row at fast_hot (25.14 nV/rtHz), so the landed configuration
 simulates lna_ota and lna_cmfb from their schematics again, with the array extracted; there the
 noise at fast_hot is 24.91 nV/rtHz (`signoff sim ... noise --corner fast_hot` on the summing-node
-change, cf7f2f2). Every bench holds each code 20 ms after power-up before its DC solve.
+change, cf7f2f2). The gain columns of the mismatch samples come from `signoff sim ... gain --corner
+slow_cold --samples 20` in that configuration (commit ae41046, 20:00 to 20:15 UTC), the THD column
+from the CI run. Every bench holds each code 20 ms after power-up before its DC solve.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch, slow_cold | status |
 |---|---|---|---|---|---|---|
-| gain error, 16 codes | at most 0.5 dB | 0.029 | 0.147 | 0.051 | 0.12 to 0.33 in 13 samples, 20 to 37 in 4, no DC point in 1 | met at the corners, mismatch pending |
-| gain at code 15 | at least 26 dB | 26.80 | 26.66 | 26.82 | 26.49 to 26.69 in 14, -10.5 to 6.6 in 4 | met at the corners, mismatch pending |
-| gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.30 | 11.12 to 11.16 in 14 | met at the corners, mismatch pending |
+| gain error, 16 codes | at most 0.5 dB | 0.029 | 0.147 | 0.051 | 0.12 to 0.18 in 18 samples, 5.0 and 32.7 in 2 | met at the corners, mismatch pending |
+| gain at code 15 | at least 26 dB | 26.80 | 26.66 | 26.82 | 26.63 to 26.69 in 18, 21.8 and -5.9 in 2 | met at the corners, mismatch pending |
+| gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.30 | 11.11 to 11.16 in 18, 9.8 and -9.3 in 2 | met |
 | upper -3 dB at code 15 | at least 2 MHz | 7.76 | 6.38 | 8.95 | | met |
 | lower -3 dB, worst code | at most 30 kHz | 1.55 | 1.88 | 1.41 | | met |
 | input-referred noise, code 15 | at most 25 nV/rtHz | 21.95 | 18.96 | 25.14 extracted, 24.91 schematic | | met with the schematic OTA |
-| THD, code 12, 30 mV peak | at most 1% | 0.025 | 0.055 | 0.127 | 0.026 to 2.44, 4 of 20 over 1% | met at the corners, mismatch pending |
+| THD, code 12, 30 mV peak | at most 1% | 0.025 | 0.055 | 0.127 | 0.026 to 2.44, 4 of 20 over 1% (extracted OTA) | met at the corners, mismatch pending |
 | phase margin, LNA DM / CM | at least 50 deg | 70.7 / 85.1 | 71.6 / 95.1 | 68.7 / 74.0 | | met |
 | phase margin, buffer DM / CM | at least 50 deg | 68.0 / 65.6 | 72.7 / 68.3 | 64.3 / 62.7 | | met |
 | power | at most 100 uW | 97.2 | | | | met |
@@ -87,7 +89,7 @@ that every failure stands in `signoff/pending` with its reason.
 | `spice/` | the levels above, by hand: lna, buffer, duiker |
 | `layout/` | `core.tcl`, the Magic script that draws fbarray, lna_cmfb and lna_ota; the coupling measurement, the kit resistor PCells and the picture script |
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
-| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up, solves each code's DC point from that state and runs the deck |
+| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up, holds each code 20 ms, solves its DC point from there and runs the deck; `extracted.py` finds a drawn device by its nets |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/ |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
