@@ -27,41 +27,38 @@ buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 8c388eb (2026-12-20, 18:53 to 19:55 UTC,
-`signoff run signoff/duiker.toml`), in which fbarray, lna_ota and lna_cmfb were simulated from
-their extracted layouts and the other cells from their schematics. THD is taken at 1.08 V at every
-corner. That run missed the noise row at fast_hot (25.14 nV/rtHz), so the landed configuration
-simulates lna_ota and lna_cmfb from their schematics again, with the array extracted; there the
-noise at fast_hot is 24.91 nV/rtHz (`signoff sim ... noise --corner fast_hot` on the summing-node
-change, cf7f2f2). The gain columns of the mismatch samples come from `signoff sim ... gain --corner
-slow_cold --samples 20` in that configuration (commit ae41046, 20:00 to 20:15 UTC), the THD column
-from the CI run. Every bench holds each code 20 ms after power-up before its DC solve.
+The figures come from the clean-clone CI run of commit 2ecc4e7 (2026-12-20, 20:14 to 20:56 UTC,
+`signoff run signoff/duiker.toml`), with the feedback array simulated from its extracted layout and
+the other cells from their schematics. THD is taken at 1.08 V at every corner. Every bench holds each
+code 20 ms after power-up before its DC solve. An earlier CI run (commit 8c388eb, 18:53 to 19:55
+UTC) with lna_ota and lna_cmfb extracted as well met every corner row except noise at fast_hot
+(25.14 nV/rtHz), so those two cells stay on their schematics in the locked rows (signoff/pending).
 
-| row | limit | tt | slow_cold | fast_hot | mismatch, slow_cold | status |
+| row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
-| gain error, 16 codes | at most 0.5 dB | 0.029 | 0.147 | 0.051 | 0.12 to 0.18 in 18 samples, 5.0 and 32.7 in 2 | met at the corners, mismatch pending |
+| gain error, 16 codes | at most 0.5 dB | 0.028 | 0.147 | 0.051 | 0.12 to 0.18 in 18, 5.0 and 32.7 in 2 | met at the corners, mismatch pending |
 | gain at code 15 | at least 26 dB | 26.80 | 26.66 | 26.82 | 26.63 to 26.69 in 18, 21.8 and -5.9 in 2 | met at the corners, mismatch pending |
 | gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.30 | 11.11 to 11.16 in 18, 9.8 and -9.3 in 2 | met |
-| upper -3 dB at code 15 | at least 2 MHz | 7.76 | 6.38 | 8.95 | | met |
-| lower -3 dB, worst code | at most 30 kHz | 1.55 | 1.88 | 1.41 | | met |
-| input-referred noise, code 15 | at most 25 nV/rtHz | 21.95 | 18.96 | 25.14 extracted, 24.91 schematic | | met with the schematic OTA |
-| THD, code 12, 30 mV peak | at most 1% | 0.025 | 0.055 | 0.127 | 0.026 to 2.44, 4 of 20 over 1% (extracted OTA) | met at the corners, mismatch pending |
-| phase margin, LNA DM / CM | at least 50 deg | 70.7 / 85.1 | 71.6 / 95.1 | 68.7 / 74.0 | | met |
-| phase margin, buffer DM / CM | at least 50 deg | 68.0 / 65.6 | 72.7 / 68.3 | 64.3 / 62.7 | | met |
+| upper -3 dB at code 15 | at least 2 MHz | 8.60 | 6.86 | 10.44 | | met |
+| lower -3 dB, worst code | at most 30 kHz | 1.55 | 1.88 | 1.40 | | met |
+| input-referred noise, code 15 | at most 25 nV/rtHz | 21.77 | 18.82 | 24.91 | | met |
+| THD, code 12, 30 mV peak | at most 1% | 0.025 | 0.055 | 0.126 | 0.031 to 0.63 in 18, 1.79 and 3.48 in 2 | met at the corners, mismatch pending |
+| phase margin, LNA DM / CM | at least 50 deg | 68.2 / 62.1 | 70.8 / 68.9 | 64.2 / 55.4 | | met |
+| phase margin, buffer DM / CM | at least 50 deg | 68.2 / 65.6 | 73.1 / 68.3 | 64.4 / 62.8 | | met |
 | power | at most 100 uW | 97.2 | | | | met |
-| chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.014 | 0.125 | 0.033 | | met |
-| reference start-up | at most 100 us | 0.58 | 7.09 | 0 | | met |
+| chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.013 | 0.126 | 0.032 | | met |
+| reference start-up | at most 100 us | 0.58 | 7.10 | 0 | | met |
 | ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 9.1 | | met |
-| OTA DC gain in place (own row) | at least 75 dB | 85.0 | 85.1 | 83.6 | | met |
-| OTA unity-gain frequency (own row) | at least 80 MHz | 98.5 | 89.1 | 104.4 | | met |
-| pseudo-resistor node error (own row) | at most 20 mV | 3.6 | 1.4 | 13.3 | | met |
+| OTA DC gain in place (own row) | at least 75 dB | 85.2 | 85.3 | 83.8 | | met |
+| OTA unity-gain frequency (own row) | at least 80 MHz | 105.7 | 98.1 | 108.3 | | met |
+| pseudo-resistor node error (own row) | at most 20 mV | 3.6 | 1.4 | 16.0 | | met |
 | model gain match | at most 0.3 dB | not built | | | | pending |
 
-In the mismatch samples that fail, the LNA's common-mode trim runs out of range and the output
-common mode leaves the window (doc/failures.rst). A wider trim with a better-matched replica holds
-all 20 gain samples on branch layout3, which is not merged (its figures are in doc/failures.rst).
+In the two failing samples the LNA's common-mode trim runs out of range and the output common mode
+leaves the window (doc/failures.rst). A wider trim with a better-matched replica holds all 20 gain
+samples on branch layout3, which is not merged (its figures are in doc/failures.rst).
 
-The stretch rows are missed: noise of 18.9 to 25.0 nV/rtHz against 15, and THD at code 15 of 2.3 to
+The stretch rows are missed: noise of 18.8 to 24.9 nV/rtHz against 15, and THD at code 15 of 2.3 to
 5.0%. The drawn cells' own configuration (`signoff run signoff/core.toml`) ends in SIGNOFF PASS:
 fbarray 31598 um2, lna_ota 9828 um2, lna_cmfb 2580 um2, and 0.32 fF from the output and the parked
 plates into the summing node at the worst code.
