@@ -1,26 +1,16 @@
 import re
 
-from measure import MeasureError
+from measure import MeasureError, state
 
 
 def subckt_devices(text, name):
     """{device: (model, drain, gate, source)} of the X and M lines of one .subckt, lower case."""
-    lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == name.lower()
-            found |= inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0] == "+" and lines:
+    lines = []
+    for raw in state.subckt_lines(text, name):
+        if raw.split()[:1] == ["+"] and lines:
             lines[-1] += " " + raw.lstrip()[1:]
-        elif inside:
+        elif raw.strip():
             lines.append(raw)
-    if not found:
-        raise MeasureError(f"no subcircuit {name}")
     devices = {}
     for line in lines:
         words = [word.lower() for word in line.split()]
