@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l45 sig_type=std_logic lab=source_a}
 C {lab_pin.sym} -20 820 0 0 {name=l46 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 20 790 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 820 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {two replica load fingers per side, so the trim at balance is 4/18 of the branch at every corner} 60 770 0 0 0.2 0.2 {}
+T {two replica-load fingers per side, so the trim current follows the replica at every corner} 60 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=MTB l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -107,10 +107,10 @@ C {lab_pin.sym} 500 820 0 0 {name=l50 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 540 790 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 820 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {matches MTA} 580 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 820 0 0 {name=RD model=rhigh w=0.5u l=20u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1040 820 0 0 {name=RD model=rhigh w=0.5u l=25u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 1040 790 0 1 {name=l53 sig_type=std_logic lab=source_a}
 C {lab_pin.sym} 1040 850 0 1 {name=l54 sig_type=std_logic lab=source_b}
-T {degeneration, about 65 kOhm, sets the CM crossover below the lshift pole with the parked load} 1100 770 0 0 0.2 0.2 {}
+T {degeneration, about 80 kOhm, sets the CM crossover below the lshift pole with the parked load and offsets the larger trim} 1100 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 820 0 0 {name=MS l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -174,15 +174,15 @@ C {lab_pin.sym} 500 780 0 0 {name=l74 sig_type=std_logic lab=bias_top}
 C {lab_pin.sym} 540 750 0 1 {name=l75 sig_type=std_logic lab=load_m}
 C {lab_pin.sym} 540 780 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {matches MKP} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MLP l=2u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MLP l=2u w=1u ng=1 m=17 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 810 0 1 {name=l77 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} 1020 780 0 0 {name=l78 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1060 750 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 780 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {fixed load, 14 replica fingers of 18, so the CMFB trims the last 22%} 1100 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MLM l=2u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X
+T {fixed load, 17 replica-load fingers, so the trim carries about 30% of the branch} 1100 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 780 0 0 {name=MLM l=2u w=1u ng=1 m=17 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 810 0 1 {name=l81 sig_type=std_logic lab=load_m}
@@ -190,16 +190,16 @@ C {lab_pin.sym} 1540 780 0 0 {name=l82 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1580 750 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 780 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matches MLP} 1620 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MCLP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MCLP l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} 2060 780 0 0 {name=l86 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2100 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {common-mode trim, 2.5 times the CMFB control diode} 2140 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {common-mode trim, 3 times the CMFB control diode, for range at both ends} 2140 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 810 0 1 {name=l89 sig_type=std_logic lab=load_m}
 C {lab_pin.sym} 2580 780 0 0 {name=l90 sig_type=std_logic lab=cmc}
@@ -207,15 +207,15 @@ C {lab_pin.sym} 2620 750 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 780 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {matches MCLP} 2660 730 0 0 0.2 0.2 {}
 T {OUTPUT BRANCH REPLICA} 0 920 0 0 0.4 0.4 {}
-T {One eighteenth of a side, every device at the main branch's current density and terminal voltages, so the fixed load tracks the branch current over corners and supply. The halves of MRQ and MRC on the two sides cancel the signal.} 0 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MRT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {One eighteenth of a side, every device at the main branch's current density and terminal voltages, so the fixed load tracks the branch current over corners and supply. The halves of MRQ and MRC on the two sides cancel the signal. The replica current is the difference of its two tails, so their mismatch reaches the fixed load about three times over: the tails and the load diode are series-parallel groups of unit fingers for area.} 0 960 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MRT l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1070 0 1 {name=l93 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} -20 1100 0 0 {name=l94 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1130 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1130 0 1 {name=l95 sig_type=std_logic lab=rt_upper}
 C {lab_pin.sym} 20 1100 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {one tail unit} 60 1050 0 0 0.2 0.2 {}
+T {one tail unit as 3 x 3 unit fingers, nine times the area} 60 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MRNP l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -224,14 +224,14 @@ C {lab_pin.sym} 500 1100 0 0 {name=l98 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 540 1130 0 1 {name=l99 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 540 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {half of the pair replica, on the pair's own gate so a gate offset moves both alike} 580 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MRP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MRP l=2u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 1130 0 1 {name=l101 sig_type=std_logic lab=replica_tail_p}
 C {lab_pin.sym} 1020 1100 0 0 {name=l102 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1060 1070 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1070 0 1 {name=l103 sig_type=std_logic lab=rp_lower}
 C {lab_pin.sym} 1060 1100 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {one finger of MTP, one eighteenth of a side} 1100 1050 0 0 0.2 0.2 {}
+T {one finger of MTP as 3 x 3 unit fingers} 1100 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1100 0 0 {name=MRK l=1u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.19p ad=0.19p ps=1.8u pd=1.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -240,14 +240,14 @@ C {lab_pin.sym} 1540 1100 0 0 {name=l106 sig_type=std_logic lab=bias_top}
 C {lab_pin.sym} 1580 1070 0 1 {name=l107 sig_type=std_logic lab=replica_load}
 C {lab_pin.sym} 1580 1100 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {MKP over 18, so its source matches load_p} 1620 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1100 0 0 {name=MRL l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1100 0 0 {name=MRL l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 1130 0 1 {name=l109 sig_type=std_logic lab=replica_load}
 C {lab_pin.sym} 2060 1100 0 0 {name=l110 sig_type=std_logic lab=vload}
-C {lab_pin.sym} 2100 1070 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1070 0 1 {name=l111 sig_type=std_logic lab=rl_mid}
 C {lab_pin.sym} 2100 1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {diode through MRK, carries the whole replica branch} 2140 1050 0 0 0.2 0.2 {}
+T {diode through MRK, carries the whole replica branch, 2 x 2 unit fingers} 2140 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=MRQP l=0.35u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.19p ad=0.19p ps=1.8u pd=1.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -288,3 +288,44 @@ C {lab_pin.sym} 2060 1360 0 0 {name=l132 sig_type=std_logic lab=gnm}
 C {lab_pin.sym} 2100 1390 0 1 {name=l133 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 2100 1360 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {matches MRNP} 2140 1310 0 0 0.2 0.2 {}
+T {REPLICA GROUPS} 0 1500 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MRT2 l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1590 0 1 {name=l140 sig_type=std_logic lab=rt_upper}
+C {lab_pin.sym} -20 1620 0 0 {name=l141 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1650 0 1 {name=l142 sig_type=std_logic lab=rt_lower}
+C {lab_pin.sym} 20 1620 0 1 {name=l143 sig_type=std_logic lab=vss}
+T {middle of MRT} 60 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1620 0 0 {name=MRT3 l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1590 0 1 {name=l144 sig_type=std_logic lab=rt_lower}
+C {lab_pin.sym} 500 1620 0 0 {name=l145 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 540 1650 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1620 0 1 {name=l147 sig_type=std_logic lab=vss}
+T {bottom of MRT} 580 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1620 0 0 {name=MRP2 l=2u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1650 0 1 {name=l148 sig_type=std_logic lab=rp_lower}
+C {lab_pin.sym} 1020 1620 0 0 {name=l149 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 1060 1590 0 1 {name=l150 sig_type=std_logic lab=rp_upper}
+C {lab_pin.sym} 1060 1620 0 1 {name=l151 sig_type=std_logic lab=vdd}
+T {middle of MRP} 1100 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1620 0 0 {name=MRP3 l=2u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1650 0 1 {name=l152 sig_type=std_logic lab=rp_upper}
+C {lab_pin.sym} 1540 1620 0 0 {name=l153 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 1580 1590 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1620 0 1 {name=l155 sig_type=std_logic lab=vdd}
+T {top of MRP} 1620 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1620 0 0 {name=MRL2 l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1650 0 1 {name=l156 sig_type=std_logic lab=rl_mid}
+C {lab_pin.sym} 2060 1620 0 0 {name=l157 sig_type=std_logic lab=vload}
+C {lab_pin.sym} 2100 1590 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1620 0 1 {name=l159 sig_type=std_logic lab=vdd}
+T {top of MRL} 2140 1570 0 0 0.2 0.2 {}
