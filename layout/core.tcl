@@ -681,13 +681,13 @@ proc lna_cmfb {} {
     set y_ra -3.0
     set y_rb -5.0
     set y_rd -7.0
-    set extra [list average -0.28 shift_p 50.28 average 2.72 shift_n 53.28 source_a 5.72 source_b 26.28]
+    set extra [list average -0.28 shift_p 50.28 average 2.72 shift_n 53.28 source_a 5.72 source_b 31.28]
     set names {ib outp outn vref vdd shift_p shift_n reference sense cmc follow average vload source_a source_b}
     set rows [two_rows $nmos $pmos $names {} $extra]
     set track [dict get $rows track]
     place rhigh_50 0 $y_ra
     place rhigh_50 3.0 $y_rb
-    place rhigh_20 6.0 $y_rd
+    place rhigh_25 6.0 $y_rd
     foreach {net x} $extra y [list $y_ra $y_ra $y_rb $y_rb $y_rd $y_rd] {
         riser $x $y [dict get $track $net]
     }
@@ -755,11 +755,14 @@ proc lna_ota {} {
     # its gate, between dummies.
     set tail {2 2 tail_n ib vss}
     set nmos [list 2 2 vss - vss {*}[lrepeat 18 {*}$tail] 2 2 bias_p ib vss 2 2 ib ib vss \
-        2 2 replica_tail ib vss 2 2 bias_top ib vss {*}[lrepeat 18 {*}$tail] 2 2 vss - vss]
+        {*}[lrepeat 3 2 2 replica_tail ib rt_upper] {*}[lrepeat 3 2 2 rt_upper ib rt_lower] \
+        {*}[lrepeat 3 2 2 rt_lower ib vss] 2 2 bias_top ib vss {*}[lrepeat 18 {*}$tail] 2 2 vss - vss]
     set tail {2 2 tail_p bias_p vdd}
     set pmos [list 2 2 vdd - vdd {*}[lrepeat 18 {*}$tail] 4 2 boost_p bias_p vdd 4 2 bias_p bias_p vdd \
-        2 2 replica_tail_p bias_p vdd 4 2 boost_m bias_p vdd {*}[lrepeat 18 {*}$tail] 2 2 vdd - vdd]
-    set names {ib tail_n replica_tail bias_top bias_p boost_p boost_m tail_p replica_tail_p}
+        {*}[lrepeat 3 2 2 rp_upper bias_p vdd] {*}[lrepeat 3 2 2 rp_lower bias_p rp_upper] \
+        {*}[lrepeat 3 2 2 replica_tail_p bias_p rp_lower] 4 2 boost_m bias_p vdd {*}[lrepeat 18 {*}$tail] 2 2 vdd - vdd]
+    set names {ib tail_n replica_tail rt_upper rt_lower bias_top bias_p boost_p boost_m tail_p replica_tail_p
+        rp_lower rp_upper}
     set bias [two_rows $nmos $pmos $names {} {}]
 
     # SIGNAL BLOCK
@@ -779,8 +782,9 @@ proc lna_ota {} {
     set load_p {1 2 load_p vload vdd}
     set load_m {1 2 load_m vload vdd}
     set loads [list {*}$load_p {*}$load_m {*}$load_m {*}$load_p]
-    set pmos [list 4 2 vdd - vdd 4 2 load_p cmc vdd {*}[lrepeat 3 {*}$loads] {*}$load_p {*}$load_m \
-        1 2 replica_load vload vdd {*}$load_m {*}$load_p {*}[lrepeat 3 {*}$loads] 4 2 load_m cmc vdd 4 2 vdd - vdd]
+    set pmos [list 5 2 vdd - vdd 5 2 load_p cmc vdd {*}[lrepeat 4 {*}$loads] {*}$load_p \
+        1 2 rl_mid vload vdd 1 2 replica_load vload rl_mid 1 2 replica_load vload rl_mid 1 2 rl_mid vload vdd \
+        {*}$load_m {*}[lrepeat 4 {*}$loads] 5 2 load_m cmc vdd 5 2 vdd - vdd]
     lappend pmos 10 1 vdd - vdd 10 1 outp bias_top load_p 0.56 1 vload bias_top replica_load \
         2 1 bias_top bias_top top_drop 10 1 outn bias_top load_m 10 1 vdd - vdd
     set input_p {10 0.35 fold_p sump tail_p}
@@ -790,7 +794,7 @@ proc lna_ota {} {
 
     set y0 [expr {[dict get $bias y_vdd] + 3.2}]
     set names {- gnp - gnm - tail_n replica_tail fold_p fold_m boost_p boost_m replica_fold outp outn
-        vload bias_top load_p load_m cmc tail_p replica_tail_p replica_load top_drop}
+        vload bias_top load_p load_m cmc tail_p replica_tail_p replica_load rl_mid top_drop}
     set signal [two_rows $nmos $pmos $names {summ sump} {} $y0 0]
     set track [dict get $signal track]
 

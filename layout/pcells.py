@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # Magic draws rhigh without its nSD and EXTBlock layers, so the kit's PCells are placed read-only
 # RT is one rppd folded into six legs, which extracts as one device of the schematic's length
-RESISTORS = (("rhigh", 50, 0), ("rhigh", 20, 0), ("rppd", 75.685, 5))
+RESISTORS = (("rhigh", 50, 0), ("rhigh", 25, 0), ("rppd", 75.685, 5))
 
 
 def main():
