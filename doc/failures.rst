@@ -77,6 +77,21 @@ LNA
   6e-20 s at 41 us, at the falling edge of por from its 0.13 um driver, and the gain, startup and
   every command bench failed there. The driver is now 2 um long, the edge takes about 10 ns, and the
   power-up runs through.
+- **Common mode out of range under mismatch.** Over the 20 gain samples at slow_cold
+  (/work/runs/gain_mc2) the LNA output common mode spread from 0.17 to 0.85 V, and in three samples
+  the CMFB pair was fully steered. The replica current is the difference of its NMOS tail (one
+  2u/2u finger) and its PMOS tail (one finger carrying about two thirds as much), so a tail's
+  mismatch reaches the fixed load about three times over. Operating points of the nominal deck with
+  one threshold moved by one sigma (/work/runs/cmfb_sens) put the fixed load's share of the branch
+  at 0.73, moved by 0.110 for MRT, 0.031 for MRP, 0.023 for MRL and 0.018 for MTN (0.118 in all),
+  while the trim reached from about 0.62 to 1.0. MRT and MRP are now three-by-three groups of the
+  unit finger and MRL a two-by-two group, which by the same sensitivities brings the share's spread
+  to about 0.05 at no extra current. The groups carry 11 to 15% less than a single finger, because
+  their fingers see less drain voltage, so the fixed load has 17 fingers instead of 14. MCLP is
+  5 um and RD 25 um for a little more trim range at the low end at the same loop gain. The same 20
+  samples (/work/runs/cmfb_gain_mc) now put the common mode at 0.615 to 0.721 V with the CMFB inside
+  its range in every one, and the gain error at 0.121 to 0.155 dB. The nominal slow_cold output
+  sits 1.6 mV above vcml, against 13 mV below it before.
 
 Buffer
 ------
@@ -181,4 +196,8 @@ Layout
   summing-node strap in the array (164 fF against 177 fF to ground) already made one code fail. The
   two cells are drawn, DRC clean and LVS matched, but the locked rows still simulate them from their
   schematics. Open, listed in signoff/pending.
+- **Replica groups outgrow the OTA's area.** The 16 more fingers of the replica tails, the 6 more
+  load fingers and the 3 more replica-load fingers are drawn in the existing rows, DRC clean and LVS
+  matched, but lna_ota grows from 9828 to 11569 um2 against 10000. The load row (loads, cascodes
+  and input pair in one PMOS row) and the bias rows each lengthen by about 20 um. Open.
 
