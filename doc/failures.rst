@@ -92,6 +92,8 @@ LNA
   samples (/work/runs/cmfb_gain_mc) now put the common mode at 0.615 to 0.721 V with the CMFB inside
   its range in every one, and the gain error at 0.121 to 0.155 dB. The nominal slow_cold output
   sits 1.6 mV above vcml, against 13 mV below it before.
+  The wider trim costs CM phase margin, which falls to 46.8 degrees at fast_hot, code 15
+  (/work/runs/cmfb_stab_fh), against 54.8 before. Open.
 
 Buffer
 ------
