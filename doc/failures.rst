@@ -249,15 +249,26 @@ Layout
   total width), and the extracted LNA settled with its outputs at 0.03 V. Every mirror finger is now
   as wide as the unit it copies, which made lna_ota two stacked blocks.
 - **RT extracted in pieces.** Series pieces of the cascode-bias resistor extracted as separate
-  devices. RT is one kit PCell folded into six legs, and each leg is 75.685 um because Magic adds
-  about 1.18 um per bend.
+  devices. RT is one kit PCell folded into legs, each shortened by the about 1.18 um that Magic
+  adds per bend (eight legs of 56.47 um, which extract as 460.02 um).
 - **Extracted OTA and CMFB find no DC point.** With the redrawn lna_ota and lna_cmfb extracted, the
   gain and thd benches at slow_cold found no DC point from their power-up state, and a thinner
   summing-node strap in the array (164 fF against 177 fF to ground) already made one code fail. The
   two cells are drawn, DRC clean and LVS matched, but the locked rows still simulate them from their
   schematics. Open, listed in signoff/pending.
-- **Replica groups outgrow the OTA's area.** The 16 more fingers of the replica tails, the 6 more
-  load fingers and the 3 more replica-load fingers are drawn in the existing rows, DRC clean and LVS
-  matched, but lna_ota grows from 9828 to 11569 um2 against 10000. The load row (loads, cascodes
-  and input pair in one PMOS row) and the bias rows each lengthen by about 20 um. Open.
+- **Replica groups outgrew the OTA's area.** The 16 more fingers of the replica tails, the 6 more
+  load fingers and the 3 more replica-load fingers lengthened the load row (loads, cascodes and
+  input pair in one PMOS row) and the bias rows by about 20 um each, and lna_ota grew from 9828 to
+  11569 um2 against 10000. The two PMOS rows held about 335 um of separate fingers, so moving
+  groups between the blocks could not bring both rows near the 145 um that the area allows, and RT
+  alone reached past that width beside the NMOS row. Neighbouring fingers of the tails, the loads
+  and the replica groups now share a contact in one diffusion (2.38 um a finger against 3.28), and
+  RT is folded into eight legs. The right half of the loads is drawn as the mirror of the left
+  half, which keeps both centroids and puts the whole load group in one diffusion. In
+  `signoff run signoff/core.toml` lna_ota is now 9231 um2, DRC clean and LVS matched, and the gain
+  bench at slow_cold with the extracted core gives 0.148 dB of gain error (`signoff sim
+  signoff/duiker.toml gain --corner slow_cold --samples 0`). The kit's MOS models carry no stress
+  parameters, so a simulation does not see that the end fingers of a shared diffusion differ from
+  the inner ones. Each shared diffusion is therefore placed symmetrically in its group, so that
+  matched halves see the same ends.
 

@@ -403,64 +403,112 @@ proc gap {source} {
     expr {$source in {vss vdd} ? 0.6 : 1.0}
 }
 
-# Stubs of one row of fingers from x0, each as x, y at the device and net. A device entry is: w l
-# drain gate source, with a gate of "-" for a dummy. Far gates and rail terminals take no stub.
-proc row_stubs {type x0 y devices far_gates} {
-    set rail_net [expr {$type eq "n" ? "vss" : "vdd"}]
-    set stubs {}
-    set x $x0
+# Fingers of one row from x0, each as x w l left right gate joined, and the end of the row. A
+# finger whose drain is listed in chain shares a contact with an equal finger of a listed drain
+# beside it, turned if need be, and joined marks the second. Dummies join either. The first finger
+# of a chain is turned so that the next can join. Only gates of 2 um or longer are chained,
+# because a ring contact must fit between each gate stub and contact stub.
+proc fingers {x0 devices chain} {
+    set entries {}
     foreach {w l drain gate source} $devices {
-        set length [expr {$l + 0.68}]
-        if {$gate ne "-"} {
-            set y_body [expr {$type eq "n" ? $y + $w - 0.1 : $y + 0.1}]
-            if {$gate ni $far_gates} {
-                set y_pad [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
-                lappend stubs [list [expr {$x + 0.34 + $l / 2.0}] $y_pad $gate]
-            }
-            foreach xc [list [expr {$x + 0.15}] [expr {$x + $length - 0.15}]] net [list $source $drain] {
-                if {$net ne $rail_net} {lappend stubs [list $xc $y_body $net]}
+        set can [expr {$l >= 2 && ($gate eq "-" || $drain in $chain)}]
+        lappend entries [list $w $l $drain $gate $source $can]
+    }
+    set placed {}
+    set x_end {}
+    foreach entry $entries next [lrange $entries 1 end] {
+        lassign $entry w l drain gate source can
+        set left $source
+        set right $drain
+        set joined 0
+        if {$can && [llength $placed] && [lindex $placed end 7]} {
+            lassign [lindex $placed end] x_last w_last l_last left_last right_last
+            if {$w == $w_last && $l == $l_last} {
+                if {$right_last eq $source} {
+                    set joined 1
+                } elseif {$right_last eq $drain && $gate ne "-"} {
+                    set joined 1
+                    set left $drain
+                    set right $source
+                }
             }
         }
-        set x [expr {$x + $length + [gap $source]}]
+        if {!$joined && $can && $gate ne "-" && [llength $next]} {
+            lassign $next w_next l_next drain_next gate_next source_next can_next
+            set nets_next [list $source_next $drain_next]
+            if {$can_next && $w == $w_next && $l == $l_next && $source in $nets_next && $drain ni $nets_next} {
+                set left $drain
+                set right $source
+            }
+        }
+        if {$x_end eq ""} {
+            set x $x0
+        } elseif {$joined} {
+            set x [expr {$x_end - 0.3}]
+        } else {
+            set x [expr {$x_end + $gap_last}]
+        }
+        lappend placed [list $x $w $l $left $right $gate $joined $can]
+        set x_end [expr {$x + $l + 0.68}]
+        set gap_last [gap $source]
+    }
+    return [list $placed [expr {$x_end + $gap_last}]]
+}
+
+# Stubs of one row of fingers from x0, each as x, y at the device and net. A device entry is: w l
+# drain gate source, with a gate of "-" for a dummy. Far gates and rail terminals take no stub, and
+# a shared contact takes one.
+proc row_stubs {type x0 y devices far_gates {chain {}}} {
+    set rail_net [expr {$type eq "n" ? "vss" : "vdd"}]
+    set stubs {}
+    foreach finger [lindex [fingers $x0 $devices $chain] 0] {
+        lassign $finger x w l left right gate joined
+        if {$gate eq "-"} continue
+        set y_body [expr {$type eq "n" ? $y + $w - 0.1 : $y + 0.1}]
+        if {$gate ni $far_gates} {
+            set y_pad [expr {$type eq "n" ? $y + $w + 0.45 : $y - 0.45}]
+            lappend stubs [list [expr {$x + 0.34 + $l / 2.0}] $y_pad $gate]
+        }
+        if {$left ne $rail_net && !$joined} {lappend stubs [list [expr {$x + 0.15}] $y_body $left]}
+        if {$right ne $rail_net} {lappend stubs [list [expr {$x + $l + 0.53}] $y_body $right]}
     }
     return $stubs
 }
 
 # Draws one row and its stubs, and returns the end of the row and the far gate contacts
-proc row {type x0 y devices track y_rail far_gates} {
+proc row {type x0 y devices track y_rail far_gates {chain {}}} {
     set rail_net [expr {$type eq "n" ? "vss" : "vdd"}]
     set far {}
-    set x $x0
-    foreach {w l drain gate source} $devices {
-        set length [expr {$l + 0.68}]
+    lassign [fingers $x0 $devices $chain] placed x_end
+    foreach finger $placed {
+        lassign $finger x w l left right gate joined
         if {$gate eq "-"} {
             mos_dummy $type $x $y $w $l $y_rail
-        } else {
-            set is_far [expr {$gate in $far_gates}]
-            mos $type $x $y $w $l $is_far
-            if {$is_far} {
-                lappend far [list [expr {$x + 0.34 + $l / 2.0}] [expr {$y + $w + 0.45}] $gate]
-            }
-            foreach xc [list [expr {$x + 0.15}] [expr {$x + $length - 0.15}]] net [list $source $drain] {
-                if {$net eq $rail_net} {wire $xc [expr {$y + $w / 2.0}] $y_rail}
-            }
+            continue
         }
-        set x [expr {$x + $length + [gap $source]}]
+        set is_far [expr {$gate in $far_gates}]
+        mos $type $x $y $w $l $is_far
+        if {$is_far} {
+            lappend far [list [expr {$x + 0.34 + $l / 2.0}] [expr {$y + $w + 0.45}] $gate]
+        }
+        foreach xc [list [expr {$x + 0.15}] [expr {$x + $l + 0.53}]] net [list $left $right] {
+            if {$net eq $rail_net} {wire $xc [expr {$y + $w / 2.0}] $y_rail}
+        }
     }
-    foreach stub [row_stubs $type $x0 $y $devices $far_gates] {
+    foreach stub [row_stubs $type $x0 $y $devices $far_gates $chain] {
         lassign $stub xs ys net
         tap $xs $ys [dict get $track $net]
     }
-    return [list $x $far]
+    return [list $x_end $far]
 }
 
 # A Metal1 stub from one row must not run beside a stub of another net from the other row, so the
 # PMOS row is shifted until none does
-proc clear_shift {nstubs pmos yp track far_gates} {
+proc clear_shift {nstubs pmos yp track far_gates chain} {
     for {set k 0} {$k < 200} {incr k} {
         set x0 [expr {$k * 0.025}]
         set clear 1
-        foreach b [row_stubs p $x0 $yp $pmos $far_gates] {
+        foreach b [row_stubs p $x0 $yp $pmos $far_gates $chain] {
             foreach a $nstubs {
                 if {abs([lindex $a 0] - [lindex $b 0]) < 0.5 && [lindex $a 2] ne [lindex $b 2]
                         && [dict get $track [lindex $a 2]] + 0.3 > [dict get $track [lindex $b 2]]} {
@@ -509,9 +557,10 @@ proc guard_ring {tap contact x1 y1 x2 y2 channel_y rail_y xs_stub} {
 
 # Both rows with their tracks, guard rings and rails. names lists the tracks from the bottom, "-"
 # for a grounded shield. extra gives points outside the rows that a track must reach, as net x.
-# The block starts at y0, and only a block with labelled set labels its rails. Returns a dict of
-# the geometry that the cell needs for its own wiring.
-proc two_rows {nmos pmos names far_gates extra {y0 0.0} {labelled 1}} {
+# The block starts at y0, and only a block with labelled set labels its rails. chain lists the
+# drain nets whose fingers share diffusion. Returns a dict of the geometry that the cell needs for
+# its own wiring.
+proc two_rows {nmos pmos names far_gates extra {y0 0.0} {labelled 1} {chain {}}} {
     set w_n 0
     foreach {w l drain gate source} $nmos {set w_n [expr {max($w_n, $w)}]}
     set w_p 0
@@ -531,11 +580,11 @@ proc two_rows {nmos pmos names far_gates extra {y0 0.0} {labelled 1}} {
     set y_vdd [expr {$yp + $w_p + 2.0}]
 
     # ROWS
-    set nstubs [row_stubs n 0.0 $y0 $nmos {}]
-    set x0 [clear_shift $nstubs $pmos $yp $track $far_gates]
-    set pstubs [row_stubs p $x0 $yp $pmos $far_gates]
-    set x_n [lindex [row n 0.0 $y0 $nmos $track $y_vss {}] 0]
-    lassign [row p $x0 $yp $pmos $track $y_vdd $far_gates] x_p far
+    set nstubs [row_stubs n 0.0 $y0 $nmos {} $chain]
+    set x0 [clear_shift $nstubs $pmos $yp $track $far_gates $chain]
+    set pstubs [row_stubs p $x0 $yp $pmos $far_gates $chain]
+    set x_n [lindex [row n 0.0 $y0 $nmos $track $y_vss {} $chain] 0]
+    lassign [row p $x0 $yp $pmos $track $y_vdd $far_gates $chain] x_p far
 
     # Two stubs of one net that land side by side on their track are joined into one contact
     foreach a $nstubs {
@@ -638,7 +687,7 @@ proc track_pin {rows net side} {
 }
 
 proc read_pcells {} {
-    if {[cellname list exists rppd_75p685] eq 0} {
+    if {[cellname list exists rppd_56p47] eq 0} {
         gds readonly true
         gds read pcells.gds
     }
@@ -763,13 +812,15 @@ proc lna_ota {} {
         {*}[lrepeat 3 2 2 replica_tail_p bias_p rp_lower] 4 2 boost_m bias_p vdd {*}[lrepeat 18 {*}$tail] 2 2 vdd - vdd]
     set names {ib tail_n replica_tail rt_upper rt_lower bias_top bias_p boost_p boost_m tail_p replica_tail_p
         rp_lower rp_upper}
-    set bias [two_rows $nmos $pmos $names {} {}]
+    set chain {tail_n replica_tail rt_upper rt_lower tail_p replica_tail_p rp_lower rp_upper}
+    set bias [two_rows $nmos $pmos $names {} {} 0.0 1 $chain]
 
     # SIGNAL BLOCK
     # NMOS: the pair ABBA ABBA with the replica pair at its ends, the cascodes ABBA with the replica
-    # cascodes at their ends, the boosters, each group between dummies. PMOS: the loads ABBA around
-    # the replica load with the CMFB trim at the ends, the cascodes on either side of the replica
-    # cascode and the bias_top diode, and the input pair ABBA with the replica pair at its ends.
+    # cascodes at their ends, the boosters, each group between dummies. PMOS: the loads ABBA left of
+    # the replica load and mirrored right of it, with the CMFB trim at the ends, the cascodes on
+    # either side of the replica cascode and the bias_top diode, and the input pair ABBA with the
+    # replica pair at its ends. The tails, loads and replica groups share diffusion between fingers.
     set pair_p {10 1 fold_p gnp tail_n}
     set pair_m {10 1 fold_m gnm tail_n}
     set nmos [list 10 1 vss - vss 1.5 1 replica_fold gnp replica_tail {*}$pair_p {*}$pair_m {*}$pair_m \
@@ -782,9 +833,10 @@ proc lna_ota {} {
     set load_p {1 2 load_p vload vdd}
     set load_m {1 2 load_m vload vdd}
     set loads [list {*}$load_p {*}$load_m {*}$load_m {*}$load_p]
+    set loads_mirrored [list {*}$load_m {*}$load_p {*}$load_p {*}$load_m]
     set pmos [list 5 2 vdd - vdd 5 2 load_p cmc vdd {*}[lrepeat 4 {*}$loads] {*}$load_p \
         1 2 rl_mid vload vdd 1 2 replica_load vload rl_mid 1 2 replica_load vload rl_mid 1 2 rl_mid vload vdd \
-        {*}$load_m {*}[lrepeat 4 {*}$loads] 5 2 load_m cmc vdd 5 2 vdd - vdd]
+        {*}$load_m {*}[lrepeat 4 {*}$loads_mirrored] 5 2 load_m cmc vdd 5 2 vdd - vdd]
     lappend pmos 10 1 vdd - vdd 10 1 outp bias_top load_p 0.56 1 vload bias_top replica_load \
         2 1 bias_top bias_top top_drop 10 1 outn bias_top load_m 10 1 vdd - vdd
     set input_p {10 0.35 fold_p sump tail_p}
@@ -795,17 +847,17 @@ proc lna_ota {} {
     set y0 [expr {[dict get $bias y_vdd] + 3.2}]
     set names {- gnp - gnm - tail_n replica_tail fold_p fold_m boost_p boost_m replica_fold outp outn
         vload bias_top load_p load_m cmc tail_p replica_tail_p replica_load rl_mid top_drop}
-    set signal [two_rows $nmos $pmos $names {summ sump} {} $y0 0]
+    set signal [two_rows $nmos $pmos $names {summ sump} {} $y0 0 {load_p load_m rl_mid replica_load}]
     set track [dict get $signal track]
 
-    # RT folded into six legs right of the NMOS row, both ends on the left
+    # RT folded into eight legs right of the NMOS row, both ends on the left
     set x_rt [expr {[dict get $signal x_n] + 2.0}]
     set y_rt [expr {$y0 + 6.0}]
-    set y_end [expr {$y_rt - 3.4}]
+    set y_end [expr {$y_rt - 4.76}]
     set x_drop [expr {$x_rt - 1.28}]
     set y [dict get $track top_drop]
     rect m2 [expr {$x_drop - 0.2}] [expr {$y - 0.15}] [lindex [dict get $signal ends top_drop] 1] [expr {$y + 0.15}]
-    place rppd_75p685 $x_rt $y_rt
+    place rppd_56p47 $x_rt $y_rt
     rect m1 $x_drop [expr {$y_end - 0.13}] [expr {$x_rt - 0.28}] [expr {$y_end + 0.13}]
     square m1 $x_drop $y_end 0.2
     riser $x_drop $y_end $y
@@ -816,7 +868,7 @@ proc lna_ota {} {
 
     # LINKS BETWEEN THE BLOCKS
     # Shared nets on Metal3 risers right of both blocks, rails on Metal3 risers at the left edge
-    set x [expr {max([dict get $signal x_right], $x_rt + 78.0) + 1.5}]
+    set x [expr {max([dict get $signal x_right], $x_rt + 58.8) + 1.5}]
     foreach net {tail_n tail_p replica_tail replica_tail_p boost_p boost_m bias_top} {
         set y1 [dict get $bias track $net]
         set y2 [dict get $track $net]

@@ -10,8 +10,8 @@ sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # Magic draws rhigh without its nSD and EXTBlock layers, so the kit's PCells are placed read-only
-# RT is one rppd folded into six legs, which extracts as one device of the schematic's length
-RESISTORS = (("rhigh", 50, 0), ("rhigh", 25, 0), ("rppd", 75.685, 5))
+# RT is one rppd folded into eight legs, which extracts as one device of the schematic's length
+RESISTORS = (("rhigh", 50, 0), ("rhigh", 25, 0), ("rppd", 56.47, 7))
 
 
 def main():

@@ -57,7 +57,7 @@ commit 8165cd5, after the buffer's reset was changed (doc/failures.rst).
 
 The stretch rows are missed: noise of 18.9 to 25.0 nV/rtHz against 15, and THD at code 15 of 2.3 to
 5.0%. The drawn cells' own configuration (`signoff run signoff/core.toml`) ends in SIGNOFF PASS:
-fbarray 31598 um2, lna_ota 9828 um2, lna_cmfb 2580 um2, and 0.44 fF from the output and the parked
+fbarray 31598 um2, lna_ota 9231 um2, lna_cmfb 2580 um2, and 0.44 fF from the output and the parked
 plates into the summing node at the worst code.
 
 ## Use
