@@ -103,17 +103,23 @@ LNA
   6e-20 s at 41 us, at the falling edge of por from its 0.13 um driver, and the gain, startup and
   every command bench failed there. The driver is now 2 um long, the edge takes about 10 ns, and the
   power-up runs through.
-- **LNA common mode out of range in mismatch samples.** Once every sample solved, the LNA output
-  common mode at slow_cold spread from 0.17 to 0.85 V over the 20 samples (gain bench, commit
-  764d82a), and in 2 to 5 samples of each run the lna_cmfb pair was fully steered and the gain or THD
-  row failed. The fixed load carries 14/18 of the branch and the trim only about +-22%, while the
-  replica's small devices (MRT above all, whose mismatch reaches the load about three times over)
-  move the load's share by 0.12 per sigma. A first attempt on branch layout3 builds MRT and MRP from
-  3 x 3 and MRL from 2 x 2 unit fingers, gives the load 17 fingers and widens the trim: all 20 gain
-  samples then hold (0.121 to 0.155 dB, OTA and CMFB from schematic), but the LNA CM margin at
-  fast_hot fell to 46.8 deg on the schematic, and in the thd run with the drawn OTA and CMFB 3 of
-  20 samples still exceed 1% (in sample 5 the buffer output common mode sits 73 mV above vcmb while
-  the LNA's own THD is 0.04%). Not merged, listed in signoff/pending.
+- **Common mode out of range under mismatch.** Over the 20 gain samples at slow_cold
+  (/work/runs/gain_mc2) the LNA output common mode spread from 0.17 to 0.85 V, and in three samples
+  the CMFB pair was fully steered. The replica current is the difference of its NMOS tail (one
+  2u/2u finger) and its PMOS tail (one finger carrying about two thirds as much), so a tail's
+  mismatch reaches the fixed load about three times over. Operating points of the nominal deck with
+  one threshold moved by one sigma (/work/runs/cmfb_sens) put the fixed load's share of the branch
+  at 0.73, moved by 0.110 for MRT, 0.031 for MRP, 0.023 for MRL and 0.018 for MTN (0.118 in all),
+  while the trim reached from about 0.62 to 1.0. MRT and MRP are now three-by-three groups of the
+  unit finger and MRL a two-by-two group, which by the same sensitivities brings the share's spread
+  to about 0.05 at no extra current. The groups carry 11 to 15% less than a single finger, because
+  their fingers see less drain voltage, so the fixed load has 17 fingers instead of 14. MCLP is
+  5 um and RD 25 um for a little more trim range at the low end at the same loop gain. The same 20
+  samples (/work/runs/cmfb_gain_mc) now put the common mode at 0.615 to 0.721 V with the CMFB inside
+  its range in every one, and the gain error at 0.121 to 0.155 dB. The nominal slow_cold output
+  sits 1.6 mV above vcml, against 13 mV below it before.
+  The wider trim costs CM phase margin, which falls to 46.8 degrees at fast_hot, code 15
+  (/work/runs/cmfb_stab_fh), against 54.8 before. Open.
 - **Extracted OTA over the noise limit.** With lna_ota and lna_cmfb extracted, noise at fast_hot
   read 25.14 nV/rtHz against 25 in the CI run of commit 8c388eb (24.91 from the schematics), so the
   locked rows simulate those two cells from their schematics again. Listed in signoff/pending.
@@ -246,11 +252,26 @@ Layout
   total width), and the extracted LNA settled with its outputs at 0.03 V. Every mirror finger is now
   as wide as the unit it copies, which made lna_ota two stacked blocks.
 - **RT extracted in pieces.** Series pieces of the cascode-bias resistor extracted as separate
-  devices. RT is one kit PCell folded into six legs, and each leg is 75.685 um because Magic adds
-  about 1.18 um per bend.
+  devices. RT is one kit PCell folded into legs, each shortened by the about 1.18 um that Magic
+  adds per bend (eight legs of 56.47 um, which extract as 460.02 um).
 - **Extracted OTA and CMFB find no DC point.** With the redrawn lna_ota and lna_cmfb extracted, the
   gain and thd benches at slow_cold found no DC point from their power-up state, and a thinner
   summing-node strap in the array (164 fF against 177 fF to ground) already made one code fail. The
   two cells are drawn, DRC clean and LVS matched, but the locked rows still simulate them from their
   schematics. Open, listed in signoff/pending.
+- **Replica groups outgrew the OTA's area.** The 16 more fingers of the replica tails, the 6 more
+  load fingers and the 3 more replica-load fingers lengthened the load row (loads, cascodes and
+  input pair in one PMOS row) and the bias rows by about 20 um each, and lna_ota grew from 9828 to
+  11569 um2 against 10000. The two PMOS rows held about 335 um of separate fingers, so moving
+  groups between the blocks could not bring both rows near the 145 um that the area allows, and RT
+  alone reached past that width beside the NMOS row. Neighbouring fingers of the tails, the loads
+  and the replica groups now share a contact in one diffusion (2.38 um a finger against 3.28), and
+  RT is folded into eight legs. The right half of the loads is drawn as the mirror of the left
+  half, which keeps both centroids and puts the whole load group in one diffusion. In
+  `signoff run signoff/core.toml` lna_ota is now 9231 um2, DRC clean and LVS matched, and the gain
+  bench at slow_cold with the extracted core gives 0.148 dB of gain error (`signoff sim
+  signoff/duiker.toml gain --corner slow_cold --samples 0`). The kit's MOS models carry no stress
+  parameters, so a simulation does not see that the end fingers of a shared diffusion differ from
+  the inner ones. Each shared diffusion is therefore placed symmetrically in its group, so that
+  matched halves see the same ends.
 
