@@ -722,7 +722,7 @@ proc lna_cmfb {} {
     set tail_b {1 2 source_b vload vdd}
     set sense {4 1 sense average source_a}
     set follow {4 1 follow reference source_b}
-    set pmos [list 2 2 vdd - vdd {*}$tail_a {*}$tail_b {*}$tail_b {*}$tail_a 1.67 2 cmc cmc vdd 2 2 vdd - vdd \
+    set pmos [list 2 2 vdd - vdd {*}$tail_a {*}$tail_b {*}$tail_b {*}$tail_a 1 1 cmc cmc vdd 1 1 vdd - vdd \
         4 1 vdd - vdd {*}$sense {*}$follow {*}$follow {*}$sense 4 1 vdd - vdd]
 
     # RESISTORS
@@ -834,9 +834,9 @@ proc lna_ota {} {
     set load_m {1 2 load_m vload vdd}
     set loads [list {*}$load_p {*}$load_m {*}$load_m {*}$load_p]
     set loads_mirrored [list {*}$load_m {*}$load_p {*}$load_p {*}$load_m]
-    set pmos [list 5 2 vdd - vdd 5 2 load_p cmc vdd {*}[lrepeat 4 {*}$loads] {*}$load_p \
+    set pmos [list 3 1 vdd - vdd 3 1 load_p cmc vdd {*}[lrepeat 4 {*}$loads] {*}$load_p \
         1 2 rl_mid vload vdd 1 2 replica_load vload rl_mid 1 2 replica_load vload rl_mid 1 2 rl_mid vload vdd \
-        {*}$load_m {*}[lrepeat 4 {*}$loads_mirrored] 5 2 load_m cmc vdd 5 2 vdd - vdd]
+        {*}$load_m {*}[lrepeat 4 {*}$loads_mirrored] 3 1 load_m cmc vdd 3 1 vdd - vdd]
     lappend pmos 10 1 vdd - vdd 10 1 outp bias_top load_p 0.56 1 vload bias_top replica_load \
         2 1 bias_top bias_top top_drop 10 1 outn bias_top load_m 10 1 vdd - vdd
     set input_p {10 0.35 fold_p sump tail_p}

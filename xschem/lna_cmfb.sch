@@ -152,11 +152,11 @@ C {lab_pin.sym} 1020 1080 0 0 {name=l72 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1060 1110 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1080 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {copies it into the control diode} 1100 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.568p ad=0.568p ps=4.02u pd=4.02u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1110 0 1 {name=l75 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1540 1080 0 0 {name=l76 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 1050 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1080 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {control diode, 0.4 of each trim device in the OTA, which centres the pair over corners} 1620 1030 0 0 0.2 0.2 {}
+T {control diode, a third of each trim device in the OTA; 1 um long, so the cmc pole sits well above the CM crossover} 1620 1030 0 0 0.2 0.2 {}

@@ -190,16 +190,16 @@ C {lab_pin.sym} 1540 780 0 0 {name=l82 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 1580 750 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 780 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matches MLP} 1620 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MCLP l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 780 0 0 {name=MCLP l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=load_p}
 C {lab_pin.sym} 2060 780 0 0 {name=l86 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2100 750 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 780 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {common-mode trim, 3 times the CMFB control diode, for range at both ends} 2140 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {common-mode trim, 3 times the CMFB control diode, for range at both ends, short for a fast cmc node} 2140 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 780 0 0 {name=MCLM l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 810 0 1 {name=l89 sig_type=std_logic lab=load_m}
 C {lab_pin.sym} 2580 780 0 0 {name=l90 sig_type=std_logic lab=cmc}
