@@ -118,8 +118,14 @@ LNA
   samples (/work/runs/cmfb_gain_mc) now put the common mode at 0.615 to 0.721 V with the CMFB inside
   its range in every one, and the gain error at 0.121 to 0.155 dB. The nominal slow_cold output
   sits 1.6 mV above vcml, against 13 mV below it before.
-  The wider trim costs CM phase margin, which falls to 46.8 degrees at fast_hot, code 15
-  (/work/runs/cmfb_stab_fh), against 54.8 before. Open.
+  The wider trim cost CM phase margin, 46.8 degrees at fast_hot, code 15 (/work/runs/cmfb_stab_fh),
+  against 54.8 before, because the larger trim devices loaded the cmc node and brought its pole
+  towards the 2.5 MHz crossover. A longer degeneration bought too little (51.4 degrees at 35 um). The
+  control diode and the trim devices are now 1 um long at the same ratio (MC 1u/1u, MCLP and MCLM
+  3u/1u), which moves the cmc pole up about four times: 62.9 degrees at fast_hot (`signoff sim
+  signoff/duiker.toml stability --corner fast_hot` on commit c7089c1), and all 20 slow_cold gain
+  samples meet their rows, 0.129 to 0.167 dB of error (gain bench, 20 samples, same commit, OTA and
+  CMFB from schematic).
 - **Extracted OTA over the noise limit.** With lna_ota and lna_cmfb extracted, noise at fast_hot
   read 25.14 nV/rtHz against 25 in the CI run of commit 8c388eb (24.91 from the schematics), so the
   locked rows simulate those two cells from their schematics again. Listed in signoff/pending.
