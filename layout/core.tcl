@@ -89,11 +89,21 @@ proc bus_stack {x y} {
     via 3 $x $y
 }
 
+# A cell starts empty, and a rerun never reads an old one
+proc new_cell {name} {
+    file delete -force $name.mag $name.gds
+    load $name
+    box values 0 0 0 0
+}
+
+proc write_cell {name} {
+    save $name
+    gds write $name.gds
+}
+
 proc fbarray {} {
     global columns rows
-    file delete -force fbarray.mag fbarray.gds
-    load fbarray
-    box values 0 0 0 0
+    new_cell fbarray
 
     # COLUMN PATTERNS
     # Rows top to bottom. i is C_in (sum over in), f a fixed C_f unit (sum over out), a digit a unit
@@ -333,8 +343,7 @@ proc fbarray {} {
     rect m2 [expr {$x_ground - 0.25}] [expr {$y0 - 0.9}] [expr {$x_ground + 0.25}] $y_corner
     via 1 $x_ground [expr {$y0 - 0.7}]
 
-    save fbarray
-    gds write fbarray.gds
+    write_cell fbarray
 }
 
 # TWO-ROW BLOCKS
@@ -700,10 +709,8 @@ proc place {cell x y} {
 
 # CMFB OF THE LNA
 proc lna_cmfb {} {
-    file delete -force lna_cmfb.mag lna_cmfb.gds
     read_pcells
-    load lna_cmfb
-    box values 0 0 0 0
+    new_cell lna_cmfb
 
     # NMOS ROW
     # Followers around the reference follower, their current sources beside the ib diode, the
@@ -786,16 +793,13 @@ proc lna_cmfb {} {
     foreach net {ib outp outn vref} {track_pin $rows $net left}
     foreach net {cmc vload} {track_pin $rows $net right}
 
-    save lna_cmfb
-    gds write lna_cmfb.gds
+    write_cell lna_cmfb
 }
 
 # OTA OF THE LNA
 proc lna_ota {} {
-    file delete -force lna_ota.mag lna_ota.gds
     read_pcells
-    load lna_ota
-    box values 0 0 0 0
+    new_cell lna_ota
 
     # BIAS BLOCK
     # Every mirror finger has the width of the unit it copies, because at low overdrive the kit's
@@ -898,8 +902,7 @@ proc lna_ota {} {
     foreach net {gnp gnm} {track_pin $signal $net left}
     foreach net {outp outn cmc vload} {track_pin $signal $net right}
 
-    save lna_ota
-    gds write lna_ota.gds
+    write_cell lna_ota
 }
 
 # One NMOS switch with its first contact at the top left, its second at the bottom right and the

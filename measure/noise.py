@@ -1,6 +1,4 @@
-import math
-
-from measure import MeasureError
+from measure import MeasureError, name_value
 
 TOTAL = "onoise_spectrum"
 
@@ -15,14 +13,10 @@ def read(path):
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
-        name, equals, value = line.partition(" = ")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise MeasureError(f"{path.name}: line {number} is not 'name = value'") from None
-        if not equals or not math.isfinite(number_value):
+        pair = name_value(line, " = ")
+        if pair is None:
             raise MeasureError(f"{path.name}: line {number} is not 'name = value'")
-        vectors.setdefault(name.strip(), []).append(number_value)
+        vectors.setdefault(pair[0], []).append(pair[1])
     if TOTAL not in vectors:
         raise MeasureError(f"{path.name}: no {TOTAL}")
     return vectors

@@ -2,7 +2,7 @@ import math
 import re
 from pathlib import Path
 
-from measure import MeasureError
+from measure import MeasureError, name_value
 
 IC_LINE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", re.I)
 
@@ -87,13 +87,10 @@ def overrides(pairs, nodes):
     """{node: volts} from NODE=VOLTS words, for nodes that the state holds."""
     chosen = {}
     for pair in pairs:
-        name, equals, value = pair.partition("=")
-        try:
-            volts = float(value)
-        except ValueError:
-            raise MeasureError(f"node set '{pair}' is not NODE=VOLTS") from None
-        if not equals or not math.isfinite(volts):
+        parsed = name_value(pair, "=")
+        if parsed is None:
             raise MeasureError(f"node set '{pair}' is not NODE=VOLTS")
+        name, volts = parsed
         if name.lower() not in nodes:
             raise MeasureError(f"node set on {name}, which the state does not hold")
         chosen[name.lower()] = volts
