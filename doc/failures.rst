@@ -103,32 +103,35 @@ LNA
   6e-20 s at 41 us, at the falling edge of por from its 0.13 um driver, and the gain, startup and
   every command bench failed there. The driver is now 2 um long, the edge takes about 10 ns, and the
   power-up runs through.
-- **Common mode out of range under mismatch.** Over the 20 gain samples at slow_cold
-  (/work/runs/gain_mc2) the LNA output common mode spread from 0.17 to 0.85 V, and in three samples
-  the CMFB pair was fully steered. The replica current is the difference of its NMOS tail (one
-  2u/2u finger) and its PMOS tail (one finger carrying about two thirds as much), so a tail's
-  mismatch reaches the fixed load about three times over. Operating points of the nominal deck with
-  one threshold moved by one sigma (/work/runs/cmfb_sens) put the fixed load's share of the branch
-  at 0.73, moved by 0.110 for MRT, 0.031 for MRP, 0.023 for MRL and 0.018 for MTN (0.118 in all),
-  while the trim reached from about 0.62 to 1.0. MRT and MRP are now three-by-three groups of the
-  unit finger and MRL a two-by-two group, which by the same sensitivities brings the share's spread
-  to about 0.05 at no extra current. The groups carry 11 to 15% less than a single finger, because
-  their fingers see less drain voltage, so the fixed load has 17 fingers instead of 14. MCLP is
-  5 um and RD 25 um for a little more trim range at the low end at the same loop gain. The same 20
-  samples (/work/runs/cmfb_gain_mc) now put the common mode at 0.615 to 0.721 V with the CMFB inside
-  its range in every one, and the gain error at 0.121 to 0.155 dB. The nominal slow_cold output
-  sits 1.6 mV above vcml, against 13 mV below it before.
-  The wider trim cost CM phase margin, 46.8 degrees at fast_hot, code 15 (/work/runs/cmfb_stab_fh),
-  against 54.8 before, because the larger trim devices loaded the cmc node and brought its pole
-  towards the 2.5 MHz crossover. A longer degeneration bought too little (51.4 degrees at 35 um). The
-  control diode and the trim devices are now 1 um long at the same ratio (MC 1u/1u, MCLP and MCLM
-  3u/1u), which moves the cmc pole up about four times: 62.9 degrees at fast_hot (`signoff sim
-  signoff/duiker.toml stability --corner fast_hot` on commit c7089c1), and all 20 slow_cold gain
-  samples meet their rows, 0.129 to 0.167 dB of error (gain bench, 20 samples, same commit, OTA and
-  CMFB from schematic).
+- **Common mode out of range under mismatch.** Once every sample solved, the LNA output common mode
+  at slow_cold spread from 0.17 to 0.85 V over the 20 gain samples (`signoff sim
+  signoff/duiker.toml gain --corner slow_cold --samples 20` on commit 764d82a), and in two to five
+  samples of each run the lna_cmfb pair was fully steered and the gain or THD row failed. The
+  replica current is the difference of its NMOS tail (one 2u/2u finger) and its PMOS tail (one
+  finger carrying about two thirds as much), so a tail's mismatch reaches the fixed load about three
+  times over. Operating points of the nominal deck with one threshold moved by one sigma put the
+  fixed load's share of the branch at 0.73, moved by 0.110 for MRT, 0.031 for MRP, 0.023 for MRL
+  and 0.018 for MTN (0.118 in all), while the trim reached from about 0.62 to 1.0. MRT and MRP are
+  now three-by-three groups of the unit finger and MRL a two-by-two group, which by the same
+  sensitivities brings the share's spread to about 0.05 at no extra current. The groups carry 11 to
+  15% less than a single finger, because their fingers see less drain voltage, so the fixed load has
+  17 fingers instead of 14, and the trim devices are wider. The same 20 samples then held the common
+  mode at 0.615 to 0.721 V with the CMFB inside its range in every one (commit f0d44af).
+- **CM margin lost to the wider trim.** The wider trim devices loaded the cmc node and brought its
+  pole towards the 2.5 MHz crossover, and the LNA CM margin at fast_hot, code 15, fell to 46.8
+  degrees against 54.8 before (stability bench at fast_hot, commit f0d44af). A longer degeneration
+  bought too little (51.4 degrees at 35 um, code 15 alone). The control diode and the trim devices
+  are now 1 um long at the same ratio (MC 1u/1u, MCLP and MCLM 3u/1u), which moves the cmc pole up
+  about four times. On commit c7089c1 the margin is 62.9 degrees at fast_hot with the OTA and CMFB
+  from schematic and 75.4 degrees with them extracted, and all 20 slow_cold gain samples meet their
+  rows, 0.127 to 0.173 dB of error with the extracted core (`signoff sim signoff/duiker.toml gain
+  --corner slow_cold --samples 20`).
 - **Extracted OTA over the noise limit.** With lna_ota and lna_cmfb extracted, noise at fast_hot
   read 25.14 nV/rtHz against 25 in the CI run of commit 8c388eb (24.91 from the schematics), so the
-  locked rows simulate those two cells from their schematics again. Listed in signoff/pending.
+  locked rows went back to the schematics of those two cells. The redrawn OTA (shared diffusions,
+  the replica groups and the short trim devices) reads 24.83 nV/rtHz extracted (`signoff sim
+  signoff/duiker.toml noise --corner fast_hot` on commit c7089c1), and the locked rows run both
+  cells extracted again.
 
 Buffer
 ------
@@ -263,8 +266,8 @@ Layout
 - **Extracted OTA and CMFB find no DC point.** With the redrawn lna_ota and lna_cmfb extracted, the
   gain and thd benches at slow_cold found no DC point from their power-up state, and a thinner
   summing-node strap in the array (164 fF against 177 fF to ground) already made one code fail. The
-  two cells are drawn, DRC clean and LVS matched, but the locked rows still simulate them from their
-  schematics. Open, listed in signoff/pending.
+  20 ms hold of each code before its DC solve mended it: the extracted core solves every code and
+  all 20 samples at slow_cold (gain and thd benches with 20 samples, commit c7089c1).
 - **Replica groups outgrew the OTA's area.** The 16 more fingers of the replica tails, the 6 more
   load fingers and the 3 more replica-load fingers lengthened the load row (loads, cascodes and
   input pair in one PMOS row) and the bias rows by about 20 um each, and lna_ota grew from 9828 to
