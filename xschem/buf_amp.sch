@@ -107,7 +107,7 @@ C {lab_pin.sym} 2620 290 0 1 {name=l45 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 2580 260 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2620 230 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 260 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {pull-up lifts the first stage when the pair is off, since the CMFB can turn every load off} 2660 210 0 0 0.2 0.2 {}
+T {pull-up lifts the first stage when the pair is off} 2660 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M13 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -132,15 +132,15 @@ C {lab_pin.sym} 1020 520 0 0 {name=l58 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1060 550 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {CM input, short for a fast cmc node} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 490 0 1 {name=l61 sig_type=std_logic lab=lowp}
 C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 550 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {load, seven times M15, takes half the tail and the pull-up with the CMFB pair balanced} 1620 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
+T {load, four times M15, so the CMFB pair sits balanced at the first stage current} 1620 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 490 0 1 {name=l65 sig_type=std_logic lab=lown}
@@ -214,3 +214,19 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 C {lab_pin.sym} 1040 1010 0 1 {name=l99 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 1040 1070 0 1 {name=l100 sig_type=std_logic lab=outn}
 T {matches C1} 1100 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1040 0 0 {name=M24 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1010 0 1 {name=l101 sig_type=std_logic lab=lowp}
+C {lab_pin.sym} 1540 1040 0 0 {name=l102 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1580 1070 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1040 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {fixed load, 1.8 uA, so the CMFB balances at its centre} 1620 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1040 0 0 {name=M25 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1010 0 1 {name=l105 sig_type=std_logic lab=lown}
+C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2100 1070 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {matches M24} 2140 990 0 0 0.2 0.2 {}
