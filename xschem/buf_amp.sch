@@ -124,23 +124,23 @@ C {lab_pin.sym} 500 520 0 0 {name=l54 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 540 550 0 1 {name=l55 sig_type=std_logic lab=cmlow}
 C {lab_pin.sym} 540 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {replica cascode, so M15 sees the loads' drain voltage} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 490 0 1 {name=l57 sig_type=std_logic lab=cmlow}
 C {lab_pin.sym} 1020 520 0 0 {name=l58 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1060 550 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 520 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {CM input, short for a fast cmc node} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+T {CM input, two short units for a fast cmc node} 1100 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 490 0 1 {name=l61 sig_type=std_logic lab=lowp}
 C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 550 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {load, four times M15, so the CMFB pair sits balanced at the first stage current} 1620 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+T {load, four times M15 so that the CMFB pair sits balanced, eight units for less flicker noise} 1620 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 490 0 1 {name=l65 sig_type=std_logic lab=lown}
@@ -164,16 +164,16 @@ C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 810 0 1 {name=l75 sig_type=std_logic lab=lown}
 C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {matches M18} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=M20 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=M20 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 750 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 780 0 0 {name=l78 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 540 810 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 780 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {output, wide for a low V_DSsat at the negative peak} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M21 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+T {output, 16 um for a low V_DSsat at the negative peak, which sets THD at code 15} 580 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=M21 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1060 750 0 1 {name=l81 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 780 0 0 {name=l82 sig_type=std_logic lab=firstn}
