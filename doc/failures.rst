@@ -166,6 +166,60 @@ Buffer
   also trail vcml and vbn by 35 to 80 mV after that release, but this costs only about 0.1 dB. The
   1 ms ramp is now within 0.22 dB from the first period after the release, and ready_us at slow_cold
   is 25.8 us, set by the 1 us ramp (startup bench, commit 8165cd5).
+- **Output CM 44 to 49 mV above vcmb in the chain.** Operating-point prints of the buffer_start DC
+  point at tt showed a 7.11 uA tail, so each first-stage node took 3.56 uA from the pair and 0.61
+  uA from its pull-up, and the fixed sink took 1.76 uA. That left 2.40 uA for the five-unit CMFB
+  load, 0.48 uA in the cmc diode, while each CMFB tail unit carried 0.60 uA. The degenerated CMFB
+  pair therefore sat 0.13 uA off balance, which put 25 mV across R3 and 19 mV of V_SG difference
+  between avg and vref. The PMOS units copied from pbias run 20% above 0.5 uA because M2's drain
+  sits at pbias and not at its diode's 0.27 V. The CMFB load is now four times the cmc diode, so the
+  pair balances when it hands cmc one tail unit. M15 is two units and M16 and M17 eight, which
+  gives the load more area and less flicker noise than the five units before. With the output CM
+  at vcmb the code-15 swing clips lower, and THD at code 15 at slow_cold rose from 4.85 to 4.92%
+  with the 8 um output devices (commit a2aabe9), so M20 and M21 are now 16 um wide.
+
+  +-----------------------------+----------------+-------------+--------------+
+  | run                         | tt             | slow_cold   | fast_hot     |
+  +=============================+================+=============+==============+
+  | buffer_cm_error_mv, before  | 44.3           | no figure   | 49.4         |
+  +-----------------------------+----------------+-------------+--------------+
+  | buffer_cm_error_mv, after   | 3.7            | 2.3         | 0.4          |
+  +-----------------------------+----------------+-------------+--------------+
+  | buffer DM / CM margin, deg, | 68.2 / 65.6    | 73.1 / 68.3 | 64.4 / 62.7  |
+  | before                      |                |             |              |
+  +-----------------------------+----------------+-------------+--------------+
+  | buffer DM / CM margin, deg, | 69.9 / 68.4    | 75.0 / 70.2 | 67.1 / 69.5  |
+  | after                       |                |             |              |
+  +-----------------------------+----------------+-------------+--------------+
+
+  The runs are `signoff sim signoff/duiker.toml BENCH --corner C --samples 0` on commit 5089c05
+  (after) and on c7089c1 (before), in /work/runs/buf_f_* and /work/runs/buf_before_*. The
+  slow_cold operating point from the power-up state of c7089c1 sat 35 mV above vcmb. On the same
+  runs, THD at slow_cold reads 0.033% at code 12 (0.055% before) and 4.852% at code 15 (4.847%),
+  noise at fast_hot 24.68 nV/rtHz (24.62), power at tt 96.90 uW (96.85) and ready_us at slow_cold
+  25.8 us (25.8). The remaining noise rise comes from the buffer's summing-side pseudo-resistors,
+  whose NMOS devices sit lower with the outputs and conduct more. The wider M20 costs 0.13 dB of
+  gain at code 15, fast_hot: the gain bench reads 26.72 dB and an error of 0.089 dB on 5089c05,
+  against 26.86 dB and 0.087 dB on a2aabe9.
+- **All of the first-stage load under the CMFB added noise.** To let the CMFB lift the first stage
+  when the pair is off (next entry), the fixed sinks were taken out and the CMFB load made seven
+  units. The outputs then came down within 1 us of a high start at slow_cold and the CM error was
+  5.6 to 6.2 mV, but the short load devices carried 6 uA, noise at fast_hot rose from 24.62 to
+  24.87 nV/rtHz, and the buffer CM margin at fast_hot fell from 62.7 to 54.1 degrees (commit
+  05e2516, /work/runs/buf_after_*). The fixed sinks went back.
+- **buffer_start stopped at 2.9 ms at slow_cold.** With the inputs started at 0.8 V the PMOS pair is
+  off, and the fixed sink (1.08 uA) outweighs the pull-up (0.38 uA), so the first stage rests at
+  ground and the outputs at 0.59 V even with the CMFB load at zero. The inputs come down only
+  through the pseudo-resistors. At 2.96 ms the pair begins to conduct while its tail is still in
+  triode and the CMFB is out of range, and the common mode falls through C2 on itself, 0.15 V
+  within about 1 us. The hold's steps of up to 20 us ran into that, Newton ended in NaN, and no shorter
+  step recovered, down to 2.5e-17 s. The bias cell plays no part. ngspice names the first node that
+  fails its convergence test, and a divider placed ahead of XDUT took the name in the same failure,
+  so the earlier stops at vn under Benches say nothing about where they began either. A 5 ns step
+  limit from a restart at 2.94 ms ran through. trtol=1 ran through on one deck and not on another,
+  while maxord=1 ran through on both, so buffer_start now runs its transient passes with backward
+  Euler. It measures only the DC point, which the integration order does not change. The buffer
+  can still rest high until its inputs discharge, about 3 ms at slow_cold. Open.
 
 Benches
 -------
