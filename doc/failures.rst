@@ -202,20 +202,22 @@ Buffer
   +-----------------------------+----------------+-------------+--------------+
 
   The runs are `signoff sim signoff/duiker.toml BENCH --corner C --samples 0` on commit 5089c05
-  (after) and on c7089c1 (before), in /work/runs/buf_f_* and /work/runs/buf_before_*. The
+  (after) and on c7089c1 (before). The
   slow_cold operating point from the power-up state of c7089c1 sat 35 mV above vcmb. On the same
   runs, THD at slow_cold reads 0.033% at code 12 (0.055% before) and 4.852% at code 15 (4.847%),
   noise at fast_hot 24.68 nV/rtHz (24.62), power at tt 96.90 uW (96.85) and ready_us at slow_cold
   25.8 us (25.8). The remaining noise rise comes from the buffer's summing-side pseudo-resistors,
   whose NMOS devices sit lower with the outputs and conduct more. The wider M20 costs 0.13 dB of
   gain at code 15, fast_hot: the gain bench reads 26.72 dB and an error of 0.089 dB on 5089c05,
-  against 26.86 dB and 0.087 dB on a2aabe9.
+  against 26.86 dB and 0.087 dB on a2aabe9. Over the 20 slow_cold samples with the extracted core,
+  THD at code 12 now reads 0.020 to 0.229%, where three samples read 1.69 to 2.03% with their
+  outputs 72 to 92 mV above vcmb before (thd bench with 20 samples, commit dc4847a against c7089c1).
 - **All of the first-stage load under the CMFB added noise.** To let the CMFB lift the first stage
   when the pair is off (next entry), the fixed sinks were taken out and the CMFB load made seven
   units. The outputs then came down within 1 us of a high start at slow_cold and the CM error was
   5.6 to 6.2 mV, but the short load devices carried 6 uA, noise at fast_hot rose from 24.62 to
   24.87 nV/rtHz, and the buffer CM margin at fast_hot fell from 62.7 to 54.1 degrees (commit
-  05e2516, /work/runs/buf_after_*). The fixed sinks went back.
+  05e2516). The fixed sinks went back.
 - **buffer_start stopped at 2.9 ms at slow_cold.** With the inputs started at 0.8 V the PMOS pair is
   off, and the fixed sink (1.08 uA) outweighs the pull-up (0.38 uA), so the first stage rests at
   ground and the outputs at 0.59 V even with the CMFB load at zero. The inputs come down only
@@ -228,7 +230,8 @@ Buffer
   limit from a restart at 2.94 ms ran through. trtol=1 ran through on one deck and not on another,
   while maxord=1 ran through on both, so buffer_start now runs its transient passes with backward
   Euler. It measures only the DC point, which the integration order does not change. The buffer
-  can still rest high until its inputs discharge, about 3 ms at slow_cold. Open.
+  can still rest high from such a start until its inputs discharge, about 3 ms at slow_cold. The
+  power-on reset holds the inputs and middle nodes at vcmb, so a power-up does not begin there.
 
 Benches
 -------
