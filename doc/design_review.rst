@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 through it. The first review found DR-1 to DR-8, and a second review of the plan added the three
 cases R2-1 to R2-3. Each row gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and that run's result. The first chain was
-reviewed again from its simulated figures, which added R3-1 to R3-9. Results come from the corner runs
-named in the README (``signoff sim`` one bench at a time on commit e666f1b of 2026-12-20, feedback
-array extracted, the other cells from their schematics).
+reviewed again from its simulated figures, which added R3-1 to R3-9. A result without its own run
+comes from the corner runs of commit e666f1b of 2026-12-20 (``signoff sim`` one bench at a time,
+feedback array extracted, the other cells from their schematics); the README gives the figures of
+the latest CI run, with the whole core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,9 @@ array extracted, the other cells from their schematics).
      - startup bench prints buffer_cm_100us; the buffer's DC run from a 0.8 V node set was run on the
        block alone while it was designed
      - buffer_cm_100us 0.37 to 0.46 V at the three corners; buffer_start (20 ms hold from 0.8 V on
-       the buffer, then Newton) returns at tt to the power-up state (0.419 V); at slow_cold the hold
-       stopped at 2.9 ms with a timestep too small in the bias core, listed
+       the buffer with backward Euler, then Newton) settles 3.7, 2.3 and 0.4 mV from vcmb at tt,
+       slow_cold and fast_hot (commit 5089c05), after the CMFB load ratio was set so that its pair
+       balances at vcmb
    * - DR-8
      - The buffer loop is least stable at code 15, the LNA loop at code 0; the power table was short.
      - low
@@ -110,9 +112,8 @@ array extracted, the other cells from their schematics).
        fbarray goes in with the layout.
      - signoff/core.toml (kind analog): DRC, LVS and the coupling row; the locked rows with fbarray
        extracted
-     - core SIGNOFF PASS; with lna_ota and lna_cmfb extracted as well, every corner row held in the
-       CI run of 8c388eb except noise at fast_hot (25.14 nV/rtHz), so the locked rows run with
-       fbarray extracted and the two cells from their schematics, listed
+     - core SIGNOFF PASS; the locked rows run with fbarray, lna_ota and lna_cmfb extracted, noise
+       24.90 nV/rtHz at fast_hot (commit dc4847a)
    * - R3-1
      - At slow_cold Newton failed from code 1 on and the transient fallback ended inside the reset, so
        most rows had no figure; node sets chosen by supply gave slow_cold's state to other corners.
@@ -135,7 +136,9 @@ array extracted, the other cells from their schematics).
      - A replica of the output branch sets the fixed load, the CMFB only trims, and its tails follow
        the replica.
      - thd bench cm_error_mv; stability bench CM margins
-     - -18.3 mV at slow_cold, -2.1 at tt and 7.9 at fast_hot (1.08 V)
+     - before the replica groups -18.3 mV at slow_cold, -2.1 at tt and 7.9 at fast_hot (1.08 V);
+       with them (CI run of commit 37947ec) -5 mV at slow_cold but 48 mV at tt and 95 mV at
+       fast_hot, listed; all 20 slow_cold samples keep the CMFB in range
    * - R3-4
      - The gain at 1.08 V read 1.2 dB above the ratio at code 15 through the T network's lagging current.
      - high
@@ -145,16 +148,18 @@ array extracted, the other cells from their schematics).
    * - R3-5
      - LNA CM margin of 39 deg at fast_hot with the lshift pole inside the loop.
      - high
-     - The CMFB senses the outputs through its own followers, away from the parked units.
+     - The CMFB senses the outputs through its own followers, away from the parked units. The
+       control diode and trim devices are 1 um long, so the cmc pole sits well above the crossover.
      - stability bench with 0.16 V of differential DC
-     - 54.8 deg at fast_hot, 61.4 at tt, 68.1 at slow_cold
+     - 75.4 deg at fast_hot with the extracted core (commit c7089c1); see the README for the CI run
    * - R3-6
      - The stability bench passed the 30-minute time-out and CI took 37 minutes.
      - medium
      - The locked figures name one bench, stability, so it stays one bench; it runs in under a
        minute per corner.
      - CI prints the wall time of make test
-     - the mismatch samples that find no DC point make the run longer; see the CI run
+     - 3155 s of make test in the CI run of commit 37947ec (spec 2064 s, planted fault 1065 s), over
+       the 30 minutes, listed
    * - R3-7
      - 98 uW at tt with the buffer output stage at 36 uW for a 3.3 uA peak load.
      - medium

@@ -126,6 +126,13 @@ LNA
   from schematic and 75.4 degrees with them extracted, and all 20 slow_cold gain samples meet their
   rows, 0.127 to 0.173 dB of error with the extracted core (`signoff sim signoff/duiker.toml gain
   --corner slow_cold --samples 20`).
+- **LNA common mode high at tt and fast_hot.** After the replica groups, the CI run of commit
+  37947ec put the LNA output common mode 48 mV above vcml at tt and 95 mV above it at fast_hot (thd
+  bench cm_error_mv, -5 mV at slow_cold), with lna_headroom_mv at -14 and -94 mV. At fast_hot cmc
+  sits 0.34 V below vdd, so the trim is at its low end and the fixed load alone carries more than
+  the branch. The 17 load fingers were chosen at slow_cold, where the series groups of the replica
+  carry 11 to 15% less than a single finger, and that shortfall is smaller at the faster corners.
+  THD and every locked row still hold. Open, listed in signoff/pending.
 - **Extracted OTA over the noise limit.** With lna_ota and lna_cmfb extracted, noise at fast_hot
   read 25.14 nV/rtHz against 25 in the CI run of commit 8c388eb (24.91 from the schematics), so the
   locked rows went back to the schematics of those two cells. The redrawn OTA (shared diffusions,

@@ -27,41 +27,42 @@ buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 2ecc4e7 (2026-12-20, 20:14 to 20:56 UTC,
-`signoff run signoff/duiker.toml`), with the feedback array simulated from its extracted layout and
-the other cells from their schematics. THD is taken at 1.08 V at every corner. Every bench holds each
-code 20 ms after power-up before its DC solve. An earlier CI run (commit 8c388eb, 18:53 to 19:55
-UTC) with lna_ota and lna_cmfb extracted as well met every corner row except noise at fast_hot
-(25.14 nV/rtHz), so those two cells stay on their schematics in the locked rows (signoff/pending).
+The figures come from the clean-clone CI run of commit 37947ec (2026-12-21, 00:47 to 01:40 UTC,
+`signoff run signoff/duiker.toml`), with fbarray, lna_ota and lna_cmfb simulated from their
+extracted layouts and the other cells from their schematics. THD is taken at 1.08 V at every corner.
+Every bench holds each code 20 ms after power-up before its DC solve.
 
 | row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
-| gain error, 16 codes | at most 0.5 dB | 0.028 | 0.147 | 0.051 | 0.12 to 0.18 in 18, 5.0 and 32.7 in 2 | met at the corners, mismatch pending |
-| gain at code 15 | at least 26 dB | 26.80 | 26.66 | 26.82 | 26.63 to 26.69 in 18, 21.8 and -5.9 in 2 | met at the corners, mismatch pending |
-| gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.30 | 11.11 to 11.16 in 18, 9.8 and -9.3 in 2 | met |
-| upper -3 dB at code 15 | at least 2 MHz | 8.60 | 6.86 | 10.44 | | met |
-| lower -3 dB, worst code | at most 30 kHz | 1.55 | 1.88 | 1.40 | | met |
-| input-referred noise, code 15 | at most 25 nV/rtHz | 21.77 | 18.82 | 24.91 | | met |
-| THD, code 12, 30 mV peak | at most 1% | 0.025 | 0.055 | 0.126 | 0.031 to 0.63 in 18, 1.79 and 3.48 in 2 | met at the corners, mismatch pending |
-| phase margin, LNA DM / CM | at least 50 deg | 68.2 / 62.1 | 70.8 / 68.9 | 64.2 / 55.4 | | met |
-| phase margin, buffer DM / CM | at least 50 deg | 68.2 / 65.6 | 73.1 / 68.3 | 64.4 / 62.8 | | met |
-| power | at most 100 uW | 97.2 | | | | met |
-| chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.013 | 0.126 | 0.032 | | met |
-| reference start-up | at most 100 us | 0.58 | 7.10 | 0 | | met |
+| gain error, 16 codes | at most 0.5 dB | 0.033 | 0.144 | 0.089 | 0.123 to 0.167 | met |
+| gain at code 15 | at least 26 dB | 26.80 | 26.67 | 26.72 | 26.64 to 26.69 | met |
+| gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.20 | 11.12 to 11.16 | met |
+| upper -3 dB at code 15 | at least 2 MHz | 7.77 | 6.36 | 9.03 | | met |
+| lower -3 dB, worst code | at most 30 kHz | 1.63 | 1.96 | 1.44 | | met |
+| input-referred noise, code 15 | at most 25 nV/rtHz | 21.86 | 19.02 | 24.90 | | met |
+| THD, code 12, 30 mV peak | at most 1% | 0.022 | 0.033 | 0.130 | 0.020 to 0.229 | met |
+| phase margin, LNA DM / CM | at least 50 deg | 69.4 / 81.0 | 70.6 / 92.9 | 67.4 / 75.3 | | met |
+| phase margin, buffer DM / CM | at least 50 deg | 69.7 / 68.4 | 74.7 / 70.2 | 67.1 / 69.5 | | met |
+| power | at most 100 uW | 96.9 | | | | met |
+| chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.018 | 0.122 | 0.065 | | met |
+| reference start-up | at most 100 us | 0.58 | 7.09 | 0 | | met |
 | ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 9.1 | | met |
-| OTA DC gain in place (own row) | at least 75 dB | 85.2 | 85.3 | 83.8 | | met |
-| OTA unity-gain frequency (own row) | at least 80 MHz | 105.7 | 98.1 | 108.3 | | met |
-| pseudo-resistor node error (own row) | at most 20 mV | 3.6 | 1.4 | 16.0 | | met |
+| OTA DC gain in place (own row) | at least 75 dB | 84.7 | 84.8 | 83.2 | | met |
+| OTA unity-gain frequency (own row) | at least 80 MHz | 99.2 | 89.8 | 104.7 | | met |
+| pseudo-resistor node error (own row) | at most 20 mV | 3.5 | 1.3 | 11.6 | | met |
 | model gain match | at most 0.3 dB | not built | | | | pending |
 
-In the two failing samples the LNA's common-mode trim runs out of range and the output common mode
-leaves the window (doc/failures.rst). A wider trim with a better-matched replica holds all 20 gain
-samples on branch layout3, which is not merged (its figures are in doc/failures.rst).
+The stretch rows are missed: noise of 19.0 to 24.9 nV/rtHz against 15, and THD at code 15 of 1.2 to
+4.8%. The drawn cells' own configuration (`signoff run signoff/core.toml`) ends in SIGNOFF PASS:
+fbarray 31598 um2, lna_ota 9087 um2, lna_cmfb 2580 um2, and 0.32 fF from the output and the
+parked plates into the summing node at the worst code.
 
-The stretch rows are missed: noise of 18.8 to 24.9 nV/rtHz against 15, and THD at code 15 of 2.3 to
-5.0%. The drawn cells' own configuration (`signoff run signoff/core.toml`) ends in SIGNOFF PASS:
-fbarray 31598 um2, lna_ota 9828 um2, lna_cmfb 2580 um2, and 0.32 fF from the output and the parked
-plates into the summing node at the worst code.
+The LNA output common mode, which no locked row holds, sits 48 mV above vcml at tt and 95 mV above
+it at fast_hot in the same run (thd bench cm_error_mv, -5 mV at slow_cold), and the stacked output
+devices then run out of headroom over part of the cycle at those corners (lna_headroom_mv -14 and
+-94 mV, 54 mV at slow_cold), although THD holds. The replica's unit groups put the fixed load right
+at slow_cold but too high at the faster corners, and the trim is at its end at fast_hot. This is
+listed in signoff/pending (doc/failures.rst).
 
 ## Use
 
