@@ -132,7 +132,13 @@ LNA
   sits 0.34 V below vdd, so the trim is at its low end and the fixed load alone carries more than
   the branch. The 17 load fingers were chosen at slow_cold, where the series groups of the replica
   carry 11 to 15% less than a single finger, and that shortfall is smaller at the faster corners.
-  THD and every locked row still hold. Open, listed in signoff/pending.
+  THD and every locked row still hold. The thd bench from schematic with 15, 16 and 17 load fingers
+  (a scratch copy of commit bbd544c, not committed) put the error at -47/-5/+32, -26/+21/+63 and
+  (17) +48/+95 mV at slow_cold/tt/fast_hot: each finger moves it about 27 mV, and the spread from
+  slow_cold to fast_hot stays near 80 mV whatever the count. Before the groups that spread was 26 mV
+  (-18 to +8 mV), so the groups of three fingers in series do not track the single 2 um fingers of
+  the main tails over corners, and a finger count alone cannot centre the window. Open, listed in
+  signoff/pending.
 - **Extracted OTA over the noise limit.** With lna_ota and lna_cmfb extracted, noise at fast_hot
   read 25.14 nV/rtHz against 25 in the CI run of commit 8c388eb (24.91 from the schematics), so the
   locked rows went back to the schematics of those two cells. The redrawn OTA (shared diffusions,
