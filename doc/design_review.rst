@@ -155,8 +155,8 @@ the latest CI run, with the whole core extracted.
    * - R3-6
      - The stability bench passed the 30-minute time-out and CI took 37 minutes.
      - medium
-     - The locked figures name one bench, stability, so it stays one bench; it runs in under a
-       minute per corner.
+     - The locked figures name one bench, stability, so it stays one bench. It took 10.5 minutes at
+       fast_hot in a signoff sim run of commit 5a1fb9e made beside other runs.
      - CI prints the wall time of make test
      - 3155 s of make test in the CI run of commit 37947ec (spec 2064 s, planted fault 1065 s), over
        the 30 minutes, listed
