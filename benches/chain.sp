@@ -23,7 +23,7 @@ alterparam lo=1
 reset
 op
 wrnodev op_10mv.ic
-tran 5n 40u 0 20n
+tran 5n 40u 0 50n
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
 wrdata chain.txt src out
@@ -36,7 +36,7 @@ alterparam echo=30m
 reset
 op
 wrnodev op_30mv.ic
-tran 5n 40u 0 20n
+tran 5n 40u 0 50n
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
 wrdata chain_30mv.txt src out

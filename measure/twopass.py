@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 # run by path from the project root, so the package is found through the parent folder
@@ -12,8 +13,14 @@ from measure import MeasureError, extracted, oplog, state  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STATE_FILE = "state.spice"
+POWERED = "powered.ic"
 TESTBED = ROOT / "benches" / "testbed.spice"
 TESTBED_INSTANCE = "xbench."
+# Step caps of the power-up pass, tried in turn while ngspice stops with "timestep too small" in the bias
+# core. Caps of 200 ns and 100 ns stopped some slow_cold samples, and 1 us stopped slow_cold and fast_hot.
+# 20 ns ran through every run so far, at ten times the steps of 200 ns.
+POWERUP_CAPS = ("200n", "50n", "20n")
+STOPPED = "timestep too small"
 FAILURES = re.compile(r"(?im)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|no such command")
 
 
@@ -65,32 +72,21 @@ def codes(circuit, control):
     return sorted(found)
 
 
-def powerup_control(codes, settle_us, step_us):
-    """Ramp from zero at the first code, then step the code pins and record the state at the end of each code."""
-    lines = [".control"]
-    ends = [settle_us + step_us * index for index in range(len(codes))]
-    for end in ends[:-1]:
-        lines.append(f"stop when time = {end}u")
-    # Steps of 20 ns at most: with 50 ns the solver stepped into the falling edge of por and stopped.
-    lines.append(f"tran 20n {ends[-1]}u 0 20n uic")
-    for index, code in enumerate(codes):
-        lines.append(f"wrnodev state_{code:02d}.ic")
-        if index + 1 < len(codes):
-            following = codes[index + 1]
-            for bit in range(4):
-                high = following >> bit & 1
-                lines.append(f"alter @r.xbench.xcode.rh{bit}[resistance] = {'1e4' if high else '1e13'}")
-                lines.append(f"alter @r.xbench.xcode.rl{bit}[resistance] = {'1e13' if high else '1e4'}")
-            lines.append("resume")
-    lines.append(".endc")
-    return lines
+def powerup_control(settle_us, step_cap):
+    """Ramp from zero and record the state at the end."""
+    return [".control", f"tran 20n {settle_us}u 0 {step_cap} uic", f"wrnodev {POWERED}", ".endc"]
 
 
 def settle_control(codes, settle_ms):
-    """Hold each code for settle_ms from its recorded state, with steps of up to 20 us, and record the end."""
+    """Hold each code for settle_ms from its recorded state and record the end."""
+    # Nothing moves fast once the reset has released and the sources are quiet, so the steps are left to
+    # the truncation error, up to a tenth of the hold. A cap of 20 us cost 1000 steps a code. Each code
+    # starts from the power-up state: stepping the pins of one held run from code to code stopped the
+    # solver at some of the steps, whatever the step size.
     lines = [".control"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran 1u {settle_ms}m 0 20u", f"wrnodev settled_{code:02d}.ic", "destroy all"]
+        lines += [f"alterparam code={code}", "reset", f"tran 10u {settle_ms}m 0 {settle_ms / 10:g}m",
+                  f"wrnodev settled_{code:02d}.ic", "destroy all"]
     return lines + [".endc"]
 
 
@@ -115,6 +111,27 @@ def run_ngspice(folder, name, text):
     return text
 
 
+def timed(name, action, *arguments):
+    """action(*arguments), with its wall time printed into the run's log."""
+    started = time.monotonic()
+    try:
+        return action(*arguments)
+    finally:
+        print(f"twopass: {name} pass {time.monotonic() - started:.1f} s", flush=True)
+
+
+def stepped_down(folder, name, deck):
+    """Run deck(step_cap) with each cap of POWERUP_CAPS in turn until ngspice gets through the power-up."""
+    for step_cap in POWERUP_CAPS:
+        try:
+            return timed(name, run_ngspice, folder, name, deck(step_cap))
+        except MeasureError as error:
+            stopped = STOPPED in (folder / f"{name}.log").read_text(errors="replace").lower()
+            if not stopped or step_cap == POWERUP_CAPS[-1]:
+                raise
+            print(f"twopass: {name} with steps of at most {step_cap} stopped ({error}), run again with a smaller cap")
+
+
 def compose(title, header, netlist, circuit, control, extra=()):
     parts = [title, f'.include "{header}"', f'.include "{netlist}"', *circuit, *extra, *control, ".end", ""]
     return "\n".join(parts)
@@ -124,9 +141,8 @@ def main():
     parser = argparse.ArgumentParser(description="Power-up transient to the state of each code, its DC point from there, then the deck from that point.")
     parser.add_argument("deck", help="bench deck, which includes state.spice")
     parser.add_argument("--ramp-us", type=float, default=20, help="supply ramp from zero")
-    parser.add_argument("--settle-us", type=float, default=150, help="power-up time at the first code")
-    parser.add_argument("--step-us", type=float, default=10, help="time at each further code")
-    parser.add_argument("--settle-ms", type=float, default=20, help="time that each code is held before its DC solve; 0 solves from the power-up state")
+    parser.add_argument("--settle-us", type=float, default=150, help="power-up time")
+    parser.add_argument("--settle-ms", type=float, default=20, help="time that each code is held before its DC solve")
     parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
                         help="a start that replaces the recorded state of that node, before the settling run")
     parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
@@ -157,25 +173,28 @@ def main():
         # POWER-UP PASS
         # Same circuit as the deck, so the mismatch draw and the node names are the same.
         plain = [line for line in circuit if line not in included]
-        # With a 1 us ramp, the default reltol or a 200 ns step limit, some slow_cold samples stopped with
-        # "timestep too small" in the bias core while it started. The startup bench keeps the 1 us ramp.
+        # With a 1 us ramp or the default reltol, some slow_cold samples stopped with "timestep too small" in
+        # the bias core while it started. The startup bench keeps the 1 us ramp.
         start = [".option reltol=1e-4", f".param powerup=1 quiet=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
-        powerup = compose(title, header, netlist, plain, powerup_control(simulated, arguments.settle_us, arguments.step_us), start)
-        print(run_ngspice(folder, "powerup", powerup))
+        print(stepped_down(folder, "powerup", lambda step_cap: compose(
+            title, header, netlist, plain, powerup_control(arguments.settle_us, step_cap), start)))
 
-        # SETTLING OF EACH CODE
+        # HOLD OF EACH CODE
         # The gigaohm nodes settle with time constants of about 4 ms (the NMOS pair's gates behind C_c at
-        # slow_cold), and from the 10 us state Newton ended in NaN on some mismatch samples. Each code is held
-        # for --settle-ms from its recorded state, the .ic values held only in the transient's first point.
+        # slow_cold), and from the 150 us state Newton ended in NaN on some mismatch samples. Each code is held
+        # for --settle-ms from the power-up state with its own pins, the .ic values held only in the
+        # transient's first point, so the switch and plate nodes of the bits that differ from the power-up
+        # code find their levels in the first microseconds.
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
-        states = {code: state.settable(state.read(folder / f"state_{code:02d}.ic"), driven) for code in simulated}
-        states = {code: state.started(nodes, arguments.nodeset, arguments.release) for code, nodes in states.items()}
-        if arguments.settle_ms > 0:
-            held = state.nodeset_lines(states, keyword=".ic")
-            settle = [".option reltol=1e-4", ".param quiet=1", *held]
-            print(run_ngspice(folder, "settle", compose(title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
-            states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
+        powered = state.started(state.settable(state.read(folder / POWERED), driven), arguments.nodeset, arguments.release)
+        held = state.nodeset_lines({code: powered for code in simulated}, keyword=".ic")
+        # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
+        # currents of a few pA that no figure reads. The DC pass that follows keeps the default.
+        settle = [".option reltol=1e-4 abstol=1e-10", ".param quiet=1", *held]
+        print(timed("hold", run_ngspice, folder, "settle", compose(
+            title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
+        states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
 
         # DC POINT OF EACH CODE FROM ITS SETTLED STATE
         # Newton alone, from the settled state. Where Newton had failed, gmin and source stepping ended in
@@ -183,7 +202,7 @@ def main():
         # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
         fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        text = run_ngspice(folder, "dc", compose(title, header, netlist, circuit, dc_control(simulated, fallback_off)))
+        text = timed("DC", run_ngspice, folder, "dc", compose(title, header, netlist, circuit, dc_control(simulated, fallback_off)))
         print(text)
         oplog.refuse_fallback(text, "dc.log")
 
@@ -191,7 +210,7 @@ def main():
         # The deck solves each DC point again, now from its converged value, so Newton needs no stepping.
         states = {code: state.settable(state.read(folder / f"dc_{code:02d}.ic"), driven) for code in simulated}
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        print(run_ngspice(folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"])))
+        print(timed("deck", run_ngspice, folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"])))
     except MeasureError as error:
         print(f"twopass: {error}", file=sys.stderr)
         sys.exit(1)

@@ -128,18 +128,46 @@ def test_bad_decks_fail(deck, reason):
         twopass.codes(circuit, control)
 
 
-def test_powerup_records_each_code_after_its_own_settling():
-    lines = twopass.powerup_control([3, 12], 150, 10)
-    assert lines[1] == "stop when time = 150u"
-    assert lines[2] == "tran 20n 160u 0 20n uic"
-    assert lines[3] == "wrnodev state_03.ic"
-    # code 12 is 1100 in binary: bits 3 and 2 to vdd, bits 1 and 0 to vss
-    assert "alter @r.xbench.xcode.rh3[resistance] = 1e4" in lines
-    assert "alter @r.xbench.xcode.rl2[resistance] = 1e13" in lines
-    assert "alter @r.xbench.xcode.rh0[resistance] = 1e13" in lines
-    assert "alter @r.xbench.xcode.rl1[resistance] = 1e4" in lines
-    assert lines.index("resume") < lines.index("wrnodev state_12.ic")
-    assert lines.count("resume") == 1 and lines[-1] == ".endc"
+def test_powerup_records_the_state_at_its_end():
+    assert twopass.powerup_control(150, "200n") == [".control", "tran 20n 150u 0 200n uic", "wrnodev powered.ic", ".endc"]
+
+
+def fake_ngspice(logs, tried):
+    """A stand-in for run_ngspice that writes the next log and fails as ngspice would on it."""
+    def run(folder, name, text):
+        tried.append(text)
+        log = logs[len(tried) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if "rror" in log or "too small" in log:
+            raise MeasureError(f"{name}.log: ngspice exit code 1")
+        return log
+    return run
+
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 2.5e-19\ntran simulation(s) aborted\n"
+
+
+def test_powerup_steps_down_while_the_solver_stops(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP, STOP, "No. of Data Rows : 7501\n"], tried))
+    assert twopass.stepped_down(tmp_path, "powerup", lambda cap: cap).startswith("No. of Data Rows")
+    assert tried == list(twopass.POWERUP_CAPS) and tried[-1] == "20n"
+
+
+def test_powerup_stops_at_the_last_cap(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP] * 3, tried))
+    with pytest.raises(MeasureError, match="exit code"):
+        twopass.stepped_down(tmp_path, "powerup", lambda cap: cap)
+    assert len(tried) == 3
+
+
+def test_powerup_other_failures_are_not_retried(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice(["Error: unknown subckt: duiker\n", "No. of Data Rows : 1\n"], tried))
+    with pytest.raises(MeasureError):
+        twopass.stepped_down(tmp_path, "powerup", lambda cap: cap)
+    assert tried == ["200n"]
 
 
 # STARTING STATES OTHER THAN THE RECORDED ONE
@@ -160,8 +188,8 @@ def test_started_refuses_bad_node_sets(pair, reason):
 
 def test_settling_holds_each_code_in_turn():
     lines = twopass.settle_control([3, 12], 20)
-    assert lines[1:5] == ["alterparam code=3", "reset", "tran 1u 20m 0 20u", "wrnodev settled_03.ic"]
-    assert lines[6:10] == ["alterparam code=12", "reset", "tran 1u 20m 0 20u", "wrnodev settled_12.ic"]
+    assert lines[1:5] == ["alterparam code=3", "reset", "tran 10u 20m 0 2m", "wrnodev settled_03.ic"]
+    assert lines[6:10] == ["alterparam code=12", "reset", "tran 10u 20m 0 2m", "wrnodev settled_12.ic"]
     assert lines[0] == ".control" and lines[-1] == ".endc"
 
 
