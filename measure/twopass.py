@@ -77,16 +77,26 @@ def powerup_control(settle_us, step_cap):
     return [".control", f"tran 20n {settle_us}u 0 {step_cap} uic", f"wrnodev {POWERED}", ".endc"]
 
 
+def code_pins(code):
+    """alter lines that tie the testbed's code pins to code, which need no reset."""
+    lines = []
+    for bit in range(4):
+        high = code >> bit & 1
+        lines.append(f"alter @r.xbench.xcode.rh{bit}[resistance] = {'1e4' if high else '1e13'}")
+        lines.append(f"alter @r.xbench.xcode.rl{bit}[resistance] = {'1e13' if high else '1e4'}")
+    return lines
+
+
 def settle_control(codes, settle_ms):
-    """Hold each code for settle_ms from its recorded state and record the end."""
-    # Nothing moves fast once the reset has released and the sources are quiet, so the steps are left to
-    # the truncation error, up to a tenth of the hold. A cap of 20 us cost 1000 steps a code. Each code
-    # starts from the power-up state: stepping the pins of one held run from code to code stopped the
-    # solver at some of the steps, whatever the step size.
+    """Hold each code for settle_ms from the recorded state and record the end."""
+    # Each tran starts again from the .ic state, so a code needs its pins and no reset, which would
+    # parse the circuit again (about 3 s). Nothing moves fast once the reset has released and the sources
+    # are quiet, so the steps are left to the truncation error, up to a tenth of the hold. A cap of 20 us
+    # cost 1000 steps a code. Stepping the pins of one held run from code to code stopped the solver at
+    # some of the steps, whatever the step size.
     lines = [".control"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"tran 10u {settle_ms}m 0 {settle_ms / 10:g}m",
-                  f"wrnodev settled_{code:02d}.ic", "destroy all"]
+        lines += [*code_pins(code), f"tran 10u {settle_ms}m 0 {settle_ms / 10:g}m", f"wrnodev settled_{code:02d}.ic", "destroy all"]
     return lines + [".endc"]
 
 
@@ -105,10 +115,18 @@ def run_ngspice(folder, name, text):
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    failures = [match.group(0).strip() for match in FAILURES.finditer(text)]
-    if done.returncode != 0 or failures:
-        raise MeasureError(f"{log.name}: ngspice {'exit code %d' % done.returncode if done.returncode else failures[0]}")
+    check_log(log.name, text, done.returncode)
     return text
+
+
+def check_log(name, text, returncode):
+    """Refuse an ngspice run by its first failing line, or by its exit code."""
+    found = FAILURES.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].splitlines()[0]
+        raise MeasureError(f"{name}: {line.strip()}")
+    if returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit code {returncode}")
 
 
 def timed(name, action, *arguments):
@@ -126,8 +144,7 @@ def stepped_down(folder, name, deck):
         try:
             return timed(name, run_ngspice, folder, name, deck(step_cap))
         except MeasureError as error:
-            stopped = STOPPED in (folder / f"{name}.log").read_text(errors="replace").lower()
-            if not stopped or step_cap == POWERUP_CAPS[-1]:
+            if STOPPED not in str(error).lower() or step_cap == POWERUP_CAPS[-1]:
                 raise
             print(f"twopass: {name} with steps of at most {step_cap} stopped ({error}), run again with a smaller cap")
 
@@ -188,10 +205,10 @@ def main():
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
         powered = state.started(state.settable(state.read(folder / POWERED), driven), arguments.nodeset, arguments.release)
-        held = state.nodeset_lines({code: powered for code in simulated}, keyword=".ic")
+        held = state.nodeset_lines({simulated[0]: powered}, keyword=".ic")
         # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
         # currents of a few pA that no figure reads. The DC pass that follows keeps the default.
-        settle = [".option reltol=1e-4 abstol=1e-10", ".param quiet=1", *held]
+        settle = [".option reltol=1e-4 abstol=1e-10", f".param quiet=1 code={simulated[0]}", *held]
         print(timed("hold", run_ngspice, folder, "settle", compose(
             title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
         states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}

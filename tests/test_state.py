@@ -138,8 +138,7 @@ def fake_ngspice(logs, tried):
         tried.append(text)
         log = logs[len(tried) - 1]
         (folder / f"{name}.log").write_text(log)
-        if "rror" in log or "too small" in log:
-            raise MeasureError(f"{name}.log: ngspice exit code 1")
+        twopass.check_log(f"{name}.log", log, 1 if "aborted" in log or "rror" in log else 0)
         return log
     return run
 
@@ -157,7 +156,7 @@ def test_powerup_steps_down_while_the_solver_stops(tmp_path, monkeypatch):
 def test_powerup_stops_at_the_last_cap(tmp_path, monkeypatch):
     tried = []
     monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP] * 3, tried))
-    with pytest.raises(MeasureError, match="exit code"):
+    with pytest.raises(MeasureError, match="Timestep too small; time = 4e-05"):
         twopass.stepped_down(tmp_path, "powerup", lambda cap: cap)
     assert len(tried) == 3
 
@@ -188,9 +187,15 @@ def test_started_refuses_bad_node_sets(pair, reason):
 
 def test_settling_holds_each_code_in_turn():
     lines = twopass.settle_control([3, 12], 20)
-    assert lines[1:5] == ["alterparam code=3", "reset", "tran 10u 20m 0 2m", "wrnodev settled_03.ic"]
-    assert lines[6:10] == ["alterparam code=12", "reset", "tran 10u 20m 0 2m", "wrnodev settled_12.ic"]
-    assert lines[0] == ".control" and lines[-1] == ".endc"
+    # code 3 is 0011 in binary: bits 1 and 0 to vdd, bits 3 and 2 to vss
+    assert lines[1:9] == ["alter @r.xbench.xcode.rh0[resistance] = 1e4", "alter @r.xbench.xcode.rl0[resistance] = 1e13",
+                          "alter @r.xbench.xcode.rh1[resistance] = 1e4", "alter @r.xbench.xcode.rl1[resistance] = 1e13",
+                          "alter @r.xbench.xcode.rh2[resistance] = 1e13", "alter @r.xbench.xcode.rl2[resistance] = 1e4",
+                          "alter @r.xbench.xcode.rh3[resistance] = 1e13", "alter @r.xbench.xcode.rl3[resistance] = 1e4"]
+    assert lines[9:12] == ["tran 10u 20m 0 2m", "wrnodev settled_03.ic", "destroy all"]
+    assert "alter @r.xbench.xcode.rh3[resistance] = 1e4" in lines[12:20]
+    assert lines[20:22] == ["tran 10u 20m 0 2m", "wrnodev settled_12.ic"]
+    assert "reset" not in lines and lines[0] == ".control" and lines[-1] == ".endc"
 
 
 def test_dc_pass_solves_each_code_in_turn():
@@ -205,3 +210,11 @@ def test_dc_pass_solves_each_code_in_turn():
                                           ("error = 0.5\n", False)])
 def test_ngspice_failures_are_recognised(text, failed):
     assert bool(twopass.FAILURES.search(text)) == failed
+
+
+def test_failing_line_is_quoted_whole():
+    with pytest.raises(MeasureError, match=r"^run.log: doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 2.5e-19$"):
+        twopass.check_log("run.log", "Note: fine\n" + STOP, 1)
+    with pytest.raises(MeasureError, match="exit code 2"):
+        twopass.check_log("run.log", "Note: fine\n", 2)
+    twopass.check_log("run.log", "Note: fine\n", 0)
