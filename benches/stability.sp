@@ -16,16 +16,20 @@ set wr_singlescale
 
 * Each loop is cut at its amplifier's outputs. DM injects in antiphase on the two sides, CM in phase.
 * The CM loops run with 0.16 V of differential DC on the amplifier outputs, set by the probes' own DC.
+* The offsets are altered rather than reset, since a reset parses the circuit again (about 3 s).
 set modes = ( dm cm )
 set phases = ( 180 0 )
-set offsets = ( 0 0.16 )
+set offsets = ( 0 0.08 )
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam code=$code
+  reset
   foreach k 1 2
     set mode = $modes[$k]
     set phase = $phases[$k]
-    alterparam code=$code
-    alterparam probe_offset=$offsets[$k]
-    reset
+    foreach block lna buf
+      alter @v.xdut.x{$block}.vprobe_outp[dc] = -$offsets[$k]
+      alter @v.xdut.x{$block}.vprobe_outn[dc] = $offsets[$k]
+    end
     op
     wrnodev op_{$mode}_{$code}.ic
     let lna_split_mv = 1000*(v(xdut.xlna.drive_outp)-v(xdut.xlna.drive_outn))

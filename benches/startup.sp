@@ -16,8 +16,8 @@ XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 set wr_vecnames
 set wr_singlescale
 * The reference current is read as the voltage across the core resistor of bias.
-* Steps of 20 ns at most: with 100 ns the solver stepped into the falling edge of por and stopped.
-tran 20n 260u 0 20n uic
+* step_cap comes from measure/powerup.py, which runs the deck again with short steps around a stop.
+tran 20n 260u 0 $step_cap uic
 let ref = v(xdut.xbias.rs)
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
@@ -26,7 +26,7 @@ let buffer_cm = (v(outp)+v(outn))/2
 meas tran buffer_cm_100us find buffer_cm at=100u
 alterparam ramp=1m
 reset
-tran 20n 1.26m 0 20n uic
+tran 20n 1.26m 0 $step_cap uic
 let ref = v(xdut.xbias.rs)
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)

@@ -16,11 +16,18 @@ STATE_FILE = "state.spice"
 POWERED = "powered.ic"
 TESTBED = ROOT / "benches" / "testbed.spice"
 TESTBED_INSTANCE = "xbench."
-# Step caps of the power-up pass, tried in turn while ngspice stops with "timestep too small" in the bias
-# core. Caps of 200 ns and 100 ns stopped some slow_cold samples, and 1 us stopped slow_cold and fast_hot.
-# 20 ns ran through every run so far, at ten times the steps of 200 ns.
-POWERUP_CAPS = ("200n", "50n", "20n")
-STOPPED = "timestep too small"
+# POWER-UP STEPS
+# A power-up stops now and then with "timestep too small" in the bias core, at a time that depends on
+# the corner, the sample and the step cap (200 ns, 100 ns and 50 ns each stopped some slow_cold runs),
+# and once stopped no shorter step recovers. 20 ns ran through every run so far, at ten times the steps
+# of 200 ns. So the power-up runs at 200 ns and, where it stops, again with steps of 20 ns at most within
+# a few microseconds of each stop seen, and at 20 ns throughout after STOP_WINDOWS stops.
+STEP_CAP = "200n"
+FINE_CAP = "20n"
+STOP_WINDOWS = 3
+WINDOW = 3e-6
+STEPS_NODE = "steps"
+STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FAILURES = re.compile(r"(?im)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|no such command")
 
 
@@ -138,15 +145,48 @@ def timed(name, action, *arguments):
         print(f"twopass: {name} pass {time.monotonic() - started:.1f} s", flush=True)
 
 
+def window_lines(stops):
+    """A dummy source whose corners every 20 ns hold the steps short within WINDOW of each stop."""
+    grid = 20e-9
+    reach = round(WINDOW / grid)
+    corners = sorted({round(stop / grid) + k for stop in stops for k in range(-reach, reach + 1)})
+    corners = [k for k in corners if k > 0]
+    if not corners:
+        return []
+    points = [f"{k * grid:.9g} 0" for k in corners]
+    lines = ["* step windows of the power-up, no part of the circuit", f"VSTEPS {STEPS_NODE} 0 pwl(0 0"]
+    lines += [f"+ {' '.join(points[start:start + 8])}" for start in range(0, len(points), 8)]
+    return lines + ["+ )", f"RSTEPS {STEPS_NODE} 0 1meg"]
+
+
 def stepped_down(folder, name, deck):
-    """Run deck(step_cap) with each cap of POWERUP_CAPS in turn until ngspice gets through the power-up."""
-    for step_cap in POWERUP_CAPS:
+    """Run deck(step_cap, stops) until ngspice gets through the power-up: at STEP_CAP, with a window of
+    short steps around each stop seen, and last at FINE_CAP throughout."""
+    stops = []
+    while len(stops) <= STOP_WINDOWS:
         try:
-            return timed(name, run_ngspice, folder, name, deck(step_cap))
+            return timed(name, run_ngspice, folder, name, deck(STEP_CAP, stops))
         except MeasureError as error:
-            if STOPPED not in str(error).lower() or step_cap == POWERUP_CAPS[-1]:
+            stop = STOP_TIME.search(str(error))
+            if not stop:
                 raise
-            print(f"twopass: {name} with steps of at most {step_cap} stopped ({error}), run again with a smaller cap")
+            time_s = float(stop[1])
+            if any(abs(time_s - seen) < WINDOW for seen in stops):
+                print(f"twopass: {name} stopped at {time_s:.6g} s inside a window of short steps")
+                break
+            stops.append(time_s)
+            print(f"twopass: {name} stopped at {time_s:.6g} s ({error}), run again with short steps there")
+    return timed(name, run_ngspice, folder, name, deck(FINE_CAP, []))
+
+
+def run_post(post, folder):
+    """Run a measurement script on the folder as the sign-off runs a post, and pass on its exit code."""
+    done = subprocess.run(post, shell=True, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        sys.exit(done.returncode)
 
 
 def compose(title, header, netlist, circuit, control, extra=()):
@@ -193,8 +233,8 @@ def main():
         # With a 1 us ramp or the default reltol, some slow_cold samples stopped with "timestep too small" in
         # the bias core while it started. The startup bench keeps the 1 us ramp.
         start = [".option reltol=1e-4", f".param powerup=1 quiet=1 ramp={arguments.ramp_us}u code={simulated[0]}"]
-        print(stepped_down(folder, "powerup", lambda step_cap: compose(
-            title, header, netlist, plain, powerup_control(arguments.settle_us, step_cap), start)))
+        print(stepped_down(folder, "powerup", lambda step_cap, stops: compose(
+            title, header, netlist, plain, powerup_control(arguments.settle_us, step_cap), start + window_lines(stops))))
 
         # HOLD OF EACH CODE
         # The gigaohm nodes settle with time constants of about 4 ms (the NMOS pair's gates behind C_c at
@@ -204,6 +244,7 @@ def main():
         # code find their levels in the first microseconds.
         top = [line for line in plain if not line.lstrip().startswith(".")]
         driven = state.source_nodes(top) | state.source_nodes(state.subckt_lines(TESTBED.read_text(), "testbed"), TESTBED_INSTANCE)
+        driven.add(STEPS_NODE)
         powered = state.started(state.settable(state.read(folder / POWERED), driven), arguments.nodeset, arguments.release)
         held = state.nodeset_lines({simulated[0]: powered}, keyword=".ic")
         # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
@@ -233,12 +274,7 @@ def main():
         sys.exit(1)
 
     if arguments.post:
-        done = subprocess.run(arguments.post, shell=True, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                              capture_output=True, text=True)
-        sys.stdout.write(done.stdout)
-        sys.stderr.write(done.stderr)
-        if done.returncode != 0:
-            sys.exit(done.returncode)
+        run_post(arguments.post, folder)
 
 
 if __name__ == "__main__":

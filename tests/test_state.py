@@ -143,30 +143,61 @@ def fake_ngspice(logs, tried):
     return run
 
 
-STOP = "doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 2.5e-19\ntran simulation(s) aborted\n"
+def stop_at(seconds):
+    return f"doAnalyses: TRAN:  Timestep too small; time = {seconds}, timestep = 2.5e-19: trouble with node \"xdut.xbias.vn\"\n" \
+           "tran simulation(s) aborted\n"
 
 
-def test_powerup_steps_down_while_the_solver_stops(tmp_path, monkeypatch):
+STOP = stop_at(4e-05)
+DONE = "No. of Data Rows : 1031\n"
+
+
+def test_powerup_windows_each_stop_until_it_runs_through(tmp_path, monkeypatch):
     tried = []
-    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP, STOP, "No. of Data Rows : 7501\n"], tried))
-    assert twopass.stepped_down(tmp_path, "powerup", lambda cap: cap).startswith("No. of Data Rows")
-    assert tried == list(twopass.POWERUP_CAPS) and tried[-1] == "20n"
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([stop_at(3.96e-05), stop_at(5.54e-04), DONE], tried))
+    assert twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops))) == DONE
+    assert tried == [("200n", []), ("200n", [3.96e-05]), ("200n", [3.96e-05, 5.54e-04])]
 
 
-def test_powerup_stops_at_the_last_cap(tmp_path, monkeypatch):
+def test_powerup_stop_inside_a_window_goes_to_short_steps(tmp_path, monkeypatch):
     tried = []
-    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP] * 3, tried))
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([stop_at(3.96e-05), stop_at(3.97e-05), DONE], tried))
+    twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops)))
+    assert tried[-1] == ("20n", []) and len(tried) == 3
+
+
+def test_powerup_goes_to_short_steps_after_the_last_window(tmp_path, monkeypatch):
+    tried = []
+    logs = [stop_at(seconds) for seconds in (1e-05, 2e-05, 3e-05, 4e-05)] + [DONE]
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice(logs, tried))
+    twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops)))
+    assert [cap for cap, _ in tried] == ["200n"] * 4 + ["20n"]
+
+
+def test_powerup_stops_with_short_steps_too(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP, STOP, STOP], tried))
     with pytest.raises(MeasureError, match="Timestep too small; time = 4e-05"):
-        twopass.stepped_down(tmp_path, "powerup", lambda cap: cap)
-    assert len(tried) == 3
+        twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops)))
+    assert tried[-1] == ("20n", [])
 
 
 def test_powerup_other_failures_are_not_retried(tmp_path, monkeypatch):
     tried = []
-    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice(["Error: unknown subckt: duiker\n", "No. of Data Rows : 1\n"], tried))
-    with pytest.raises(MeasureError):
-        twopass.stepped_down(tmp_path, "powerup", lambda cap: cap)
-    assert tried == ["200n"]
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice(["Error: unknown subckt: duiker\n", DONE], tried))
+    with pytest.raises(MeasureError, match="unknown subckt"):
+        twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops)))
+    assert len(tried) == 1
+
+
+def test_step_window_corners():
+    assert twopass.window_lines([]) == []
+    lines = twopass.window_lines([1e-6])
+    corners = [float(word) for line in lines[2:-2] for word in line.split()[1::2]]
+    # every 20 ns from just above zero to 3 us past the stop, never at zero
+    assert corners[0] == pytest.approx(20e-9) and corners[-1] == pytest.approx(4e-6)
+    assert len(corners) == 200 and all(b - a == pytest.approx(20e-9) for a, b in zip(corners, corners[1:]))
+    assert lines[1].startswith("VSTEPS steps 0 pwl(0 0") and lines[-1] == "RSTEPS steps 0 1meg"
 
 
 # STARTING STATES OTHER THAN THE RECORDED ONE
@@ -213,7 +244,7 @@ def test_ngspice_failures_are_recognised(text, failed):
 
 
 def test_failing_line_is_quoted_whole():
-    with pytest.raises(MeasureError, match=r"^run.log: doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 2.5e-19$"):
+    with pytest.raises(MeasureError, match=r'^run.log: doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 2.5e-19: trouble with node "xdut.xbias.vn"$'):
         twopass.check_log("run.log", "Note: fine\n" + STOP, 1)
     with pytest.raises(MeasureError, match="exit code 2"):
         twopass.check_log("run.log", "Note: fine\n", 2)
