@@ -107,14 +107,6 @@ def settle_control(codes, settle_ms):
     return lines + [".endc"]
 
 
-def dc_control(codes, preamble):
-    # reset restores the deck's own options, so the solver settings follow each reset
-    lines = [".control"]
-    for code in codes:
-        lines += [f"alterparam code={code}", "reset", *preamble, "op", f"wrnodev dc_{code:02d}.ic"]
-    return lines + [".endc"]
-
-
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -248,27 +240,24 @@ def main():
         powered = state.started(state.settable(state.read(folder / POWERED), driven), arguments.nodeset, arguments.release)
         held = state.nodeset_lines({simulated[0]: powered}, keyword=".ic")
         # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
-        # currents of a few pA that no figure reads. The DC pass that follows keeps the default.
+        # currents of a few pA that no figure reads. The deck's DC solves keep the default.
         settle = [".option reltol=1e-4 abstol=1e-10", f".param quiet=1 code={simulated[0]}", *held]
         print(timed("hold", run_ngspice, folder, "settle", compose(
             title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
         states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
 
-        # DC POINT OF EACH CODE FROM ITS SETTLED STATE
-        # Newton alone, from the settled state. Where Newton had failed, gmin and source stepping ended in
-        # NaN at every code seen and cost minutes per code, so only a start far from the state (--stepping)
-        # keeps them. The transient fallback is cut to 1 ns, so a failed DC solve is refused by its log line.
+        # DECK FROM THE HELD STATES
+        # The deck's own operating points are the DC solves, by Newton from the held state of their code
+        # (a separate DC pass parsed the circuit again for every code, about 3 s, and then the deck did
+        # the same). Where Newton had failed from a 10 us state, gmin and source stepping ended in NaN at
+        # every code seen and cost minutes per code, so they are off until the deck's first reset, and
+        # on throughout with --stepping for a start far from the state. The transient fallback is cut to
+        # 1 ns, and a fallback after a reset is refused by its log line here and in the post.
         fallback_off = ["optran 1 1 1 1n 1n 0" if arguments.stepping else "optran 1 0 0 1n 1n 0"]
         (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        text = timed("DC", run_ngspice, folder, "dc", compose(title, header, netlist, circuit, dc_control(simulated, fallback_off)))
+        text = timed("deck", run_ngspice, folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"]))
         print(text)
-        oplog.refuse_fallback(text, "dc.log")
-
-        # DECK FROM THE DC POINTS
-        # The deck solves each DC point again, now from its converged value, so Newton needs no stepping.
-        states = {code: state.settable(state.read(folder / f"dc_{code:02d}.ic"), driven) for code in simulated}
-        (folder / STATE_FILE).write_text("\n".join(state.nodeset_lines(states)) + "\n")
-        print(timed("deck", run_ngspice, folder, "run", compose(title, header, netlist, circuit, [".control", *fallback_off, *control, ".endc"])))
+        oplog.refuse_fallback(text, "run.log")
     except MeasureError as error:
         print(f"twopass: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,3 +48,15 @@ def test_garbled_point_fails(tmp_path):
 def test_empty_reference_fails(tmp_path):
     (tmp_path / "old").mkdir()
     assert compare(tmp_path / "old", tree(tmp_path / "new", 0.35)).returncode != 0
+
+
+def test_deck_operating_points_stand_in(tmp_path):
+    old = tree(tmp_path / "old", 0.3500)
+    assert compare(old, tree(tmp_path / "gain", 0.3504, name="op_15.ic")).returncode == 0
+    assert compare(old, tree(tmp_path / "noise", 0.3504, name="op.ic")).returncode == 0
+    assert compare(old, tree(tmp_path / "far", 0.3600, name="op_dm_15.ic")).returncode == 1
+
+
+def test_other_code_does_not_stand_in(tmp_path):
+    done = compare(tree(tmp_path / "old", 0.35), tree(tmp_path / "new", 0.35, name="op_12.ic"))
+    assert done.returncode == 1 and "file missing" in done.stdout

@@ -229,13 +229,6 @@ def test_settling_holds_each_code_in_turn():
     assert "reset" not in lines and lines[0] == ".control" and lines[-1] == ".endc"
 
 
-def test_dc_pass_solves_each_code_in_turn():
-    lines = twopass.dc_control([3, 12], ["optran 1 0 0 1n 1n 0"])
-    assert lines[:6] == [".control", "alterparam code=3", "reset", "optran 1 0 0 1n 1n 0", "op", "wrnodev dc_03.ic"]
-    assert lines[6:11] == ["alterparam code=12", "reset", "optran 1 0 0 1n 1n 0", "op", "wrnodev dc_12.ic"]
-    assert lines[-1] == ".endc"
-
-
 @pytest.mark.parametrize("text, failed", [("Error: no such vector v(x)\n", True), ("doAnalyses: TRAN:  Timestep too small\n", True),
                                           ("Warning: Dynamic gmin stepping failed\nNote: Dynamic gmin stepping completed\n", False),
                                           ("error = 0.5\n", False)])

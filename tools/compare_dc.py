@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Compare the DC points (dc_NN.ic) of two sign-off run trees, run folder by run folder and node by node."""
+"""Compare the DC points of two sign-off run trees, run folder by run folder and node by node.
+
+The reference holds dc_NN.ic for each code. The other tree holds the same, or the operating point that
+the deck itself wrote at that code: op_NN.ic (gain), op_dm_NN.ic (stability, no probe offset), or op.ic
+and op_10mv.ic where the deck simulates one code."""
 import argparse
 import sys
 from pathlib import Path
@@ -7,6 +11,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, state  # noqa: E402
+
+
+NAMES = ("dc_{code}.ic", "op_{code}.ic", "op_dm_{code}.ic", "op.ic", "op_10mv.ic")
+
+
+def counterpart(folder, point, codes):
+    """The file of folder that holds the DC point of the reference's point."""
+    code = point.stem.removeprefix("dc_")
+    names = NAMES if codes == 1 else NAMES[:3]
+    for name in names:
+        path = folder / name.format(code=code)
+        if path.exists():
+            return path
+    raise MeasureError(f"{point.name}: file missing, nor any of {', '.join(name.format(code=code) for name in names[1:])}")
 
 
 def compare(reference, candidate):
@@ -35,7 +53,7 @@ def main():
         run = folder.relative_to(arguments.reference)
         points = sorted(folder.glob("dc_*.ic"))
         try:
-            worst = max(compare(point, arguments.candidate / run / point.name) for point in points)
+            worst = max(compare(point, counterpart(arguments.candidate / run, point, len(points))) for point in points)
         except MeasureError as error:
             print(f"| {run} | {len(points)} | | {error} |")
             failed += 1
