@@ -163,11 +163,12 @@ def stepped_down(folder, name, deck):
             if not stop:
                 raise
             time_s = float(stop[1])
+            # The sign-off voids a run whose output quotes an ngspice failure, so the stop is told by its time.
             if any(abs(time_s - seen) < WINDOW for seen in stops):
                 print(f"twopass: {name} stopped at {time_s:.6g} s inside a window of short steps")
                 break
             stops.append(time_s)
-            print(f"twopass: {name} stopped at {time_s:.6g} s ({error}), run again with short steps there")
+            print(f"twopass: {name} stopped at {time_s:.6g} s, run again with short steps there")
     return timed(name, run_ngspice, folder, name, deck(FINE_CAP, []))
 
 
