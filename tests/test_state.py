@@ -152,11 +152,14 @@ STOP = stop_at(4e-05)
 DONE = "No. of Data Rows : 1031\n"
 
 
-def test_powerup_windows_each_stop_until_it_runs_through(tmp_path, monkeypatch):
+def test_powerup_windows_each_stop_until_it_runs_through(tmp_path, monkeypatch, capsys):
     tried = []
     monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([stop_at(3.96e-05), stop_at(5.54e-04), DONE], tried))
     assert twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops))) == DONE
     assert tried == [("200n", []), ("200n", [3.96e-05]), ("200n", [3.96e-05, 5.54e-04])]
+    # the sign-off voids a run whose output quotes an ngspice failure
+    printed = capsys.readouterr().out
+    assert "stopped at 3.96e-05 s" in printed and not twopass.FAILURES.search(printed)
 
 
 def test_powerup_stop_inside_a_window_goes_to_short_steps(tmp_path, monkeypatch):
