@@ -300,6 +300,45 @@ Benches
   LNA's booster turning on, the reset edge), not at the switch. At 1u/0.13u both benches run
   through. The solver's cause was not found, so the power-up transients remain fragile.
 
+Sign-off cost
+-------------
+
+- **Clean-clone sign-off past its time-outs.** On commit 5ae9968 the gain and stability runs at
+  fast_hot passed the sign-off's 30 minutes and make test took 5707 s (R4-1). The power-up pass
+  capped every step at 20 ns (7627 steps for 150 us, about 1.6 minutes for one code and 4.5 for
+  sixteen), the hold capped its steps at 20 us (at least 1000 steps a code, 8 to 24 minutes for
+  sixteen codes), and every code of the hold and of the DC pass parsed the circuit again (about 3 s
+  each, most of it the kit's MOS subcircuits in the extracted OTA). The startup bench took over
+  13 minutes a corner at 20 ns. The fixes follow.
+- **Power-up at 200 ns stops now and then.** With every step capped at 200 ns, the 150 us power-up
+  of one code took 15 to 22 s at the three corners (noise deck, commit 5ae9968's netlists), but
+  slow_cold samples 1 and 2 stopped with "timestep too small" at 39.6 and 41.3 us, and 100 ns and
+  50 ns stopped as well. At 1 us tt passed and slow_cold and fast_hot stopped. Backward Euler, a
+  larger abstol or itl4 of 100 stopped at the same instant. The power-up now runs at 200 ns and,
+  where it stops, again from zero with 20 ns breakpoints within 3 us of each stop; after three stops
+  it runs at 20 ns throughout. Samples 1 and 2 ran through on the second attempt.
+- **Hold steps of 20 us.** Nothing moves fast in the hold, so its steps are left to the truncation
+  error. At fast_hot each step then took about 30 Newton iterations at the default abstol of 1 pA
+  (5220 iterations for 193 steps), on leakage currents that no figure reads, and abstol of 100 pA in
+  the hold alone brought it to 245 (7 s for one code). The held states with and without it differ by
+  0.13 mV, and the DC points by 0.03 mV.
+- **Holds chained from code to code.** One held run that stepped the code pins from code to code in
+  Gray order, each code held 5 ms, stopped with "timestep too small" right after a step at 20, 25,
+  30 or 45 ms at slow_cold, whatever the step size (breakpoints down to 1 ns, backward Euler, a
+  50 us cap). A small change of the same resistor ran through. Each code is held instead from the
+  one power-up state with its own pins, which a new tran does with no reset: the held states of
+  codes 15, 8 and 7 at slow_cold matched those of a reset per code exactly, and the DC points from
+  holds started at code 0's power-up state matched the old path's within 0.016 mV.
+- **DC pass beside the deck.** The DC pass parsed the circuit once per code and the deck did it
+  again. The deck's own operating points now solve from the held states, and at slow_cold codes 15,
+  8 and 7 solved at both gmin values from there within 0.016 mV of the old DC points.
+- **Stability modes by reset.** The stability deck parsed the circuit again for the CM mode of every
+  code to set the probes' offset. The offsets are now altered, one reset per code, with the same
+  margins at tt (69.4, 81.0, 69.7 and 68.4 degrees).
+- **Startup at slow_cold.** At 200 ns the 1 ms ramp stopped at 554 us (644 us in another run), at
+  100 ns at 554 us and at 50 ns at 644 us. The startup bench now runs its deck through the same
+  steps as the power-up pass (measure/powerup.py).
+
 Layout
 ------
 

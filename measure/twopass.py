@@ -94,16 +94,14 @@ def code_pins(code):
     return lines
 
 
-def settle_control(codes, settle_ms):
+def settle_control(codes, settle_ms, step_cap):
     """Hold each code for settle_ms from the recorded state and record the end."""
     # Each tran starts again from the .ic state, so a code needs its pins and no reset, which would
-    # parse the circuit again (about 3 s). Nothing moves fast once the reset has released and the sources
-    # are quiet, so the steps are left to the truncation error, up to a tenth of the hold. A cap of 20 us
-    # cost 1000 steps a code. Stepping the pins of one held run from code to code stopped the solver at
-    # some of the steps, whatever the step size.
+    # parse the circuit again (about 3 s). Stepping the pins of one held run from code to code stopped
+    # the solver at some of the steps, whatever the step size.
     lines = [".control"]
     for code in codes:
-        lines += [*code_pins(code), f"tran 10u {settle_ms}m 0 {settle_ms / 10:g}m", f"wrnodev settled_{code:02d}.ic", "destroy all"]
+        lines += [*code_pins(code), f"tran 10u {settle_ms}m 0 {step_cap}", f"wrnodev settled_{code:02d}.ic", "destroy all"]
     return lines + [".endc"]
 
 
@@ -151,13 +149,13 @@ def window_lines(stops):
     return lines + ["+ )", f"RSTEPS {STEPS_NODE} 0 1meg"]
 
 
-def stepped_down(folder, name, deck):
-    """Run deck(step_cap, stops) until ngspice gets through the power-up: at STEP_CAP, with a window of
-    short steps around each stop seen, and last at FINE_CAP throughout."""
+def stepped_down(folder, name, deck, caps=(STEP_CAP, FINE_CAP)):
+    """Run deck(step_cap, stops) until ngspice gets through: at the first cap, with a window of short
+    steps around each stop seen, and last at the second cap throughout."""
     stops = []
     while len(stops) <= STOP_WINDOWS:
         try:
-            return timed(name, run_ngspice, folder, name, deck(STEP_CAP, stops))
+            return timed(name, run_ngspice, folder, name, deck(caps[0], stops))
         except MeasureError as error:
             stop = STOP_TIME.search(str(error))
             if not stop:
@@ -169,7 +167,7 @@ def stepped_down(folder, name, deck):
                 break
             stops.append(time_s)
             print(f"twopass: {name} stopped at {time_s:.6g} s, run again with short steps there")
-    return timed(name, run_ngspice, folder, name, deck(FINE_CAP, []))
+    return timed(name, run_ngspice, folder, name, deck(caps[1], []))
 
 
 def run_post(post, folder):
@@ -243,8 +241,13 @@ def main():
         # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
         # currents of a few pA that no figure reads. The deck's DC solves keep the default.
         settle = [".option reltol=1e-4 abstol=1e-10", f".param quiet=1 code={simulated[0]}", *held]
-        print(timed("hold", run_ngspice, folder, "settle", compose(
-            title, header, netlist, plain, settle_control(simulated, arguments.settle_ms), settle)))
+        # Nothing moves fast in the hold once the reset has released and the sources are quiet, so the
+        # steps are left to the truncation error, up to a tenth of the hold; a cap of 20 us cost 1000
+        # steps a code. A start far from the state can snap on its way (the buffer inputs of buffer_start
+        # at slow_cold, within 1 us), where large steps stop the solver as in the power-up.
+        hold_caps = (f"{arguments.settle_ms / 10:g}m", "20u")
+        print(stepped_down(folder, "settle", lambda step_cap, stops: compose(
+            title, header, netlist, plain, settle_control(simulated, arguments.settle_ms, step_cap), settle + window_lines(stops)), hold_caps))
         states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
 
         # DECK FROM THE HELD STATES

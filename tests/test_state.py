@@ -177,6 +177,13 @@ def test_powerup_goes_to_short_steps_after_the_last_window(tmp_path, monkeypatch
     assert [cap for cap, _ in tried] == ["200n"] * 4 + ["20n"]
 
 
+def test_hold_steps_down_to_its_own_cap(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([stop_at(2.15e-03), stop_at(2.151e-03), DONE], tried))
+    twopass.stepped_down(tmp_path, "settle", lambda cap, stops: (cap, list(stops)), ("2m", "20u"))
+    assert tried == [("2m", []), ("2m", [2.15e-03]), ("20u", [])]
+
+
 def test_powerup_stops_with_short_steps_too(tmp_path, monkeypatch):
     tried = []
     monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice([STOP, STOP, STOP], tried))
@@ -220,7 +227,7 @@ def test_started_refuses_bad_node_sets(pair, reason):
 
 
 def test_settling_holds_each_code_in_turn():
-    lines = twopass.settle_control([3, 12], 20)
+    lines = twopass.settle_control([3, 12], 20, "2m")
     # code 3 is 0011 in binary: bits 1 and 0 to vdd, bits 3 and 2 to vss
     assert lines[1:9] == ["alter @r.xbench.xcode.rh0[resistance] = 1e4", "alter @r.xbench.xcode.rl0[resistance] = 1e13",
                           "alter @r.xbench.xcode.rh1[resistance] = 1e4", "alter @r.xbench.xcode.rl1[resistance] = 1e13",
