@@ -191,6 +191,7 @@ def main():
     parser.add_argument("--ramp-us", type=float, default=20, help="supply ramp from zero")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time")
     parser.add_argument("--settle-ms", type=float, default=20, help="time that each code is held before its DC solve")
+    parser.add_argument("--hold-cap", help="step cap of the hold, in place of a tenth of it, for a start that snaps on its way")
     parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
                         help="a start that replaces the recorded state of that node, before the settling run")
     parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
@@ -245,7 +246,7 @@ def main():
         # steps are left to the truncation error, up to a tenth of the hold; a cap of 20 us cost 1000
         # steps a code. A start far from the state can snap on its way (the buffer inputs of buffer_start
         # at slow_cold, within 1 us), where large steps stop the solver as in the power-up.
-        hold_caps = (f"{arguments.settle_ms / 10:g}m", "20u")
+        hold_caps = (arguments.hold_cap or f"{arguments.settle_ms / 10:g}m", "20u")
         print(stepped_down(folder, "settle", lambda step_cap, stops: compose(
             title, header, netlist, plain, settle_control(simulated, arguments.settle_ms, step_cap), settle + window_lines(stops)), hold_caps))
         states = {code: state.settable(state.read(folder / f"settled_{code:02d}.ic"), driven) for code in simulated}
