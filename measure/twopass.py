@@ -192,6 +192,7 @@ def main():
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time")
     parser.add_argument("--settle-ms", type=float, default=20, help="time that each code is held before its DC solve")
     parser.add_argument("--hold-cap", help="step cap of the hold, in place of a tenth of it, for a start that snaps on its way")
+    parser.add_argument("--hold-abstol", default="1e-10", help="current tolerance of the hold")
     parser.add_argument("--nodeset", action="append", default=[], metavar="NODE=VOLTS",
                         help="a start that replaces the recorded state of that node, before the settling run")
     parser.add_argument("--release", action="append", default=[], metavar="PREFIX",
@@ -241,7 +242,7 @@ def main():
         held = state.nodeset_lines({simulated[0]: powered}, keyword=".ic")
         # At fast_hot each step of the hold took about 30 Newton iterations at the default abstol, on
         # currents of a few pA that no figure reads. The deck's DC solves keep the default.
-        settle = [".option reltol=1e-4 abstol=1e-10", f".param quiet=1 code={simulated[0]}", *held]
+        settle = [f".option reltol=1e-4 abstol={arguments.hold_abstol}", f".param quiet=1 code={simulated[0]}", *held]
         # Nothing moves fast in the hold once the reset has released and the sources are quiet, so the
         # steps are left to the truncation error, up to a tenth of the hold; a cap of 20 us cost 1000
         # steps a code. A start far from the state can snap on its way (the buffer inputs of buffer_start
