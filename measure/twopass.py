@@ -16,6 +16,7 @@ STATE_FILE = "state.spice"
 POWERED = "powered.ic"
 TESTBED = ROOT / "benches" / "testbed.spice"
 TESTBED_INSTANCE = "xbench."
+
 # POWER-UP STEPS
 # A power-up stops now and then with "timestep too small" in the bias core, at a time that depends on
 # the corner, the sample and the step cap (200 ns, 100 ns and 50 ns each stopped some slow_cold runs),
