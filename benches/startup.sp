@@ -16,7 +16,10 @@ XBENCH vdd srcp srcn inp inn outp outn g3 g2 g1 g0 bbip bbin testbed code={code}
 set wr_vecnames
 set wr_singlescale
 * The reference current is read as the voltage across the core resistor of bias.
-* step_cap comes from measure/powerup.py, which runs the deck again with short steps around a stop.
+* step_cap comes from measure/powerup.py, which runs each ramp on its own and again with short steps
+* around a stop.
+
+* 1 US RAMP
 tran 20n 260u 0 $step_cap uic
 let ref = v(xdut.xbias.rs)
 let src = v(srcp)-v(srcn)
@@ -24,6 +27,8 @@ let out = v(outp)-v(outn)
 wrdata startup_fast.txt vdd ref src out
 let buffer_cm = (v(outp)+v(outn))/2
 meas tran buffer_cm_100us find buffer_cm at=100u
+
+* 1 MS RAMP
 alterparam ramp=1m
 reset
 tran 20n 1.26m 0 $step_cap uic

@@ -21,12 +21,14 @@ TESTBED_INSTANCE = "xbench."
 # A power-up stops now and then with "timestep too small" in the bias core, at a time that depends on
 # the corner, the sample and the step cap (200 ns, 100 ns and 50 ns each stopped some slow_cold runs),
 # and once stopped no shorter step recovers. 20 ns ran through every run so far, at ten times the steps
-# of 200 ns. So the power-up runs at 200 ns and, where it stops, again with steps of 20 ns at most within
-# a few microseconds of each stop seen, and at 20 ns throughout after STOP_WINDOWS stops.
+# of 200 ns. So the power-up runs at 200 ns and, where it stops, again with steps of 20 ns at most from
+# just before each stop seen to WINDOW after it, and at 20 ns throughout after STOP_WINDOWS stops. The
+# startup bench at tt stopped at 383 us and, with a window of 3 us on either side, again at 388 us.
 STEP_CAP = "200n"
 FINE_CAP = "20n"
 STOP_WINDOWS = 3
-WINDOW = 3e-6
+LEAD = 1e-6
+WINDOW = 10e-6
 STEPS_NODE = "steps"
 STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FAILURES = re.compile(r"(?im)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|no such command")
@@ -137,10 +139,11 @@ def timed(name, action, *arguments):
 
 
 def window_lines(stops):
-    """A dummy source whose corners every 20 ns hold the steps short within WINDOW of each stop."""
-    grid = 20e-9
-    reach = round(WINDOW / grid)
-    corners = sorted({round(stop / grid) + k for stop in stops for k in range(-reach, reach + 1)})
+    """A dummy source with a corner every 40 ns from LEAD before each stop to WINDOW after it. ngspice
+    steps onto every corner and starts again from a tenth of the gap, so the steps there stay near 20 ns
+    or under."""
+    grid = 40e-9
+    corners = sorted({round(stop / grid) + k for stop in stops for k in range(-round(LEAD / grid), round(WINDOW / grid) + 1)})
     corners = [k for k in corners if k > 0]
     if not corners:
         return []
@@ -163,7 +166,7 @@ def stepped_down(folder, name, deck, caps=(STEP_CAP, FINE_CAP)):
                 raise
             time_s = float(stop[1])
             # The sign-off voids a run whose output quotes an ngspice failure, so the stop is told by its time.
-            if any(abs(time_s - seen) < WINDOW for seen in stops):
+            if any(seen - LEAD <= time_s <= seen + WINDOW for seen in stops):
                 print(f"twopass: {name} stopped at {time_s:.6g} s inside a window of short steps")
                 break
             stops.append(time_s)

@@ -171,7 +171,7 @@ def test_powerup_stop_inside_a_window_goes_to_short_steps(tmp_path, monkeypatch)
 
 def test_powerup_goes_to_short_steps_after_the_last_window(tmp_path, monkeypatch):
     tried = []
-    logs = [stop_at(seconds) for seconds in (1e-05, 2e-05, 3e-05, 4e-05)] + [DONE]
+    logs = [stop_at(seconds) for seconds in (1e-05, 5e-05, 9e-05, 1.3e-04)] + [DONE]
     monkeypatch.setattr(twopass, "run_ngspice", fake_ngspice(logs, tried))
     twopass.stepped_down(tmp_path, "powerup", lambda cap, stops: (cap, list(stops)))
     assert [cap for cap, _ in tried] == ["200n"] * 4 + ["20n"]
@@ -202,12 +202,16 @@ def test_powerup_other_failures_are_not_retried(tmp_path, monkeypatch):
 
 def test_step_window_corners():
     assert twopass.window_lines([]) == []
-    lines = twopass.window_lines([1e-6])
+    lines = twopass.window_lines([5e-6])
     corners = [float(word) for line in lines[2:-2] for word in line.split()[1::2]]
-    # every 20 ns from just above zero to 3 us past the stop, never at zero
-    assert corners[0] == pytest.approx(20e-9) and corners[-1] == pytest.approx(4e-6)
-    assert len(corners) == 200 and all(b - a == pytest.approx(20e-9) for a, b in zip(corners, corners[1:]))
+    # every 40 ns from 1 us before the stop to 10 us after it
+    assert corners[0] == pytest.approx(4e-6) and corners[-1] == pytest.approx(15e-6)
+    assert len(corners) == 276 and all(b - a == pytest.approx(40e-9) for a, b in zip(corners, corners[1:]))
     assert lines[1].startswith("VSTEPS steps 0 pwl(0 0") and lines[-1] == "RSTEPS steps 0 1meg"
+    # none at or before zero, and overlapping windows merge
+    assert float(twopass.window_lines([0.5e-6])[2].split()[1]) == pytest.approx(40e-9)
+    merged = [float(word) for line in twopass.window_lines([5e-6, 9e-6])[2:-2] for word in line.split()[1::2]]
+    assert len(merged) == len(set(merged)) and merged[-1] == pytest.approx(19e-6)
 
 
 # STARTING STATES OTHER THAN THE RECORDED ONE
