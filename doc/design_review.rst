@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 through it. The first review found DR-1 to DR-8, and a second review of the plan added the three
 cases R2-1 to R2-3. Each row gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and that run's result. The first chain was
-reviewed again from its simulated figures, which added R3-1 to R3-9. A result without its own run
+reviewed again from its simulated figures, which added R3-1 to R3-9, and the drawn core's clean-clone
+sign-off and its budget added R4-1 and R4-4. A result without its own run
 comes from the corner runs of commit e666f1b of 2026-12-20 (``signoff sim`` one bench at a time,
 feedback array extracted, the other cells from their schematics); the README gives the figures of
 the latest CI run, with the whole core extracted.
@@ -159,7 +160,7 @@ the latest CI run, with the whole core extracted.
        fast_hot in a signoff sim run of commit 5a1fb9e made beside other runs.
      - CI prints the wall time of make test
      - 3155 s of make test in the CI run of commit 37947ec (spec 2064 s, planted fault 1065 s), over
-       the 30 minutes, listed
+       the 30 minutes; followed up in R4-1
    * - R3-7
      - 98 uW at tt with the buffer output stage at 36 uW for a 3.3 uA peak load.
      - medium
@@ -180,6 +181,33 @@ the latest CI run, with the whole core extracted.
        pseudo-resistor followers.
      - noise bench with its five largest contributors
      - 24.98 nV/rtHz at fast_hot, the PMOS pair 21.6% a side
+   * - R4-1
+     - Clean clone of commit 5ae9968 on 8 cores: the gain and stability runs at fast_hot passed the
+       sign-off's 30-minute time-out (the hold of 16 codes took 24 minutes there), ten rows had no
+       fast_hot figure, the planted buffer fault could not be judged, and make test ended SIGNOFF FAIL
+       after 5707 s.
+     - high
+     - The power-up runs once per run at steps of 200 ns, with 20 ns windows around a stop; each code
+       is held from it with free steps and its own pins, with no reset; the deck's operating points
+       solve from the held states, with no DC pass; the stability modes set their offsets by alter;
+       the buffer fault is aimed at function_typical (chain, tt alone). Every code, corner, sample,
+       row, the gmin=1e-15 check and the refused fallback stay.
+     - the clean-clone CI run, which prints wall and CPU time; tools/compare_dc.py against the old
+       path's DC points
+     - clean-clone CI run of commit 1c3b3ba on 8 cores: make test 1090 s and 108 CPU-minutes (spec
+       check 859 s, planted buffer fault 188 s), every locked row but the model's met at every corner
+       and on the 20 samples; the DC points of all 64 run folders within 0.083 mV of the old path's
+   * - R4-4
+     - The power-up pass alone, with every step capped at 20 ns, cost 4.5 minutes for 16 codes and 2.3
+       for one, about 220 CPU-minutes over the sign-off's runs before any hold, DC solve or deck.
+     - high
+     - One power-up per run, at 200 ns, with windows of 20 ns steps only around the stops that the
+       solver meets (most slow_cold samples stop once near 40 us); the startup bench runs each ramp
+       through the same steps.
+     - each pass prints its time into the run's command.log
+     - same run: power-up 12 to 25 s in 28 runs and 42 to 99 s in the 33 runs that stopped once or
+       twice; the longest runs 2.5 minutes for gain, 3.3 for stability and 3.5 for startup; the chain's
+       runs (2.6 minutes) and one thd sample (2.15) over the 2 minutes of a one-code run, listed
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.

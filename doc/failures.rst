@@ -305,39 +305,58 @@ Sign-off cost
 
 - **Clean-clone sign-off past its time-outs.** On commit 5ae9968 the gain and stability runs at
   fast_hot passed the sign-off's 30 minutes and make test took 5707 s (R4-1). The power-up pass
-  capped every step at 20 ns (7627 steps for 150 us, about 1.6 minutes for one code and 4.5 for
-  sixteen), the hold capped its steps at 20 us (at least 1000 steps a code, 8 to 24 minutes for
-  sixteen codes), and every code of the hold and of the DC pass parsed the circuit again (about 3 s
-  each, most of it the kit's MOS subcircuits in the extracted OTA). The startup bench took over
-  13 minutes a corner at 20 ns. The fixes follow.
-- **Power-up at 200 ns stops now and then.** With every step capped at 200 ns, the 150 us power-up
-  of one code took 15 to 22 s at the three corners (noise deck, commit 5ae9968's netlists), but
-  slow_cold samples 1 and 2 stopped with "timestep too small" at 39.6 and 41.3 us, and 100 ns and
-  50 ns stopped as well. At 1 us tt passed and slow_cold and fast_hot stopped. Backward Euler, a
-  larger abstol or itl4 of 100 stopped at the same instant. The power-up now runs at 200 ns and,
-  where it stops, again from zero with 20 ns breakpoints within 3 us of each stop; after three stops
-  it runs at 20 ns throughout. Samples 1 and 2 ran through on the second attempt.
-- **Hold steps of 20 us.** Nothing moves fast in the hold, so its steps are left to the truncation
-  error. At fast_hot each step then took about 30 Newton iterations at the default abstol of 1 pA
-  (5220 iterations for 193 steps), on leakage currents that no figure reads, and abstol of 100 pA in
-  the hold alone brought it to 245 (7 s for one code). The held states with and without it differ by
-  0.13 mV, and the DC points by 0.03 mV.
+  capped every step at 20 ns (7627 steps for 150 us, 1.6 minutes for one code and 4.5 for sixteen),
+  the hold capped its steps at 20 us (at least 1000 steps a code, 8 to 24 minutes for sixteen
+  codes), and every code of the hold, of the DC pass and of the deck parsed the circuit again
+  (about 3 s each, most of it the kit's MOS subcircuits of the extracted OTA). The startup bench
+  took over 13 minutes a corner at 20 ns. The fixes follow, and R4-4 gives the cost after them.
+- **Power-up at 200 ns stops now and then.** With every step capped at 200 ns the 150 us power-up
+  of one code took 15 to 22 s at the three corners (noise deck), but 15 of the 20 slow_cold gain
+  samples stopped with "timestep too small" between 27 and 44 us, sample 2 stopped at 100 ns as well,
+  and the startup bench's 1 ms ramp at slow_cold stopped at 200, 100 and 50 ns (at 554 or 644 us).
+  At 1 us slow_cold and fast_hot stopped. Backward Euler, an abstol of 100 pA and itl4 of 100 each
+  stopped as well (itl4 at the same instant), and once stopped no shorter step recovers. The power-up now runs at 200 ns
+  and, where it stops, again from zero with a breakpoint every 40 ns from 1 us before each stop to
+  10 us after it (steps of about 20 ns or less there), and at 20 ns throughout after three stops.
+  A window of 3 us on either side was too short: the startup bench at tt stopped at 383 us and then
+  at 388 us.
+- **Hold steps of 20 us.** Nothing moves fast in the hold, so its steps are now left to the
+  truncation error, up to a tenth of the hold. At fast_hot each step then took about 30 Newton
+  iterations at the default abstol of 1 pA (5220 iterations for 193 steps), on leakage currents
+  that no figure reads, and an abstol of 100 pA in the hold alone brought it to 245 (7 s for one
+  code). The held states with and without it differ by 0.13 mV, and the DC points by 0.03 mV.
 - **Holds chained from code to code.** One held run that stepped the code pins from code to code in
-  Gray order, each code held 5 ms, stopped with "timestep too small" right after a step at 20, 25,
-  30 or 45 ms at slow_cold, whatever the step size (breakpoints down to 1 ns, backward Euler, a
-  50 us cap). A small change of the same resistor ran through. Each code is held instead from the
-  one power-up state with its own pins, which a new tran does with no reset: the held states of
-  codes 15, 8 and 7 at slow_cold matched those of a reset per code exactly, and the DC points from
-  holds started at code 0's power-up state matched the old path's within 0.016 mV.
+  Gray order, each code held 5 ms, stopped with "timestep too small" right after a step at 20, 25, 30
+  or 45 ms at slow_cold, whatever the step size (breakpoints down to 1 ns, backward Euler, a 50 us
+  cap, uic). A small change of the same resistor ran through. Each code is held instead from the one
+  power-up state with its own pins, which a new tran does with no reset: the held states of codes
+  15, 8 and 7 at slow_cold matched those of a reset per code to 0.1 uV, and the DC points from holds
+  that started at code 0's power-up state matched the old path's within 0.016 mV.
 - **DC pass beside the deck.** The DC pass parsed the circuit once per code and the deck did it
   again. The deck's own operating points now solve from the held states, and at slow_cold codes 15,
   8 and 7 solved at both gmin values from there within 0.016 mV of the old DC points.
 - **Stability modes by reset.** The stability deck parsed the circuit again for the CM mode of every
   code to set the probes' offset. The offsets are now altered, one reset per code, with the same
   margins at tt (69.4, 81.0, 69.7 and 68.4 degrees).
-- **Startup at slow_cold.** At 200 ns the 1 ms ramp stopped at 554 us (644 us in another run), at
-  100 ns at 554 us and at 50 ns at 644 us. The startup bench now runs its deck through the same
-  steps as the power-up pass (measure/powerup.py).
+- **buffer_start's hold.** From its high start at slow_cold the hold with free steps stopped at
+  2.15 ms, and windows walked the stop to 2.80 and 2.97 ms. With steps of 20 us at most and an abstol
+  of 100 pA it stopped three times between 2.957 and 2.976 ms, and the last attempt, the same deck as
+  the first, ran through, so ngspice did not repeat itself there. With 20 us and the default abstol,
+  as before, it runs through at the first attempt (about 2 minutes), so buffer_start keeps both.
+- **Chain deck.** Its two 40 us transients with a running LO took 181 s at fast_hot with steps of
+  20 ns at most. At 50 ns they take 120 to 147 s (CI runs of commits 1683124 and 1c3b3ba), and the echo
+  gain error at fast_hot moved from 0.065328 to 0.065159 dB in the same ``signoff sim`` run, with the
+  same power. At 100 ns the deck took 114 s and the run 2.3 minutes (0.065916 dB), still over the
+  2 minutes of a one-code run, so 50 ns stays. Most steps fall at the LO's edges (2527 points at
+  50 ns, of which 800 are the cap's), which are not changed; the run is listed as over its budget.
+- **Startup ramps in one run.** A stop on the 1 us ramp at fast_hot (7.2 us) still ran the 1 ms ramp
+  before the retry, 118 s lost. Each ramp now runs on its own, so that stop costs 11 s.
+- **DC points against the old path.** The old path (commit 5ae9968 with its decks cut after the DC
+  pass, every command bench at the three corners and the 20 slow_cold samples of gain and thd, 64
+  run folders, 421 CPU-minutes) was compared node by node with the new path's operating points
+  (tools/compare_dc.py): the clean-clone CI runs of commits 1683124 and 1c3b3ba for 61 folders each
+  and ``signoff sim`` of buffer_start, which no row runs, for the other 3. All 64 agree within
+  0.083 mV in both runs (gain and stability at fast_hot, at the LNA outputs).
 
 Layout
 ------

@@ -27,10 +27,11 @@ buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 37947ec (2026-12-21, 00:47 to 01:40 UTC,
-`signoff run signoff/duiker.toml`), with fbarray, lna_ota and lna_cmfb simulated from their
+The figures come from the clean-clone CI run of commit 1c3b3ba (2026-12-21, 07:14 to 07:32 UTC, on
+8 cores, `signoff run signoff/duiker.toml`), with fbarray, lna_ota and lna_cmfb simulated from their
 extracted layouts and the other cells from their schematics. THD is taken at 1.08 V at every corner.
-Every bench holds each code 20 ms after power-up before its DC solve.
+Every bench powers the chip up once, holds each code 20 ms from that state and solves its DC point
+from there. In that run make test took 1090 s of wall time and 108 CPU-minutes.
 
 | row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
@@ -45,7 +46,7 @@ Every bench holds each code 20 ms after power-up before its DC solve.
 | phase margin, buffer DM / CM | at least 50 deg | 69.7 / 68.4 | 74.7 / 70.2 | 67.1 / 69.5 | | met |
 | power | at most 100 uW | 96.9 | | | | met |
 | chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.018 | 0.122 | 0.065 | | met |
-| reference start-up | at most 100 us | 0.58 | 7.09 | 0 | | met |
+| reference start-up | at most 100 us | 0.58 | 7.05 | 0 | | met |
 | ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 9.1 | | met |
 | OTA DC gain in place (own row) | at least 75 dB | 84.7 | 84.8 | 83.2 | | met |
 | OTA unity-gain frequency (own row) | at least 80 MHz | 99.2 | 89.8 | 104.7 | | met |
@@ -77,7 +78,7 @@ that every failure stands in `signoff/pending` with its reason.
 | `make test` | runs the measurement tests (pytest), then `signoff run` on signoff/duiker.toml and signoff/core.toml, whole |
 | `make crossed` | runs the short benches at the crossed corners of benches/crossed.toml (outside CI, results in doc/crossed_corners.rst) |
 | `make pictures` | draws the PNG of each drawn cell into doc/ |
-| `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
+| `bash .ci/run` | installs the Python packages, runs `make test`, prints its wall and CPU time and `signoff/pending` |
 
 ## Contents
 
@@ -87,9 +88,9 @@ that every failure stands in `signoff/pending` with its reason.
 | `spice/` | the levels above, by hand: lna, buffer, duiker |
 | `layout/` | `core.tcl`, the Magic script that draws fbarray, lna_cmfb and lna_ota; the coupling measurement, the kit resistor PCells and the picture script |
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
-| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up, holds each code 20 ms, solves its DC point from there and runs the deck; `extracted.py` finds a drawn device by its nets |
+| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/ |
+| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
 | `doc/` | design review, port note, design failures, crossed corners, layout pictures |
 
