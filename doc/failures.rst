@@ -345,7 +345,7 @@ Sign-off cost
   as before, it runs through at the first attempt (about 2 minutes), so buffer_start keeps both.
 - **Chain deck.** Its two 40 us transients with a running LO took 181 s at fast_hot with steps of
   20 ns at most. At 50 ns they take 120 to 147 s (CI runs of commits 1683124 and 1c3b3ba), and the echo
-  gain error at fast_hot moved from 0.065328 to 0.065159 dB in the same ``signoff sim`` run, with the
+  gain error at fast_hot moved from 0.065328 to 0.065159 dB (``signoff sim`` at each cap), with the
   same power. At 100 ns the deck took 114 s and the run 2.3 minutes (0.065916 dB), still over the
   2 minutes of a one-code run, so 50 ns stays. Most steps fall at the LO's edges (2527 points at
   50 ns, of which 800 are the cap's), which are not changed; the run is listed as over its budget.
