@@ -16,7 +16,8 @@ set wr_singlescale
 
 * Each loop is cut at its amplifier's outputs. DM injects in antiphase on the two sides, CM in phase.
 * The CM loops run with 0.16 V of differential DC on the amplifier outputs, set by the probes' own DC.
-* The offsets are altered rather than reset, since a reset parses the circuit again (about 3 s).
+* Each probe takes half of that split. The offsets are altered rather than reset, since a reset
+* parses the circuit again (about 3 s).
 set modes = ( dm cm )
 set phases = ( 180 0 )
 set offsets = ( 0 0.08 )

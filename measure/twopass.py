@@ -190,7 +190,7 @@ def compose(title, header, netlist, circuit, control, extra=()):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Power-up transient to the state of each code, its DC point from there, then the deck from that point.")
+    parser = argparse.ArgumentParser(description="Power-up transient, a hold of each code from its state, then the deck, whose operating points solve from the held states.")
     parser.add_argument("deck", help="bench deck, which includes state.spice")
     parser.add_argument("--ramp-us", type=float, default=20, help="supply ramp from zero")
     parser.add_argument("--settle-us", type=float, default=150, help="power-up time")
