@@ -23,11 +23,13 @@ alterparam lo=1
 reset
 op
 wrnodev op_10mv.ic
-tran 5n 40u 0 50n
+* The burst ends at 16.7 us. Its tail past 20 us moved the echo gain by under 0.001 dB at the
+* three corners, so the record ends there.
+tran 5n 20u 0 50n
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
 wrdata chain.txt src out
-meas tran supply_avg avg i(v.xbench.vsupply) from=0 to=40u
+meas tran supply_avg avg i(v.xbench.vsupply) from=0 to=20u
 let power_uw = -1e6*supply_avg*v(vdd)[0]
 echo "power_uw = $&power_uw"
 
@@ -36,7 +38,7 @@ alterparam echo=30m
 reset
 op
 wrnodev op_30mv.ic
-tran 5n 40u 0 50n
+tran 5n 20u 0 50n
 let src = v(srcp)-v(srcn)
 let out = v(outp)-v(outn)
 wrdata chain_30mv.txt src out

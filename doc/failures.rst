@@ -317,9 +317,12 @@ Sign-off cost
   At 1 us slow_cold and fast_hot stopped. Backward Euler, an abstol of 100 pA and itl4 of 100 each
   stopped as well (itl4 at the same instant), and once stopped no shorter step recovers. The power-up now runs at 200 ns
   and, where it stops, again from zero with a breakpoint every 40 ns from 1 us before each stop to
-  10 us after it (steps of about 20 ns or less there), and at 20 ns throughout after three stops.
+  20 us after it (steps of about 20 ns or less there), and at 20 ns throughout after three stops.
   A window of 3 us on either side was too short: the startup bench at tt stopped at 383 us and then
-  at 388 us.
+  at 388 us. With 10 us after a stop, thd samples 6, 15 and 20 at slow_cold stopped near 28 us and
+  again 11 to 14 us later, three power-ups in all (99 s for sample 6, whose run then took 2.15
+  minutes). With 20 us sample 6 stops once and its run takes 85 s (``signoff sim`` of thd at
+  slow_cold, samples 1 to 6), while one retry costs 42 to 51 s instead of 31 to 40 s.
 - **Hold steps of 20 us.** Nothing moves fast in the hold, so its steps are now left to the
   truncation error, up to a tenth of the hold. At fast_hot each step then took about 30 Newton
   iterations at the default abstol of 1 pA (5220 iterations for 193 steps), on leakage currents
@@ -348,7 +351,11 @@ Sign-off cost
   gain error at fast_hot moved from 0.065328 to 0.065159 dB (``signoff sim`` at each cap), with the
   same power. At 100 ns the deck took 114 s and the run 2.3 minutes (0.065916 dB), still over the
   2 minutes of a one-code run, so 50 ns stays. Most steps fall at the LO's edges (2527 points at
-  50 ns, of which 800 are the cap's), which are not changed; the run is listed as over its budget.
+  50 ns, of which 800 are the cap's), which are not changed. The third attempt shortened the
+  record. The burst ends at 16.7 us, and cutting the records of the CI run of commit 1c3b3ba at 20 us
+  moved the echo gain by 0.0003 dB or less at the three corners, so each transient now ends at
+  20 us. The chain run at fast_hot then took 90 s, its deck 65 s, with an echo gain error of
+  0.065132 dB (``signoff sim`` of chain at fast_hot).
 - **Startup ramps in one run.** A stop on the 1 us ramp at fast_hot (7.2 us) still ran the 1 ms ramp
   before the retry, 118 s lost. Each ramp now runs on its own, so that stop costs 11 s.
 - **DC points against the old path.** The old path (commit 5ae9968 with its decks cut after the DC

@@ -24,11 +24,12 @@ TESTBED_INSTANCE = "xbench."
 # of 200 ns. So the power-up runs at 200 ns and, where it stops, again with steps of 20 ns at most from
 # just before each stop seen to WINDOW after it, and at 20 ns throughout after STOP_WINDOWS stops. The
 # startup bench at tt stopped at 383 us and, with a window of 3 us on either side, again at 388 us.
+# slow_cold samples that stop near 28 us stop again near 40 us, so a window runs on for 20 us.
 STEP_CAP = "200n"
 FINE_CAP = "20n"
 STOP_WINDOWS = 3
 LEAD = 1e-6
-WINDOW = 10e-6
+WINDOW = 20e-6
 STEPS_NODE = "steps"
 STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FAILURES = re.compile(r"(?im)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|no such command")

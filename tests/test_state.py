@@ -204,14 +204,14 @@ def test_step_window_corners():
     assert twopass.window_lines([]) == []
     lines = twopass.window_lines([5e-6])
     corners = [float(word) for line in lines[2:-2] for word in line.split()[1::2]]
-    # every 40 ns from 1 us before the stop to 10 us after it
-    assert corners[0] == pytest.approx(4e-6) and corners[-1] == pytest.approx(15e-6)
-    assert len(corners) == 276 and all(b - a == pytest.approx(40e-9) for a, b in zip(corners, corners[1:]))
+    # every 40 ns from 1 us before the stop to 20 us after it
+    assert corners[0] == pytest.approx(4e-6) and corners[-1] == pytest.approx(25e-6)
+    assert len(corners) == 526 and all(b - a == pytest.approx(40e-9) for a, b in zip(corners, corners[1:]))
     assert lines[1].startswith("VSTEPS steps 0 pwl(0 0") and lines[-1] == "RSTEPS steps 0 1meg"
     # none at or before zero, and overlapping windows merge
     assert float(twopass.window_lines([0.5e-6])[2].split()[1]) == pytest.approx(40e-9)
     merged = [float(word) for line in twopass.window_lines([5e-6, 9e-6])[2:-2] for word in line.split()[1::2]]
-    assert len(merged) == len(set(merged)) and merged[-1] == pytest.approx(19e-6)
+    assert len(merged) == len(set(merged)) and merged[-1] == pytest.approx(29e-6)
 
 
 # STARTING STATES OTHER THAN THE RECORDED ONE
