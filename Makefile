@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model
 
 all: chain
 
@@ -19,6 +19,14 @@ build/xschem/%.spice: xschem/%.sch
 
 build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
 	python3 tools/probe_netlist.py spice $@
+
+# BEHAVIOURAL MODEL
+# OpenVAF tunes for the host CPU by default. A generic target keeps the library usable on other machines.
+model: build/model/duiker.osdi
+
+build/model/duiker.osdi: model/duiker.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -52,7 +60,7 @@ chain: netlists layout
 	signoff sim $(CONFIG) gain --corner tt --samples 0
 
 # one bench at one corner while designing, as in make bench-gain CORNER=tt
-bench-%: netlists layout
+bench-%: netlists layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing of benches/crossed.toml
@@ -70,7 +78,7 @@ crossed: netlists layout
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 test: pytest signoff signoff-core

@@ -1,22 +1,11 @@
-from measure import MeasureError, name_value
+from measure import MeasureError, printed_pairs
 
 TOTAL = "onoise_spectrum"
 
 
 def read(path):
     """{name: [values]} of the 'name = value' lines that ngspice prints for a noise plot."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path.name}: file missing") from None
-    vectors = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        pair = name_value(line, " = ")
-        if pair is None:
-            raise MeasureError(f"{path.name}: line {number} is not 'name = value'")
-        vectors.setdefault(pair[0], []).append(pair[1])
+    vectors = printed_pairs(path)
     if TOTAL not in vectors:
         raise MeasureError(f"{path.name}: no {TOTAL}")
     return vectors
