@@ -419,3 +419,21 @@ Layout
   the inner ones. Each shared diffusion is therefore placed symmetrically in its group, so that
   matched halves see the same ends.
 
+
+Model
+-----
+
+- **Two poles through the crossing.** The first fit took the OTA's DC gain from its plateau, its
+  unity crossing (99 MHz at tt) and its phase there (162 degrees of lag). That put the second pole at
+  33 MHz and moved the first up to 18 kHz, so the model's OTA had three times the transistors' gain
+  at 10 MHz and the model's band at code 15 reached 44.7 MHz against 7.78 (bw_match_pct 475,
+  ``signoff sim`` of the model bench at tt). The poles beyond the second gather their phase near the
+  crossing, above the frequencies where the loops close. The open loops are now fitted with two poles
+  in magnitude and phase from 2 kHz to a third of the crossing, which gives 2.6% at tt.
+- **Noise steeper than flicker.** A white-plus-flicker fit through 30 and 300 kHz found no solution.
+  The LNA output noise power falls 17 times from 30 to 300 kHz at tt, more steeply than 1/f, as the
+  pseudo-resistors' noise behind the array capacitors does. The slope is now fitted as well (1.33 at
+  tt) over 10 kHz to 1 MHz. That fit alone read 0.39 dB high at 300 kHz, so the level is taken at
+  300 kHz and the band gives only the shape.
+- **Plateau near the dominant pole.** The OTA's first pole sits near 6 kHz, so its gain read at 2 kHz
+  is 0.3 dB under its DC gain. The fit corrects for it (85.0 dB at tt against 84.7 from the plateau).

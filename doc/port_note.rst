@@ -59,3 +59,36 @@ Gain and array
   gain alone would need. In the first chain the LNA took all the gain with a unity buffer, and at
   1.08 V slow and cold its output swing at the 20 dB code reached the folding node, which left no
   room for mismatch. Halving the LNA swing keeps the chain's gain table (11.25 to 26.81 dB) as it was.
+
+Behavioural model
+-----------------
+
+The paper gives no model. model/duiker.va has the IP's pins and reads like the circuit: C_in, the
+array's bottom plate on the pin, the fixed and switched C_f, the summing-node shunt and the OTA's
+input capacitance, the LNA as a two-pole loop with a DC path that sets the lower corner, the buffer
+as a second two-pole loop around C1 and C2, a soft limit on each output, and white and low-frequency
+noise at each amplifier's input. It is continuous in time, and the code pins act through a smooth
+threshold at half the supply.
+
+The model bench takes its parameters at the corner it runs from its own transistor runs, with two
+exceptions. C2 is one 0.125 pF unit, since the loop sees only its ratio to C1 and the shunt, which
+are fitted. The output resistance is 1 Ohm, which stands for the buffer's closed-loop output
+impedance and is not measured. The rest comes from:
+
+- the network from one AC run of the extracted fbarray with the sensor network and pin capacitance
+  on its input and the summing node held at its DC level, driven from the source, the output and the
+  summing node in turn at every code (so the cap_cmim corner and the extraction are in it);
+- the OTA's input capacitance from the summing node's current balance in the chain at code 15;
+- the OTA's and the buffer's open loops in place (output over summing-node voltage in the chain at
+  code 15), fitted with two poles in magnitude and phase from 2 kHz to a third of the unity crossing,
+  where every code's loop closes, and the buffer's C1 and C2 from the same run;
+- the lower corners of the LNA and of the buffer from the same sweep;
+- the noise at the LNA outputs, referred to the OTA input through the network's noise gain, its shape
+  fitted from 10 kHz to 1 MHz and its level at 300 kHz, and the buffer's own noise from the noise at
+  the chain's outputs;
+- the output levels, the offset, the supply current and the swing (V_DS - V_DSsat of the output
+  devices at rest) from the DC point at code 15.
+
+The OTA's unity-gain frequency in the model (about 71 MHz at tt) is lower than its measured crossing
+(99 MHz), because the poles above the second add phase near the crossing that two poles cannot hold
+at the frequencies where the loops close.

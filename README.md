@@ -68,7 +68,7 @@ listed in signoff/pending (doc/failures.rst).
 ## Use
 
 The sign-off command `signoff` must be on PATH, together with ngspice 45, xschem, Magic, netgen,
-KLayout (with its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+KLayout (with its Python module in `$PYTHON_EXE`), OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure stands in `signoff/pending` with its reason.
 
 | command | what it does |
@@ -76,6 +76,9 @@ that every failure stands in `signoff/pending` with its reason.
 | `make` | netlists the leaf schematics, draws the core and runs the chain and gain benches at tt |
 | `make bench-NAME CORNER=slow_cold` | runs one bench at one corner |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on signoff/duiker.toml and signoff/core.toml, whole |
+| `make model` | compiles the behavioural model (model/duiker.va) with OpenVAF into build/model/duiker.osdi |
+| `make sweep` | fits the model at the three corners and sweeps its gain at every code from 100 Hz to 100 MHz (outside CI, results in doc/sweep.rst) |
+| `make range` | the model's dynamic-range spectrum at code 12, 1 to 30 mV peak at 300 kHz (outside CI, results in doc/range.rst) |
 | `make crossed` | runs the short benches at the crossed corners of benches/crossed.toml (outside CI, results in doc/crossed_corners.rst) |
 | `make pictures` | draws the PNG of each drawn cell into doc/ |
 | `bash .ci/run` | installs the Python packages, runs `make test`, prints its wall and CPU time and `signoff/pending` |
@@ -86,9 +89,10 @@ that every failure stands in `signoff/pending` with its reason.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics: bias, pseudores, lna_ota, lna_cmfb, lshift, fbarray, buf_amp, buf_cmfb |
 | `spice/` | the levels above, by hand: lna, buffer, duiker |
+| `model/` | `duiker.va`, the Verilog-A model with the IP's pins, whose parameters the model bench fits at each corner |
 | `layout/` | `core.tcl`, the Magic script that draws fbarray, lna_cmfb and lna_ota; the coupling measurement, the kit resistor PCells and the picture script |
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
-| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets |
+| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets; `fit.py` and `post_model.py` fit the model from the model bench's block runs and compare it with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
