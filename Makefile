@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model sweep range
 
 all: chain
 
@@ -74,6 +74,19 @@ crossed: netlists layout
 	    > build/crossed/$$bench.$$corner.log 2>&1; \
 	  grep -E "^$$bench $$corner|^row " build/crossed/$$bench.$$corner.log; \
 	done; done
+
+# MODEL SWEEPS
+# The model is fitted again from the transistors first, so the notes follow the design as it stands.
+SWEEP_FIT := signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sweep/fit
+RANGE_FIT := signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/range/fit
+
+sweep: netlists layout model
+	$(SWEEP_FIT)
+	python3 tools/sweep.py build/sweep/fit --run "$(SWEEP_FIT)"
+
+range: netlists layout model
+	$(RANGE_FIT)
+	python3 tools/range.py build/range/fit --run "$(RANGE_FIT)"
 
 pytest:
 	python3 -m pytest -q tests

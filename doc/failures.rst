@@ -437,3 +437,8 @@ Model
   300 kHz and the band gives only the shape.
 - **Plateau near the dominant pole.** The OTA's first pole sits near 6 kHz, so its gain read at 2 kHz
   is 0.3 dB under its DC gain. The fit corrects for it (85.0 dB at tt against 84.7 from the plateau).
+- **Lower corner of each stage.** The DC paths were first fitted to each stage's own lower edge at
+  code 15. The buffer's transfer rises about 5 dB near 2 kHz, which pulls the chain's edge under the
+  LNA's, and two plain poles cannot rise, so the model's edge sat 1.6 to 2.1 times the transistors'
+  (2.93 against 1.62 kHz at tt, ``make sweep`` on the fits of the three corners). The LNA's DC path
+  is now set so that it and the buffer's pole give the chain's edge (1.620 against 1.622 kHz at tt).

@@ -82,7 +82,8 @@ impedance and is not measured. The rest comes from:
 - the OTA's and the buffer's open loops in place (output over summing-node voltage in the chain at
   code 15), fitted with two poles in magnitude and phase from 2 kHz to a third of the unity crossing,
   where every code's loop closes, and the buffer's C1 and C2 from the same run;
-- the lower corners of the LNA and of the buffer from the same sweep;
+- the buffer's lower corner from its own transfer in the same sweep, and the LNA's so that the two
+  single poles put the chain's lower edge where the transistors' is;
 - the noise at the LNA outputs, referred to the OTA input through the network's noise gain, its shape
   fitted from 10 kHz to 1 MHz and its level at 300 kHz, and the buffer's own noise from the noise at
   the chain's outputs;

@@ -161,6 +161,15 @@ def buffer_network(lna, buffer_sum, out):
     return float(a), float(b)
 
 
+def first_corner(chain, second):
+    """Corner of one first-order high-pass that, in series with another at second, puts the -3 dB point
+    of the two at chain."""
+    share = 2 / (1 + (second / chain) ** 2) - 1
+    if share <= 0:
+        raise MeasureError(f"a corner at {second:.4g} Hz alone lies above the chain's edge at {chain:.4g} Hz")
+    return chain * math.sqrt(share)
+
+
 # NOISE
 
 def noise_shape(frequency, density):

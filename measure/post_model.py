@@ -94,11 +94,15 @@ def parameters(folder):
     c1 = c2 * a / b
     cbs = c2 / b - c1 - c2
 
-    # lower corners, of the LNA and of the buffer on its own
-    lower = gain.response(frequency, sweep["lna"] / sweep["source"]).lower_hz
+    # lower corners
+    # The buffer's own edge comes from its transfer. Its response rises about 5 dB near 2 kHz, which
+    # pulls the chain's edge under the LNA's, so the LNA's DC path is set to give the chain's edge
+    # together with the buffer's single pole.
+    chain_lower = gain.response(frequency, sweep["out"] / sweep["source"]).lower_hz
     buffer_lower = gain.response(frequency, sweep["out"] / sweep["lna"]).lower_hz
-    if lower is None or buffer_lower is None:
+    if chain_lower is None or buffer_lower is None:
         raise MeasureError("no lower -3 dB point at code 15")
+    lower = fit.first_corner(chain_lower, buffer_lower)
     rdc = 1 / (2 * math.pi * lower * feedback)
     rdcb = 1 / (2 * math.pi * buffer_lower * c2)
 
@@ -161,11 +165,12 @@ def measure(arguments):
     worst = max(errors, key=lambda code: abs(errors[code]))
 
     sweep = wrdata.read(folder / "sweep.txt", SWEEP)
-    upper = gain.response(sweep["frequency"], sweep["out"] / sweep["source"]).upper_hz
+    transistor = gain.response(sweep["frequency"], sweep["out"] / sweep["source"])
     model_sweep = wrdata.read(folder / "model_sweep.txt", POINT)
-    model_upper = gain.response(model_sweep["frequency"], model_sweep["h"]).upper_hz
-    if upper is None or model_upper is None:
-        raise MeasureError("no upper -3 dB point at code 15")
+    behaviour = gain.response(model_sweep["frequency"], model_sweep["h"])
+    upper, model_upper = transistor.upper_hz, behaviour.upper_hz
+    if upper is None or model_upper is None or behaviour.lower_hz is None:
+        raise MeasureError("no -3 dB point of the model at code 15")
 
     out_noise = wrdata.read(folder / "noise_out.txt", SPECTRUM)
     at = fit.TEST_FREQUENCY
@@ -176,6 +181,7 @@ def measure(arguments):
             "bw_match_pct": 100 * abs(model_upper / upper - 1),
             "noise_match_db": abs(20 * math.log10(model_noise / transistor_noise)),
             "bw_mhz": upper / 1e6, "model_bw_mhz": model_upper / 1e6,
+            "flow_khz": transistor.lower_hz / 1e3, "model_flow_khz": behaviour.lower_hz / 1e3,
             "vn_nv": 1e9 * transistor_noise, "model_vn_nv": 1e9 * model_noise, **figures}
 
 

@@ -148,6 +148,16 @@ def test_interpolate_on_a_log_axis():
         fit.interpolate(frequency, values, 2e4)
 
 
+def test_first_corner_puts_the_pair_at_the_edge():
+    for first, second in ((920.0, 1160.0), (2500.0, 300.0)):
+        frequency = np.logspace(1, 5, 40001)
+        magnitude = frequency ** 2 / np.sqrt((frequency ** 2 + first ** 2) * (frequency ** 2 + second ** 2))
+        edge = frequency[np.argmin(np.abs(magnitude - 1 / math.sqrt(2)))]
+        assert fit.first_corner(edge, second) == pytest.approx(first, rel=1e-3)
+    with pytest.raises(MeasureError, match="alone lies above"):
+        fit.first_corner(1000.0, 1200.0)
+
+
 # NOISE
 
 def test_noise_shape_recovers_white_and_slope():
