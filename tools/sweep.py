@@ -221,9 +221,9 @@ def note(run, commit, changed, date, corners, results, failures):
     lines += paragraph("The behavioural model of duiker carries the long gain sweeps. The model bench fits its "
                        "parameters at one corner from transistor runs of the same corner, and the fitted model runs "
                        "here in the shared testbed (sensor, code pins and mixer load, with the LO held on its I phase). "
-                       "Its DC paths are plain resistors, fitted to the lower corners of the LNA and of the buffer at "
-                       "code 15, so the lower -3 dB points are estimates. The upper -3 dB point at code 15 is the band "
-                       "figure that the model bench holds to the transistors.")
+                       "Its DC paths are plain resistors, fitted so that the chain's lower -3 dB point at code 15 "
+                       "falls where the transistors' does, so the lower points at the other codes are estimates. The "
+                       "upper -3 dB point at code 15 is the band figure that the model bench holds to the transistors.")
     lines += paragraph(f"The cards were fitted at every corner by one run of ``{run}``, at the times in the table "
                        f"below. ``tools/sweep.py`` then swept each corner's model with ``{SWEEP}`` at all 16 codes on "
                        f"{date}, on {commit_phrase(commit, changed)}. Every figure in this note comes from the model, "

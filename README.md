@@ -94,9 +94,9 @@ that every failure stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
 | `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets; `fit.py` and `post_model.py` fit the model from the model bench's block runs and compare it with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node |
+| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node; `sweep.py` and `range.py`, which run the fitted model for `make sweep` and `make range` |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
-| `doc/` | design review, port note, design failures, crossed corners, layout pictures |
+| `doc/` | design review, port note, design failures, crossed corners, the model's gain sweep and dynamic range, layout pictures |
 
 Leaf ports, sizes and the reason for each size are in the schematics. duiker-amp has no logic, so
 the specification's logic rows, logic bench, timing and logic fault do not apply. The Python packages
