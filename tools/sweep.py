@@ -173,7 +173,8 @@ def provenance():
     """(short commit, whether the tree differs from it, UTC date and time) of this run."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        # the notes that make sweep and make range write are new files until they are committed
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise MeasureError(f"no commit from git ({error})") from None
     if not commit:
