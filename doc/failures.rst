@@ -442,3 +442,9 @@ Model
   LNA's, and two plain poles cannot rise, so the model's edge sat 1.6 to 2.1 times the transistors'
   (2.93 against 1.62 kHz at tt, ``make sweep`` on the fits of the three corners). The LNA's DC path
   is now set so that it and the buffer's pole give the chain's edge (1.620 against 1.622 kHz at tt).
+- **The limiters set the model's THD.** The model's output stages are tanh limiters sized from the
+  swing at rest (V_DS - V_DSsat of the output devices), not fitted to the transistors' distortion. At
+  code 12 and 30 mV peak the model reads 0.30% THD at tt and 1.2 V (``make range``), against 0.022%
+  from the transistor THD bench at tt and 1.08 V, and scratch runs with wider limiters gave 0.20% (LNA)
+  and 0.11% (buffer). The model's SNDR at 20 and 30 mV is therefore its limiters', which doc/range.rst
+  says. Open: no row holds the model's distortion.
