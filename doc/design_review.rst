@@ -207,7 +207,10 @@ the latest CI run, with the whole core extracted.
      - each pass prints its time into the run's command.log
      - same run: power-up 12 to 25 s in 28 runs and 42 to 99 s in the 33 runs that stopped once or
        twice; the longest runs 2.5 minutes for gain, 3.3 for stability and 3.5 for startup; the chain's
-       runs (2.6 minutes) and one thd sample (2.15) over the 2 minutes of a one-code run, listed
+       runs (2.6 minutes) and one thd sample (2.15) over the 2 minutes of a one-code run. After the
+       chain's records were cut to 20 us and the windows run 20 us past a stop, the clean-clone CI run
+       of commit 9feaf0e kept every run in its budget: the longest 2.5 minutes for gain, 3.25 for
+       stability, 2.2 for the model, 3.4 for startup, 1.9 for thd and 1.4 for the chain
    * - R4-5
      - The model bench compares 16 codes with the transistors and shares no result, so it would repeat
        the gain bench's costliest path and add block runs, about 10 to 12 minutes a run.
@@ -216,8 +219,8 @@ the latest CI run, with the whole core extracted.
        sweep, loops and noise at code 15 from the same DC point, then runs the network deck (fbarray
        alone) and the model. Its fault is aimed at a row at tt alone.
      - each pass prints its time into the run's command.log
-     - ``signoff sim`` of the model bench at tt: power-up 13.7 s, hold 22.8 s, deck 31.5 s, network
-       1.7 s, model 1.2 s
+     - clean-clone CI run of commit 9feaf0e: model runs of 1.6 to 2.2 minutes at the three corners,
+       5.6 minutes in all, and the fault's rerun within the faults check's 102 s
    * - R4-6
      - C_in is 91 units to make up for the pin and the extracted bottom plate, so a model that counts
        units reads about 0.21 dB high at every code before its loop.
@@ -225,7 +228,7 @@ the latest CI run, with the whole core extracted.
      - The model's C_in, bottom plate, C_f and summing-node shunt come from an AC run of the extracted
        fbarray with the sensor network and pin capacitance, so its gain error comes from its loops.
      - model.gain_match_db at every corner
-     - 0.0036, 0.0062 and 0.0037 dB at tt, slow_cold and fast_hot (``signoff sim`` of the model bench)
+     - 0.005, 0.009 and 0.005 dB at tt, slow_cold and fast_hot (clean-clone CI run of commit 9feaf0e)
    * - R4-7
      - The transistors sit 0.03 to 0.14 dB from the ratio, so a model that is the ratio alone meets
        model_gain, and a model fitted again follows any fault.
@@ -234,8 +237,9 @@ the latest CI run, with the whole core extracted.
        circuit fault halves the bias mirror that feeds lna_ota (bias runs from its schematic) and is
        caught by an own row on the OTA's unity-gain frequency in place, which the model is fitted from.
      - bw_match_pct, noise_match_db, model_ota_gbw and the fault bias_ota_mirror_half
-     - bw_match_pct 2.6, 0.8 and 6.9%; noise_match_db 0.008, 0.005 and 0.032 dB; the OTA's crossing
-       99.2 MHz at tt and 55.4 MHz with the fault (``signoff sim`` of the model bench)
+     - clean-clone CI run of commit 9feaf0e: bw_match_pct 2.6, 0.8 and 6.9%; noise_match_db 0.008,
+       0.005 and 0.031 dB; the OTA's crossing 99.2 MHz at tt, and 55.4 MHz with the fault, which was
+       caught
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.

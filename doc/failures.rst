@@ -355,7 +355,8 @@ Sign-off cost
   record. The burst ends at 16.7 us, and cutting the records of the CI run of commit 1c3b3ba at 20 us
   moved the echo gain by 0.0003 dB or less at the three corners, so each transient now ends at
   20 us. The chain run at fast_hot then took 90 s, its deck 65 s, with an echo gain error of
-  0.065132 dB (``signoff sim`` of chain at fast_hot).
+  0.065132 dB (``signoff sim`` of chain at fast_hot), and 1.4 minutes in the clean-clone CI run of
+  commit 9feaf0e, in which no run passed its budget.
 - **Startup ramps in one run.** A stop on the 1 us ramp at fast_hot (7.2 us) still ran the 1 ms ramp
   before the retry, 118 s lost. Each ramp now runs on its own, so that stop costs 11 s.
 - **DC points against the old path.** The old path (commit 5ae9968 with its decks cut after the DC

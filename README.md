@@ -27,11 +27,13 @@ buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 1c3b3ba (2026-12-21, 07:14 to 07:32 UTC, on
-8 cores, `signoff run signoff/duiker.toml`), with fbarray, lna_ota and lna_cmfb simulated from their
-extracted layouts and the other cells from their schematics. THD is taken at 1.08 V at every corner.
-Every bench powers the chip up once, holds each code 20 ms from that state and solves its DC point
-from there. In that run make test took 1090 s of wall time and 108 CPU-minutes.
+The figures come from the clean-clone CI run of commit 9feaf0e (2026-12-21, 09:31 to 09:50 UTC, on
+8 cores, `signoff run signoff/duiker.toml`, which ended in SIGNOFF PASS), with fbarray, lna_ota and
+lna_cmfb simulated from their extracted layouts and the other cells from their schematics. THD is
+taken at 1.08 V at every corner. Every bench powers the chip up once, holds each code 20 ms from that
+state and solves its DC point from there. The model rows compare the Verilog-A model, fitted at each
+corner from the model bench's own block runs, with the transistors of the same run. In that run make
+test took 1051 s of wall time and 116 CPU-minutes, and both planted circuit faults were caught.
 
 | row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +53,10 @@ from there. In that run make test took 1090 s of wall time and 108 CPU-minutes.
 | OTA DC gain in place (own row) | at least 75 dB | 84.7 | 84.8 | 83.2 | | met |
 | OTA unity-gain frequency (own row) | at least 80 MHz | 99.2 | 89.8 | 104.7 | | met |
 | pseudo-resistor node error (own row) | at most 20 mV | 3.5 | 1.3 | 11.6 | | met |
-| model gain match | at most 0.3 dB | not built | | | | pending |
+| model gain match, 16 codes | at most 0.3 dB | 0.005 | 0.009 | 0.005 | | met |
+| model upper -3 dB at code 15 against transistors (own row) | at most 10% | 2.6 | 0.8 | 6.9 | | met |
+| model input noise at code 15 against transistors (own row) | at most 1 dB | 0.008 | 0.005 | 0.031 | | met |
+| OTA unity-gain frequency that the model is fitted from (own row) | at least 80 MHz | 99.2 | | | | met |
 
 The stretch rows are missed: noise of 19.0 to 24.9 nV/rtHz against 15, and THD at code 15 of 1.2 to
 4.8%. The drawn cells' own configuration (`signoff run signoff/core.toml`) ends in SIGNOFF PASS:
