@@ -18,7 +18,7 @@ def bits_in(code):
 
 
 def sensor(text):
-    """(coupling, pin) capacitances in farads from the sensor subcircuit of the testbed."""
+    """(source, coupling, pin) capacitances in farads from the sensor subcircuit of the testbed."""
     body = re.search(r"(?ims)^\.subckt\s+sensor\b(.*?)^\.ends", text)
     if not body:
         raise MeasureError("testbed has no sensor subcircuit")
@@ -56,7 +56,7 @@ def network(runs, source_capacitance, coupling, pin, frequency=TEST_FREQUENCY):
     if missing:
         raise MeasureError(f"no network run for codes {missing}")
     omega = 2 * math.pi * frequency
-    inputs, bottoms, feedback, shunts = [], [], [], []
+    inputs, bottoms, feedback, shunts, totals = [], [], [], [], []
     for code in CODES:
         source_current, input_voltage, coupling_voltage, output_current, self_current = runs[code]
         if input_voltage == 0:
@@ -68,6 +68,7 @@ def network(runs, source_capacitance, coupling, pin, frequency=TEST_FREQUENCY):
         total = (-self_current).imag / omega
         inputs.append(capacitance_in)
         bottoms.append(bottom)
+        totals.append(total)
         feedback.append(output_current.imag / omega)
         shunts.append(total - feedback[-1] - series(capacitance_in, shunt_to_ground))
 
@@ -82,12 +83,10 @@ def network(runs, source_capacitance, coupling, pin, frequency=TEST_FREQUENCY):
             spread = float(np.max(np.abs(design @ solution - values) / np.array(values)))
     if min(fitted[name] for name in ("cin", "cf0", "cfb0", "cfb1", "cfb2", "cfb3")) <= 0:
         raise MeasureError("a fitted network capacitance is not positive")
-    fitted["input_spread"] = (max(inputs) - min(inputs)) / fitted["cin"]
     fitted["feedback_spread"] = spread
     fitted["source"] = {code: complex(runs[code][0]) for code in CODES}
     fitted["feedback"] = dict(zip(CODES, feedback))
-    fitted["total"] = {code: feedback[k] + shunts[k] + series(inputs[k], pin + bottoms[k] + series(coupling, source_capacitance))
-                       for k, code in enumerate(CODES)}
+    fitted["total"] = dict(zip(CODES, totals))
     return fitted
 
 

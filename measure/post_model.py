@@ -39,9 +39,9 @@ def printed(path, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path.name}: no {', '.join(missing)}")
-    single = [name for name in names if len(values[name]) != 1]
-    if single:
-        raise MeasureError(f"{path.name}: {', '.join(single)} printed more than once")
+    repeated = [name for name in names if len(values[name]) != 1]
+    if repeated:
+        raise MeasureError(f"{path.name}: {', '.join(repeated)} printed more than once")
     return {name: values[name][0] for name in names}
 
 
@@ -70,10 +70,11 @@ def network(folder, levels):
 
 # FIT
 
-def parameters(folder):
+def parameters(folder, sweep, chain):
+    """The model's parameters and the fitted figures, from the run's files, its code-15 sweep and the
+    chain's response in it."""
     levels = state.read(folder / "op_15.ic")
     array = network(folder, levels)
-    sweep = wrdata.read(folder / "sweep.txt", SWEEP)
     frequency = sweep["frequency"]
     figures = {}
 
@@ -98,7 +99,7 @@ def parameters(folder):
     # The buffer's own edge comes from its transfer. Its response rises about 5 dB near 2 kHz, which
     # pulls the chain's edge under the LNA's, so the LNA's DC path is set to give the chain's edge
     # together with the buffer's single pole.
-    chain_lower = gain.response(frequency, sweep["out"] / sweep["source"]).lower_hz
+    chain_lower = chain.lower_hz
     buffer_lower = gain.response(frequency, sweep["out"] / sweep["lna"]).lower_hz
     if chain_lower is None or buffer_lower is None:
         raise MeasureError("no lower -3 dB point at code 15")
@@ -155,7 +156,9 @@ def measure(arguments):
     folder = cli.run_folder()
     if not MODEL.is_file():
         raise MeasureError(f"{MODEL.relative_to(ROOT)} is missing (make model)")
-    model, figures = parameters(folder)
+    sweep = wrdata.read(folder / "sweep.txt", SWEEP)
+    transistor = gain.response(sweep["frequency"], sweep["out"] / sweep["source"])
+    model, figures = parameters(folder, sweep, transistor)
     (folder / CARD).write_text(fit.model_card("duiker_fit", model))
     ngspice(folder, "model", "benches/model_run.sp")
 
@@ -164,8 +167,6 @@ def measure(arguments):
     errors = {code: 20 * math.log10(models[code] / transistors[code]) for code in CODES}
     worst = max(errors, key=lambda code: abs(errors[code]))
 
-    sweep = wrdata.read(folder / "sweep.txt", SWEEP)
-    transistor = gain.response(sweep["frequency"], sweep["out"] / sweep["source"])
     model_sweep = wrdata.read(folder / "model_sweep.txt", POINT)
     behaviour = gain.response(model_sweep["frequency"], model_sweep["h"])
     upper, model_upper = transistor.upper_hz, behaviour.upper_hz

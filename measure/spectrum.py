@@ -32,13 +32,17 @@ def coherent_spectrum(time, values, f0, cycles):
 
 
 def thd_pct(time, values, f0=300e3, cycles=4, harmonics=range(2, 6)):
-    spectrum = coherent_spectrum(time, values, f0, cycles)
-    if max(harmonics) * cycles >= spectrum.size:
+    return bins_thd_pct(coherent_spectrum(time, values, f0, cycles), cycles, harmonics)
+
+
+def bins_thd_pct(bins, cycles, harmonics=range(2, 6)):
+    """THD of a coherent spectrum whose bin k * cycles holds harmonic k."""
+    if max(harmonics) * cycles >= bins.size:
         raise MeasureError("too few points for the highest harmonic")
-    fundamental = abs(spectrum[cycles])
+    fundamental = abs(bins[cycles])
     if fundamental == 0:
         raise MeasureError("no fundamental")
-    distortion = math.sqrt(sum(abs(spectrum[k * cycles]) ** 2 for k in harmonics))
+    distortion = math.sqrt(sum(abs(bins[k * cycles]) ** 2 for k in harmonics))
     return 100 * distortion / fundamental
 
 

@@ -126,12 +126,7 @@ def window_bins(time, values, f0=F0, cycles=CYCLES, per_cycle=PER_CYCLE):
 
 
 def thd_pct(bins, cycles=CYCLES, harmonics=HARMONICS):
-    if max(harmonics) * cycles >= bins.size:
-        raise MeasureError("too few bins for the highest harmonic")
-    fundamental = abs(bins[cycles])
-    if fundamental == 0:
-        raise MeasureError("no fundamental")
-    return 100 * math.sqrt(sum(abs(bins[k * cycles]) ** 2 for k in harmonics)) / fundamental
+    return spectrum.bins_thd_pct(bins, cycles, harmonics)
 
 
 def band_powers(bins, f0=F0, cycles=CYCLES, band=BAND):
