@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model sweep range
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model sweep range compare-schematics
 
 all: chain
 
@@ -98,3 +98,8 @@ test: pytest signoff signoff-core
 
 clean:
 	rm -rf build
+
+# SCHEMATIC AGAINST SCHEMATIC, after a sheet is redrawn: make compare-schematics BASE=7de3de6
+BASE := HEAD
+compare-schematics: netlists
+	bash tools/compare_schematic.sh $(BASE)
