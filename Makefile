@@ -1,6 +1,7 @@
 LEAVES := bias pseudores lna_ota lna_cmfb lshift fbarray buf_amp buf_cmfb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice build/xschem/duiker_ip.spice \
+  build/xschem/duiker_example.spice
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
@@ -16,6 +17,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# The IP as one netlist, leaf cells from their schematics, for a user's deck
+build/xschem/duiker_ip.spice: $(LEAVES:%=build/xschem/%.spice) spice/lna.spice spice/buffer.spice spice/duiker.spice
+	{ echo "* duiker-amp, written by make from the leaf schematics and spice/"; cat $^; } > $@
+
+# The example sheet is a top level, so it is netlisted without a .subckt around it. xschem finds
+# duiker.sym in the folder that it runs in.
+build/xschem/duiker_example.spice: xschem/duiker_example.sch xschem/duiker.sym
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 0; set undo_type memory' \
+	  -o ../build/xschem -N duiker_example.spice duiker_example.sch > ../build/xschem/duiker_example.log 2>&1
+	@! grep -q "IS MISSING" $@ || { echo "duiker_example: a symbol is missing"; exit 1; }
+	@test -s $@ || { cat build/xschem/duiker_example.log; echo "no netlist for duiker_example"; exit 1; }
 
 build/benches/probed.spice: spice/lna.spice spice/buffer.spice spice/duiker.spice tools/probe_netlist.py
 	python3 tools/probe_netlist.py spice $@
