@@ -14,12 +14,8 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=g3}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=g2}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=g1}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=g0}
-T {CODE INVERTERS AND SWITCHES} -40 -120 0 0 0.4 0.4 {}
-T {a bit selects when its gain pin is low} -40 -80 0 0 0.2 0.2 {}
-N -20 0 -20 120 {lab=g0}
-N 20 30 20 90 {lab=select0}
-N 280 0 280 120 {lab=select0}
-N 320 30 320 90 {lab=parked0}
+T {CODE INVERTERS AND SWITCHES} -40 -180 0 0 0.4 0.4 {}
+T {a bit selects when its gain pin is low} -40 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -32,38 +28,64 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=MJ0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 120 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 150 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=select0}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 120 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 150 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 60 0 1 {name=l11 sig_type=std_logic lab=parked0}
-C {lab_pin.sym} 20 60 0 1 {name=l200 sig_type=std_logic lab=select0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+N -20 0 -20 60 {lab=g0}
+N -20 60 -20 120 {lab=g0}
+N -60 60 -20 60 {lab=g0}
+C {lab_pin.sym} -60 60 0 0 {name=l1 sig_type=std_logic lab=g0}
+N 20 30 20 60 {lab=select0}
+N 20 60 20 90 {lab=select0}
+N 20 60 150 60 {lab=select0}
+N 150 60 280 60 {lab=select0}
+C {lab_wire.sym} 150 60 0 0 {name=l2 sig_type=std_logic lab=select0}
+N 280 0 280 60 {lab=select0}
+N 280 60 280 120 {lab=select0}
+N 320 30 320 60 {lab=parked0}
+N 320 60 320 90 {lab=parked0}
+N 320 60 400 60 {lab=parked0}
+C {lab_pin.sym} 400 60 0 1 {name=l3 sig_type=std_logic lab=parked0}
+N -20 -80 20 -80 {lab=vdd}
+N 20 -80 50 -80 {lab=vdd}
+N 50 -80 320 -80 {lab=vdd}
+N 320 -80 350 -80 {lab=vdd}
+C {lab_pin.sym} -20 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
+N 20 -30 20 -80 {lab=vdd}
+N 20 0 50 0 {lab=vdd}
+N 50 0 50 -80 {lab=vdd}
+N 320 -30 320 -80 {lab=vdd}
+N 320 0 350 0 {lab=vdd}
+N 350 0 350 -80 {lab=vdd}
+N -20 200 20 200 {lab=vss}
+N 20 200 50 200 {lab=vss}
+N 50 200 320 200 {lab=vss}
+N 320 200 350 200 {lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l5 sig_type=std_logic lab=vss}
+N 20 150 20 200 {lab=vss}
+N 20 120 50 120 {lab=vss}
+N 50 120 50 200 {lab=vss}
+N 320 150 320 200 {lab=vss}
+N 320 120 350 120 {lab=vss}
+N 350 120 350 200 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 2 1 {name=MP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 30 0 1 {name=l12 sig_type=std_logic lab=top0}
-C {lab_pin.sym} 680 60 0 0 {name=l13 sig_type=std_logic lab=select0}
-C {lab_pin.sym} 720 90 0 1 {name=l14 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 720 60 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {2 units, 0.3 um: the gate current of an on switch flows into the summing node, so the switches are narrow} 760 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=parked0}
+C {lab_pin.sym} 720 0 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 720 -30 720 -60 {lab=park}
+C {lab_pin.sym} 720 -60 0 1 {name=l8 sig_type=std_logic lab=park}
+T {parks the plates on the lshift output} 860 -40 0 0 0.2 0.2 {}
+N 720 30 720 60 {lab=top0}
+N 720 60 720 90 {lab=top0}
+N 720 60 800 60 {lab=top0}
+C {lab_pin.sym} 800 60 0 1 {name=l9 sig_type=std_logic lab=top0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MS0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 30 0 1 {name=l16 sig_type=std_logic lab=top0}
-C {lab_pin.sym} 1080 60 0 0 {name=l17 sig_type=std_logic lab=parked0}
-C {lab_pin.sym} 1120 90 0 1 {name=l18 sig_type=std_logic lab=park}
-C {lab_pin.sym} 1120 60 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {parks the plates on the lshift output} 1160 10 0 0 0.2 0.2 {}
-N -20 400 -20 520 {lab=g1}
-N 20 430 20 490 {lab=select1}
-N 280 400 280 520 {lab=select1}
-N 320 430 320 490 {lab=parked1}
+C {lab_pin.sym} 680 120 0 0 {name=l10 sig_type=std_logic lab=select0}
+C {lab_pin.sym} 720 120 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 720 150 720 180 {lab=sum}
+C {lab_pin.sym} 720 180 0 1 {name=l12 sig_type=std_logic lab=sum}
+T {2 units, 0.3 um: the gate current of an on switch flows into the summing node, so the switches are narrow} 860 110 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -76,37 +98,63 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MJ1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 400 0 0 {name=l20 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 520 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 400 0 0 {name=l25 sig_type=std_logic lab=select1}
-C {lab_pin.sym} 320 370 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 400 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 520 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 550 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 460 0 1 {name=l30 sig_type=std_logic lab=parked1}
-C {lab_pin.sym} 20 460 0 1 {name=l201 sig_type=std_logic lab=select1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 460 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+N -20 400 -20 460 {lab=g1}
+N -20 460 -20 520 {lab=g1}
+N -60 460 -20 460 {lab=g1}
+C {lab_pin.sym} -60 460 0 0 {name=l13 sig_type=std_logic lab=g1}
+N 20 430 20 460 {lab=select1}
+N 20 460 20 490 {lab=select1}
+N 20 460 150 460 {lab=select1}
+N 150 460 280 460 {lab=select1}
+C {lab_wire.sym} 150 460 0 0 {name=l14 sig_type=std_logic lab=select1}
+N 280 400 280 460 {lab=select1}
+N 280 460 280 520 {lab=select1}
+N 320 430 320 460 {lab=parked1}
+N 320 460 320 490 {lab=parked1}
+N 320 460 400 460 {lab=parked1}
+C {lab_pin.sym} 400 460 0 1 {name=l15 sig_type=std_logic lab=parked1}
+N -20 320 20 320 {lab=vdd}
+N 20 320 50 320 {lab=vdd}
+N 50 320 320 320 {lab=vdd}
+N 320 320 350 320 {lab=vdd}
+C {lab_pin.sym} -20 320 0 0 {name=l16 sig_type=std_logic lab=vdd}
+N 20 370 20 320 {lab=vdd}
+N 20 400 50 400 {lab=vdd}
+N 50 400 50 320 {lab=vdd}
+N 320 370 320 320 {lab=vdd}
+N 320 400 350 400 {lab=vdd}
+N 350 400 350 320 {lab=vdd}
+N -20 600 20 600 {lab=vss}
+N 20 600 50 600 {lab=vss}
+N 50 600 320 600 {lab=vss}
+N 320 600 350 600 {lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 20 550 20 600 {lab=vss}
+N 20 520 50 520 {lab=vss}
+N 50 520 50 600 {lab=vss}
+N 320 550 320 600 {lab=vss}
+N 320 520 350 520 {lab=vss}
+N 350 520 350 600 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 2 1 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 680 460 0 0 {name=l32 sig_type=std_logic lab=select1}
-C {lab_pin.sym} 720 490 0 1 {name=l33 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 720 460 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {4 units, 0.3 um, the narrowest switch with a contact of its own} 760 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 460 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680 400 0 0 {name=l18 sig_type=std_logic lab=parked1}
+C {lab_pin.sym} 720 400 0 1 {name=l19 sig_type=std_logic lab=vss}
+N 720 370 720 340 {lab=park}
+C {lab_pin.sym} 720 340 0 1 {name=l20 sig_type=std_logic lab=park}
+N 720 430 720 460 {lab=top1}
+N 720 460 720 490 {lab=top1}
+N 720 460 800 460 {lab=top1}
+C {lab_pin.sym} 800 460 0 1 {name=l21 sig_type=std_logic lab=top1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 520 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 430 0 1 {name=l35 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 1080 460 0 0 {name=l36 sig_type=std_logic lab=parked1}
-C {lab_pin.sym} 1120 490 0 1 {name=l37 sig_type=std_logic lab=park}
-C {lab_pin.sym} 1120 460 0 1 {name=l38 sig_type=std_logic lab=vss}
-N -20 800 -20 920 {lab=g2}
-N 20 830 20 890 {lab=select2}
-N 280 800 280 920 {lab=select2}
-N 320 830 320 890 {lab=parked2}
+C {lab_pin.sym} 680 520 0 0 {name=l22 sig_type=std_logic lab=select1}
+C {lab_pin.sym} 720 520 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 720 550 720 580 {lab=sum}
+C {lab_pin.sym} 720 580 0 1 {name=l24 sig_type=std_logic lab=sum}
+T {4 units, 0.3 um, the narrowest switch with a contact of its own} 860 510 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -119,37 +167,63 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 920 0 0 {name=MJ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 800 0 0 {name=l39 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 20 770 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 800 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 920 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 950 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 800 0 0 {name=l44 sig_type=std_logic lab=select2}
-C {lab_pin.sym} 320 770 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 920 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 950 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 860 0 1 {name=l49 sig_type=std_logic lab=parked2}
-C {lab_pin.sym} 20 860 0 1 {name=l202 sig_type=std_logic lab=select2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+N -20 800 -20 860 {lab=g2}
+N -20 860 -20 920 {lab=g2}
+N -60 860 -20 860 {lab=g2}
+C {lab_pin.sym} -60 860 0 0 {name=l25 sig_type=std_logic lab=g2}
+N 20 830 20 860 {lab=select2}
+N 20 860 20 890 {lab=select2}
+N 20 860 150 860 {lab=select2}
+N 150 860 280 860 {lab=select2}
+C {lab_wire.sym} 150 860 0 0 {name=l26 sig_type=std_logic lab=select2}
+N 280 800 280 860 {lab=select2}
+N 280 860 280 920 {lab=select2}
+N 320 830 320 860 {lab=parked2}
+N 320 860 320 890 {lab=parked2}
+N 320 860 400 860 {lab=parked2}
+C {lab_pin.sym} 400 860 0 1 {name=l27 sig_type=std_logic lab=parked2}
+N -20 720 20 720 {lab=vdd}
+N 20 720 50 720 {lab=vdd}
+N 50 720 320 720 {lab=vdd}
+N 320 720 350 720 {lab=vdd}
+C {lab_pin.sym} -20 720 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 20 770 20 720 {lab=vdd}
+N 20 800 50 800 {lab=vdd}
+N 50 800 50 720 {lab=vdd}
+N 320 770 320 720 {lab=vdd}
+N 320 800 350 800 {lab=vdd}
+N 350 800 350 720 {lab=vdd}
+N -20 1000 20 1000 {lab=vss}
+N 20 1000 50 1000 {lab=vss}
+N 50 1000 320 1000 {lab=vss}
+N 320 1000 350 1000 {lab=vss}
+C {lab_pin.sym} -20 1000 0 0 {name=l29 sig_type=std_logic lab=vss}
+N 20 950 20 1000 {lab=vss}
+N 20 920 50 920 {lab=vss}
+N 50 920 50 1000 {lab=vss}
+N 320 950 320 1000 {lab=vss}
+N 320 920 350 920 {lab=vss}
+N 350 920 350 1000 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 2 1 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 830 0 1 {name=l50 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 680 860 0 0 {name=l51 sig_type=std_logic lab=select2}
-C {lab_pin.sym} 720 890 0 1 {name=l52 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 720 860 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {8 units, 0.3 um; with bit 3 its RC costs the LNA loop 3 to 5 degrees of margin at code 3} 760 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 860 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680 800 0 0 {name=l30 sig_type=std_logic lab=parked2}
+C {lab_pin.sym} 720 800 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 720 770 720 740 {lab=park}
+C {lab_pin.sym} 720 740 0 1 {name=l32 sig_type=std_logic lab=park}
+N 720 830 720 860 {lab=top2}
+N 720 860 720 890 {lab=top2}
+N 720 860 800 860 {lab=top2}
+C {lab_pin.sym} 800 860 0 1 {name=l33 sig_type=std_logic lab=top2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 920 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 830 0 1 {name=l54 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 1080 860 0 0 {name=l55 sig_type=std_logic lab=parked2}
-C {lab_pin.sym} 1120 890 0 1 {name=l56 sig_type=std_logic lab=park}
-C {lab_pin.sym} 1120 860 0 1 {name=l57 sig_type=std_logic lab=vss}
-N -20 1200 -20 1320 {lab=g3}
-N 20 1230 20 1290 {lab=select3}
-N 280 1200 280 1320 {lab=select3}
-N 320 1230 320 1290 {lab=parked3}
+C {lab_pin.sym} 680 920 0 0 {name=l34 sig_type=std_logic lab=select2}
+C {lab_pin.sym} 720 920 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 720 950 720 980 {lab=sum}
+C {lab_pin.sym} 720 980 0 1 {name=l36 sig_type=std_logic lab=sum}
+T {8 units, 0.3 um; with bit 3 its RC costs the LNA loop 3 to 5 degrees of margin at code 3} 860 910 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -162,33 +236,62 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MJ3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 1200 0 0 {name=l58 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 20 1170 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1200 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1320 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1350 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1200 0 0 {name=l63 sig_type=std_logic lab=select3}
-C {lab_pin.sym} 320 1170 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1200 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1320 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1350 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1260 0 1 {name=l68 sig_type=std_logic lab=parked3}
-C {lab_pin.sym} 20 1260 0 1 {name=l203 sig_type=std_logic lab=select3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1260 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+N -20 1200 -20 1260 {lab=g3}
+N -20 1260 -20 1320 {lab=g3}
+N -60 1260 -20 1260 {lab=g3}
+C {lab_pin.sym} -60 1260 0 0 {name=l37 sig_type=std_logic lab=g3}
+N 20 1230 20 1260 {lab=select3}
+N 20 1260 20 1290 {lab=select3}
+N 20 1260 150 1260 {lab=select3}
+N 150 1260 280 1260 {lab=select3}
+C {lab_wire.sym} 150 1260 0 0 {name=l38 sig_type=std_logic lab=select3}
+N 280 1200 280 1260 {lab=select3}
+N 280 1260 280 1320 {lab=select3}
+N 320 1230 320 1260 {lab=parked3}
+N 320 1260 320 1290 {lab=parked3}
+N 320 1260 400 1260 {lab=parked3}
+C {lab_pin.sym} 400 1260 0 1 {name=l39 sig_type=std_logic lab=parked3}
+N -20 1120 20 1120 {lab=vdd}
+N 20 1120 50 1120 {lab=vdd}
+N 50 1120 320 1120 {lab=vdd}
+N 320 1120 350 1120 {lab=vdd}
+C {lab_pin.sym} -20 1120 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 20 1170 20 1120 {lab=vdd}
+N 20 1200 50 1200 {lab=vdd}
+N 50 1200 50 1120 {lab=vdd}
+N 320 1170 320 1120 {lab=vdd}
+N 320 1200 350 1200 {lab=vdd}
+N 350 1200 350 1120 {lab=vdd}
+N -20 1400 20 1400 {lab=vss}
+N 20 1400 50 1400 {lab=vss}
+N 50 1400 320 1400 {lab=vss}
+N 320 1400 350 1400 {lab=vss}
+C {lab_pin.sym} -20 1400 0 0 {name=l41 sig_type=std_logic lab=vss}
+N 20 1350 20 1400 {lab=vss}
+N 20 1320 50 1320 {lab=vss}
+N 50 1320 50 1400 {lab=vss}
+N 320 1350 320 1400 {lab=vss}
+N 320 1320 350 1320 {lab=vss}
+N 350 1320 350 1400 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 2 1 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 1230 0 1 {name=l69 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 680 1260 0 0 {name=l70 sig_type=std_logic lab=select3}
-C {lab_pin.sym} 720 1290 0 1 {name=l71 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 720 1260 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {16 units, twice the width for the same RC as bit 2} 760 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1260 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 680 1200 0 0 {name=l42 sig_type=std_logic lab=parked3}
+C {lab_pin.sym} 720 1200 0 1 {name=l43 sig_type=std_logic lab=vss}
+N 720 1170 720 1140 {lab=park}
+C {lab_pin.sym} 720 1140 0 1 {name=l44 sig_type=std_logic lab=park}
+N 720 1230 720 1260 {lab=top3}
+N 720 1260 720 1290 {lab=top3}
+N 720 1260 800 1260 {lab=top3}
+C {lab_pin.sym} 800 1260 0 1 {name=l45 sig_type=std_logic lab=top3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1320 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 1230 0 1 {name=l73 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 1080 1260 0 0 {name=l74 sig_type=std_logic lab=parked3}
-C {lab_pin.sym} 1120 1290 0 1 {name=l75 sig_type=std_logic lab=park}
-C {lab_pin.sym} 1120 1260 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1320 0 0 {name=l46 sig_type=std_logic lab=select3}
+C {lab_pin.sym} 720 1320 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 720 1350 720 1380 {lab=sum}
+C {lab_pin.sym} 720 1380 0 1 {name=l48 sig_type=std_logic lab=sum}
+T {16 units, twice the width for the same RC as bit 2} 860 1310 0 0 0.2 0.2 {}
 T {FEEDBACK UNITS} -40 1640 0 0 0.4 0.4 {}
 T {4.1 x 4.1 um, 25.87 fF typical, own instance per unit so that every unit draws its own mismatch} -40 1690 0 0 0.2 0.2 {}
 N 0 1770 400 1770 {lab=sum}
