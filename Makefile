@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/benches/probed.spice build/xs
 CONFIG := signoff/duiker.toml
 CORNER := slow_cold
 
-.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model sweep range compare-schematics
+.PHONY: all netlists chain test pytest signoff clean layout pictures signoff-core crossed model sweep range compare-schematics plots
 
 all: chain
 
@@ -101,6 +101,24 @@ sweep: netlists layout model
 range: netlists layout model
 	$(RANGE_FIT)
 	python3 tools/range.py build/range/fit --run "$(RANGE_FIT)"
+
+# DATASHEET PLOTS
+# Curves from a tree that ran the whole sign-off (RUN) and one that ran make sweep and make range
+# (MODEL_RUN), the sheets of the leaf cells and the example, and the drawn cells. rsvg-convert is
+# Debian's librsvg2-bin.
+RUN := .
+MODEL_RUN := .
+SHEETS := $(LEAVES) duiker_example
+
+plots: pictures $(SHEETS:%=doc/schematics/%.png)
+	python3 tools/plots.py --run $(RUN) --model-run $(MODEL_RUN)
+
+doc/schematics/%.png: xschem/%.sch
+	@mkdir -p build/svg doc/schematics "$(HOME)/.xschem"
+	cd xschem && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --svg --plotfile $(CURDIR)/build/svg/$*.svg $*.sch > $(CURDIR)/build/svg/$*.log 2>&1
+	@test -s build/svg/$*.svg || { cat build/svg/$*.log; echo "no drawing of $*"; exit 1; }
+	rsvg-convert -w 1200 -b white build/svg/$*.svg -o $@
 
 pytest:
 	python3 -m pytest -q tests

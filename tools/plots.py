@@ -1,0 +1,167 @@
+"""The datasheet's curves, drawn from a sign-off run tree and a tree that ran make sweep and make range."""
+import argparse
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import range as dynamic_range  # noqa: E402
+from measure import MeasureError, fit, wrdata  # noqa: E402
+from measure.post_model import SPECTRUM, SWEEP  # noqa: E402
+from measure.ratio import CODES  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+GAIN = {"frequency": "real", "h": "complex"}
+STARTUP = {"time": "real", "vdd": "real", "ref": "real", "src": "real", "out": "real"}
+EXTRACTED = "transistors, fbarray, lna_ota and lna_cmfb extracted"
+SIZE = (6.4, 4.0)
+DPI = 100
+
+
+def provenance(tree, marker):
+    """Commit of a run tree and the time of one of its outputs, for the footer of a plot."""
+    commit = subprocess.run(["git", "-C", str(tree), "log", "-1", "--format=%h"], capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise MeasureError(f"{tree} is not a git tree: {commit.stderr.strip()}")
+    # make sweep and make range rewrite their notes in doc/, so only changes outside it count
+    changed = subprocess.run(["git", "-C", str(tree), "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                             capture_output=True, text=True).stdout.strip()
+    stamp = datetime.datetime.fromtimestamp(marker.stat().st_mtime, datetime.timezone.utc)
+    dirty = " with uncommitted changes" if changed else ""
+    return f"commit {commit.stdout.strip()}{dirty}, {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def finish(figure, path, footer):
+    figure.text(0.01, 0.01, footer, fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.025 * (1 + footer.count("\n")), 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def magnitude_db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+# GAIN AT EVERY CODE
+def gain_plot(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for code in CODES:
+        data = wrdata.read(spec / "gain" / "tt" / f"gain_{code:02d}.txt", GAIN)
+        axes.semilogx(data["frequency"], magnitude_db(data["h"]), color=plt.cm.viridis(code / 15), linewidth=1)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Gain at codes 0 to 15, tt, 1.2 V, 27 C", ylim=(-10, 32))
+    axes.grid(True, which="both", linewidth=0.3)
+    finish(figure, out / "gain.png", f"gain bench, {EXTRACTED}; sign-off run of {run}")
+
+
+def sweep_plot(model_tree, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for code in (0, 15):
+            data = wrdata.read(model_tree / "build" / "sweep" / corner / f"sweep_{code:02d}.txt", GAIN)
+            label = corner if code == 15 else None
+            axes.semilogx(data["frequency"], magnitude_db(data["h"]), color=COLOURS[corner], linewidth=1, label=label)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Model gain at codes 0 and 15, three corners", ylim=(-10, 32))
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, out / "sweep.png", f"make sweep, Verilog-A model fitted at each corner; {run}")
+
+
+# INPUT-REFERRED NOISE
+def noise_plot(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        noise = wrdata.read(folder / "noise_out.txt", SPECTRUM)
+        sweep = wrdata.read(folder / "sweep.txt", SWEEP)
+        chain = np.array([abs(fit.interpolate(sweep["frequency"], sweep["out"] / sweep["source"], frequency))
+                          for frequency in noise["frequency"]])
+        axes.loglog(noise["frequency"], 1e9 * noise["onoise_spectrum"] / chain, color=COLOURS[corner], label=corner)
+    axes.axhline(25, color="0.3", linestyle="--", linewidth=0.8)
+    axes.text(1.2e3, 26.5, "limit at 300 kHz, 25 nV/rtHz", fontsize=7, color="0.3")
+    axes.axvline(300e3, color="0.6", linewidth=0.6)
+    axes.set(xlabel="frequency (Hz)", ylabel="input-referred noise (nV/rtHz)", title="Input-referred noise at code 15")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, out / "noise.png", f"model bench .noise, {EXTRACTED}; sign-off run of {run}")
+
+
+# DISTORTION AGAINST AMPLITUDE
+def thd_plot(spec, model_tree, out, runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    points = []
+    for amplitude in dynamic_range.AMPLITUDES_MV:
+        record = model_tree / "build" / "range" / "tt" / f"tran_{amplitude:02d}mv" / "record.txt"
+        points.append(dynamic_range.measure_record(record, amplitude))
+    axes.loglog([point.amplitude_mv for point in points], [point.thd_pct for point in points], "o-",
+                color="tab:blue", label="model, tt, with its noise")
+    for corner in CORNERS:
+        value = spec_value(spec, "thd", corner)
+        axes.loglog([30], [value], "s", color=COLOURS[corner], label=f"transistors, {corner}, 1.08 V")
+    axes.axhline(1, color="0.3", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="input amplitude (mV peak)", ylabel="THD (%)", title=f"THD at code {dynamic_range.CODE}, 300 kHz")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    finish(figure, out / "thd.png", f"model: make range, {runs[1]}\ntransistors: thd bench, {EXTRACTED}, sign-off run of {runs[0]}")
+
+
+def spec_value(spec, row, corner):
+    for line in (spec / "values.csv").read_text().splitlines()[1:]:
+        name, where, value = line.split(",")[:3]
+        if name == row and where.split()[0] == corner:
+            return float(value)
+    raise MeasureError(f"values.csv has no {row} at {corner}")
+
+
+# POWER-UP
+def powerup_plot(spec, out, run):
+    figure, (supply, reference, output) = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in CORNERS:
+        data = wrdata.read(spec / "startup" / corner / "startup_fast.txt", STARTUP)
+        time = 1e6 * data["time"]
+        supply.plot(time, data["vdd"], color=COLOURS[corner], linewidth=0.8, label=corner)
+        reference.plot(time, 1e3 * data["ref"], color=COLOURS[corner], linewidth=0.8)
+        output.plot(time, 1e3 * data["out"], color=COLOURS[corner], linewidth=0.5)
+    supply.set(ylabel="vdd (V)", title="Power-up with a 1 us supply ramp, code 12, 1 mV at 300 kHz")
+    reference.set(ylabel="reference (mV)")
+    output.set(ylabel="output (mV)", xlabel="time (us)", xlim=(0, 100))
+    supply.legend(fontsize=7, loc="lower right")
+    for axes in (supply, reference, output):
+        axes.grid(True, linewidth=0.3)
+    finish(figure, out / "powerup.png", f"startup bench, {EXTRACTED}; sign-off run of {run}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots into doc/plots/.")
+    parser.add_argument("--run", type=Path, default=ROOT, help="tree whose build/signoff/duiker holds a whole sign-off run")
+    parser.add_argument("--model-run", type=Path, default=ROOT, help="tree that ran make sweep and make range")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    arguments = parser.parse_args()
+    spec = arguments.run.resolve() / "build" / "signoff" / "duiker" / "spec"
+    model_tree = arguments.model_run.resolve()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    try:
+        run = provenance(arguments.run, spec.parent / "report.json")
+        model_run = provenance(model_tree, model_tree / "build" / "sweep" / "figures.csv")
+        gain_plot(spec, arguments.out, run)
+        sweep_plot(model_tree, arguments.out, model_run)
+        noise_plot(spec, arguments.out, run)
+        thd_plot(spec, model_tree, arguments.out, (run, provenance(model_tree, model_tree / "build" / "range" / "tt")))
+        powerup_plot(spec, arguments.out, run)
+    except (MeasureError, OSError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -70,6 +70,27 @@ devices then run out of headroom over part of the cycle at those corners (lna_he
 at slow_cold but too high at the faster corners, and the trim is at its end at fast_hot. This is
 listed in signoff/pending (doc/failures.rst).
 
+## Including the IP
+
+`make netlists` writes `build/xschem/duiker_ip.spice`: the leaf cells netlisted from their xschem
+schematics, then `spice/lna.spice`, `spice/buffer.spice` and `spice/duiker.spice`. Include it after
+the kit's model libraries and place the top cell:
+
+```
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include duiker_ip.spice
+xamp vdd vss inp inn outp outn g3 g2 g1 g0 duiker
+```
+
+In xschem, `xschem/duiker.sym` is the symbol (pins in the same order), and
+`xschem/duiker_example.sch` shows it with the sensor, the coupling capacitors, the pins'
+capacitance, a gain code and the mixer load; the build netlists it into
+`build/xschem/duiker_example.spice`. Bring the chip to its operating point as the benches do, with
+one supply ramp from zero (doc/datasheet.rst, section Using the IP). The pins, operating conditions
+and limits are in doc/datasheet.rst.
+
 ## Use
 
 The sign-off command `signoff` must be on PATH, together with ngspice 45, xschem, Magic, netgen,
@@ -86,22 +107,24 @@ that every failure stands in `signoff/pending` with its reason.
 | `make range` | the model's dynamic-range spectrum at code 12, 1 to 30 mV peak at 300 kHz (outside CI, results in doc/range.rst) |
 | `make crossed` | runs the short benches at the crossed corners of benches/crossed.toml (outside CI, results in doc/crossed_corners.rst) |
 | `make pictures` | draws the PNG of each drawn cell into doc/ |
+| `make plots RUN=DIR MODEL_RUN=DIR` | the datasheet's curves into doc/plots/ from a tree that ran the whole sign-off (RUN) and one that ran `make sweep` and `make range` (MODEL_RUN), each leaf sheet into doc/schematics/ by `xschem --svg` and Debian's `rsvg-convert` (librsvg2-bin), and the layout pictures (outside CI) |
+| `make compare-schematics BASE=REV` | netlists each leaf schematic as it was at REV and compares it with the working tree's, device lines as text and connections in netgen |
 | `bash .ci/run` | installs the Python packages, runs `make test`, prints its wall and CPU time and `signoff/pending` |
 
 ## Contents
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics: bias, pseudores, lna_ota, lna_cmfb, lshift, fbarray, buf_amp, buf_cmfb |
+| `xschem/` | leaf cells as xschem schematics: bias, pseudores, lna_ota, lna_cmfb, lshift, fbarray, buf_amp, buf_cmfb; the IP's symbol `duiker.sym` and the example sheet `duiker_example.sch` |
 | `spice/` | the levels above, by hand: lna, buffer, duiker |
 | `model/` | `duiker.va`, the Verilog-A model with the IP's pins, whose parameters the model bench fits at each corner |
 | `layout/` | `core.tcl`, the Magic script that draws fbarray, lna_cmfb and lna_ota; the coupling measurement, the kit resistor PCells and the picture script |
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
 | `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets; `fit.py` and `post_model.py` fit the model from the model bench's block runs and compare it with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node; `sweep.py` and `range.py`, which run the fitted model for `make sweep` and `make range` |
+| `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node; `sweep.py` and `range.py`, which run the fitted model for `make sweep` and `make range`; `plots.py`, which draws the datasheet's curves; `compare_schematic.sh`, which compares each leaf's netlist with that of an earlier revision |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
-| `doc/` | design review, port note, design failures, crossed corners, the model's gain sweep and dynamic range, layout pictures |
+| `doc/` | datasheet, design review, port note, design failures, crossed corners, the model's gain sweep and dynamic range; the datasheet's plots (`doc/plots/`), the leaf sheets (`doc/schematics/`) and the layout pictures |
 
 Leaf ports, sizes and the reason for each size are in the schematics. duiker-amp has no logic, so
 the specification's logic rows, logic bench, timing and logic fault do not apply. The Python packages
