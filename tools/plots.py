@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import range as dynamic_range  # noqa: E402
+import sweep  # noqa: E402
 from measure import MeasureError, fit, wrdata  # noqa: E402
 from measure.post_model import SPECTRUM, SWEEP  # noqa: E402
 from measure.ratio import CODES  # noqa: E402
@@ -34,8 +35,7 @@ def provenance(tree, marker):
     commit = subprocess.run(["git", "-C", str(tree), "log", "-1", "--format=%h"], capture_output=True, text=True)
     if commit.returncode != 0:
         raise MeasureError(f"{tree} is not a git tree: {commit.stderr.strip()}")
-    # make sweep and make range rewrite their notes in doc/, so only changes outside it count
-    changed = subprocess.run(["git", "-C", str(tree), "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+    changed = subprocess.run(["git", "-C", str(tree), "status", "--porcelain", "--untracked-files=no", "--", ".", *sweep.NOTES_EXCLUDED],
                              capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp(marker.stat().st_mtime, datetime.timezone.utc)
     dirty = " with uncommitted changes" if changed else ""

@@ -24,6 +24,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 SWEEP = "ac dec 50 100 100meg"
 COLUMNS = {"frequency": "real", "h": "complex"}
 TIMEOUT = 120  # s, twice the budget of one run
+NOTES_EXCLUDED = (":!doc/sweep.rst", ":!doc/range.rst")
 
 
 @dataclass
@@ -173,8 +174,9 @@ def provenance():
     """(short commit, whether the tree differs from it, UTC date and time) of this run."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        # the notes that make sweep and make range write are new files until they are committed
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        # make sweep and make range rewrite their own notes, so those two files do not count
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *NOTES_EXCLUDED],
+                                cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise MeasureError(f"no commit from git ({error})") from None
     if not commit:
