@@ -217,7 +217,7 @@ def test_step_window_corners():
 # STARTING STATES OTHER THAN THE RECORDED ONE
 
 def test_started_replaces_and_releases():
-    nodes = {"outp": 0.35, "xdut.xbuf.sump": 0.34, "xdut.xbuf.xamp.first": 0.5, "xdut.xlna.sump": 0.16}
+    nodes = {"outp": 0.35, "xdut.xbuf.sump": 0.34, "xdut.xbuf.xamp.firstp": 0.5, "xdut.xlna.sump": 0.16}
     start = state.started(nodes, ["outp=0.8", "xdut.xbuf.sump=0.8"], ["xdut.xbuf."])
     assert start == {"outp": 0.8, "xdut.xbuf.sump": 0.8, "xdut.xlna.sump": 0.16}
     assert state.started(nodes) == nodes
