@@ -118,7 +118,8 @@ doc/schematics/%.png: xschem/%.sch
 	cd xschem && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
 	  --svg --plotfile $(CURDIR)/build/svg/$*.svg $*.sch > $(CURDIR)/build/svg/$*.log 2>&1
 	@test -s build/svg/$*.svg || { cat build/svg/$*.log; echo "no drawing of $*"; exit 1; }
-	rsvg-convert -w 1200 -b white build/svg/$*.svg -o $@
+	rsvg-convert -w 5000 -b white build/svg/$*.svg -o $@
+	python3 tools/plots.py --trim $@
 
 pytest:
 	python3 -m pytest -q tests

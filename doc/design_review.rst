@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 through it. The first review found DR-1 to DR-8, and a second review of the plan added the three
 cases R2-1 to R2-3. Each row gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and that run's result. The first chain was
-reviewed again from its simulated figures, which added R3-1 to R3-9, and the drawn core's clean-clone
-sign-off and its budget added R4-1 and R4-4. A result without its own run
+reviewed again from its simulated figures, which added R3-1 to R3-9. The drawn core's clean-clone
+sign-off and its rendered schematics added R4-1 to R4-3, and a reading of the work that followed
+added R4-4 to R4-8. A result without its own run
 comes from the corner runs of commit e666f1b of 2026-12-20 (``signoff sim`` one bench at a time,
 feedback array extracted, the other cells from their schematics); the README gives the figures of
 the latest CI run, with the whole core extracted.
@@ -197,6 +198,26 @@ the latest CI run, with the whole core extracted.
      - clean-clone CI run of commit 1c3b3ba on 8 cores: make test 1090 s and 108 CPU-minutes (spec
        check 859 s, planted buffer fault 188 s), every locked row but the model's met at every corner
        and on the 20 samples; the DC points of all 64 run folders within 0.083 mV of the old path's
+   * - R4-2
+     - Every leaf schematic but fbarray was a grid of lone devices with net labels and no wires
+       (lna_ota: 39 devices, 0 wires), so the topology could not be read from the sheet, and the
+       datasheet had no schematic to show.
+     - medium
+     - Each leaf redrawn as a circuit with wires, its netlist unchanged device for device.
+     - ``make compare-schematics BASE=7de3de6``: sorted device lines (name, model, sizes) equal and
+       netgen, schematic against schematic; LVS of the drawn cells (``signoff run signoff/core.toml``)
+     - run on commit e27087b, 2026-12-21 10:41 UTC: all eight leaves match uniquely with no property
+       errors, device lines equal; wires 0 to 278 in bias, 0 to 165 in lna_ota, 38 to 170 in
+       fbarray, 0 to 178 in buf_amp; LVS of fbarray (151 devices), lna_ota (39) and lna_cmfb (20)
+       matched in the same tree
+   * - R4-3
+     - Noise at fast_hot reads 24.90 nV/rtHz against 25, a margin of 0.4%. Extracting the OTA once
+       moved it by 0.23 nV/rtHz, so a small layout change can fail the row.
+     - medium
+     - None yet. More margin from the OTA's input pair and the buffer's share is work for after the
+       specification is built. The datasheet lists the margin.
+     - noise bench at fast_hot with its five largest contributors
+     - 24.90 nV/rtHz at fast_hot (clean-clone CI run of commit 9feaf0e)
    * - R4-4
      - The power-up pass alone, with every step capped at 20 ns, cost 4.5 minutes for 16 codes and 2.3
        for one, about 220 CPU-minutes over the sign-off's runs before any hold, DC solve or deck.
@@ -240,6 +261,16 @@ the latest CI run, with the whole core extracted.
      - clean-clone CI run of commit 9feaf0e: bw_match_pct 2.6, 0.8 and 6.9%; noise_match_db 0.008,
        0.005 and 0.031 dB; the OTA's crossing 99.2 MHz at tt, and 55.4 MHz with the fault, which was
        caught
+   * - R4-8
+     - Redrawing a schematic with labels only on ports lets xschem rename internal nets (net1, net2),
+       which breaks the benches' probes (``v(xdut.xbias.rs)``), the extracted-device mapping of the
+       thd bench and any comparison of netlists by text.
+     - medium
+     - Labels stay on every net that a bench, a test, the layout script or the mapping names, listed
+       per cell in the design failures; device names are kept; the circuits are compared by netgen,
+       schematic against schematic.
+     - ``make compare-schematics BASE=7de3de6``; LVS of the drawn cells; the whole sign-off
+     - same run as R4-2; the sign-off of the redrawn sheets is the final clean-clone CI run
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.

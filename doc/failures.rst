@@ -449,3 +449,65 @@ Model
   from the transistor THD bench at tt and 1.08 V, and scratch runs with wider limiters gave 0.20% (LNA)
   and 0.11% (buffer). The model's SNDR at 20 and 30 mV is therefore its limiters', which doc/range.rst
   says. Open: no row holds the model's distortion.
+
+Schematics
+----------
+
+- **Sheets without wires.** Every leaf but fbarray was a grid of lone devices with a label on each
+  pin, and fbarray's switches were drawn the same way, so the folded cascode, the current reuse and
+  the replica could not be read from the sheet. Each sheet is now a circuit with its supplies at the
+  top and bottom and the halves of a differential circuit mirrored. The redraw moved symbols, added
+  wires and removed labels, and kept every device's name and properties. ``make
+  compare-schematics BASE=7de3de6`` (``tools/compare_schematic.sh``) finds every leaf unchanged,
+  device lines as text and connections in netgen, and the drawn cells still match their layouts.
+- **Net names that other files read.** xschem names an unlabelled net net1, net2 and so on, so a
+  label stays on every internal net that a bench, a test, the layout script or the extracted-device
+  mapping names. The project's files were searched for each internal net of each cell, and every hit
+  was read to tell a net of the cell from a plain word (tail, level, gate and average are both).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 12 44 44
+
+     * - cell
+       - nets named elsewhere, kept
+       - other labels kept for the reader; nets left unlabelled
+     * - bias
+       - rs (startup bench, ``v(xdut.xbias.rs)``); vn (state test, ``xdut.xbias.vn``). The noise test
+         names the device R1, which keeps its name.
+       - vp, st, tail, nlow, plow, window_top, window_bottom, ramp, level, hold; x1, x2 and dv1 to
+         dv15 are now net1 to net16
+     * - lna_ota
+       - all 20 internal nets, which the layout script names (bias_p, bias_top, top_drop, tail_n,
+         tail_p, fold_p, fold_m, boost_p, boost_m, load_p, load_m, replica_tail, replica_fold,
+         replica_tail_p, replica_load, rt_upper, rt_lower, rp_upper, rp_lower, rl_mid). The benches
+         name its devices (xmtn, xmnp, xmlp, xmkp, xmcp and their m halves), which keep their names.
+       - none left unlabelled
+     * - lna_cmfb
+       - all 8 internal nets, which the layout script names (shift_p, shift_n, average, reference,
+         source_a, source_b, sense, follow)
+       - none left unlabelled
+     * - fbarray
+       - top0 to top3, which the coupling measurement reads from the extracted layout
+       - select0 to select3, parked0 to parked3
+     * - buf_amp
+       - none. The model bench names the devices xm20 and xm22, which keep their names.
+       - pbias, vcas, tail, firstp, firstn, lowp, lown; pairp, pairn, zerop, zeron, cmlow and casbase
+         are now numbered
+     * - buf_cmfb
+       - none
+       - pbias, avg, srca, srcb
+     * - pseudores
+       - none
+       - gate, mid
+     * - lshift
+       - none (no internal nets)
+       -
+
+- **Planted fault on a redrawn sheet.** The mirror fault's patch carried the old sheet's lines as
+  context and no longer applied to bias.sch. Its hunk now carries the new context and still changes
+  only MO1 from m=4 to m=2.
+- **Long resistor and capacitor texts.** The kit's rhigh and rppd symbols print their resistance
+  formula as text when w and l carry unit suffixes, and it runs across the sheet. The resistors are
+  turned so that the text runs into empty space where the sheet allows, and it still crosses a few
+  wires in buf_amp and lna_cmfb. The netlist does not use that text.

@@ -11,7 +11,7 @@ band figure that the model bench holds to the transistors.
 The cards were fitted at every corner by one run of ``signoff sim signoff/duiker.toml model --corner
 tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sweep/fit``, at the times in the table below.
 ``tools/sweep.py`` then swept each corner's model with ``ac dec 50 100 100meg`` at all 16 codes on
-2026-12-21 09:19 UTC, on commit 092deb5. Every figure in this note comes from the model, none from
+2026-12-21 10:33 UTC, on commit 83735e4. Every figure in this note comes from the model, none from
 the transistors.
 
 .. list-table::
@@ -24,15 +24,15 @@ the transistors.
    * - tt
      - 27
      - 1.2
-     - 2026-12-21 09:18 UTC
+     - 2026-12-21 10:33 UTC
    * - slow_cold
      - -40
      - 1.08
-     - 2026-12-21 09:18 UTC
+     - 2026-12-21 10:33 UTC
    * - fast_hot
      - 85
      - 1.32
-     - 2026-12-21 09:18 UTC
+     - 2026-12-21 10:33 UTC
 
 The -3 dB points are taken against the gain at 300 kHz. The last column is the gain less the
 capacitor ratio, which is the source capacitance over the feedback capacitance times the buffer's

@@ -142,12 +142,36 @@ def powerup_plot(spec, out, run):
     finish(figure, out / "powerup.png", f"startup bench, {EXTRACTED}; sign-off run of {run}")
 
 
+# SHEETS
+def trim(path, margin=20, longest=2000, colours=64):
+    """Crops the white border of a rendered sheet, since xschem exports the whole window, then
+    scales it to a longest side and a palette that keep the file small."""
+    from PIL import Image, ImageOps
+
+    with Image.open(path) as rendered:
+        image = rendered.convert("RGB")
+    box = ImageOps.invert(image).point(lambda level: 255 if level > 5 else 0).getbbox()
+    if box is None:
+        raise MeasureError(f"{path} is blank")
+    left, top, right, bottom = box
+    image = image.crop((max(left - margin, 0), max(top - margin, 0),
+                        min(right + margin, image.width), min(bottom + margin, image.height)))
+    scale = min(1.0, longest / max(image.size))
+    if scale < 1:
+        image = image.resize((round(image.width * scale), round(image.height * scale)), Image.LANCZOS)
+    image.quantize(colours).save(path, optimize=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots into doc/plots/.")
+    parser.add_argument("--trim", type=Path, help="crop the border of one rendered sheet and stop")
     parser.add_argument("--run", type=Path, default=ROOT, help="tree whose build/signoff/duiker holds a whole sign-off run")
     parser.add_argument("--model-run", type=Path, default=ROOT, help="tree that ran make sweep and make range")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
+    if arguments.trim:
+        trim(arguments.trim)
+        return
     spec = arguments.run.resolve() / "build" / "signoff" / "duiker" / "spec"
     model_tree = arguments.model_run.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)

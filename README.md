@@ -35,6 +35,9 @@ state and solves its DC point from there. The model rows compare the Verilog-A m
 corner from the model bench's own block runs, with the transistors of the same run. In that run make
 test took 1051 s of wall time and 116 CPU-minutes, and both planted circuit faults were caught.
 
+doc/datasheet.rst holds the same rows with the source of each figure, the gain at every code, the
+pins, the operating conditions and the curves.
+
 | row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
 | gain error, 16 codes | at most 0.5 dB | 0.033 | 0.144 | 0.089 | 0.123 to 0.167 | met |
