@@ -115,8 +115,10 @@ plots: pictures $(SHEETS:%=doc/schematics/%.png)
 
 doc/schematics/%.png: xschem/%.sch
 	@mkdir -p build/svg doc/schematics "$(HOME)/.xschem"
-	cd xschem && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
-	  --svg --plotfile $(CURDIR)/build/svg/$*.svg $*.sch > $(CURDIR)/build/svg/$*.log 2>&1
+	area=$$(python3 tools/plots.py --sheet-area xschem/$*.sch) && cd xschem && \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command "xschem print svg $(CURDIR)/build/svg/$*.svg $$area; xschem exit closewindow force" \
+	  $*.sch > $(CURDIR)/build/svg/$*.log 2>&1
 	@test -s build/svg/$*.svg || { cat build/svg/$*.log; echo "no drawing of $*"; exit 1; }
 	rsvg-convert -w 5000 -b white build/svg/$*.svg -o $@
 	python3 tools/plots.py --trim $@

@@ -1,6 +1,8 @@
 """The datasheet's curves, drawn from a sign-off run tree and a tree that ran make sweep and make range."""
 import argparse
 import datetime
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -143,6 +145,42 @@ def powerup_plot(spec, out, run):
 
 
 # SHEETS
+SYMBOL_REACH = 150   # schematic units around a symbol's origin that its body and texts can take
+CHARACTER = 25       # width of one character at text size 1
+LINE = 50            # height of one text line at text size 1
+
+
+def sheet_area(path, margin=60, pixels=2000):
+    """Area of a sheet, texts included, as print svg takes it: width, height, x1, y1, x2, y2.
+
+    xschem's own full view leaves out the extent of text, which cuts long comments at the edge.
+    """
+    left = top = math.inf
+    right = bottom = -math.inf
+
+    def cover(x1, y1, x2, y2):
+        nonlocal left, top, right, bottom
+        left, right = min(left, x1, x2), max(right, x1, x2)
+        top, bottom = min(top, y1, y2), max(bottom, y1, y2)
+
+    text = Path(path).read_text()
+    for match in re.finditer(r"^N (\S+) (\S+) (\S+) (\S+) ", text, re.M):
+        cover(*map(float, match.groups()))
+    for match in re.finditer(r"^C \{[^}]*\} (\S+) (\S+) ", text, re.M):
+        x, y = map(float, match.groups())
+        cover(x - SYMBOL_REACH, y - SYMBOL_REACH, x + SYMBOL_REACH, y + SYMBOL_REACH)
+    for match in re.finditer(r"^T \{([^}]*)\} (\S+) (\S+) \S+ \S+ (\S+) (\S+)", text, re.M):
+        lines = match[1].split("\n")
+        x, y, width, height = map(float, match.groups()[1:])
+        cover(x, y, x + CHARACTER * width * max(map(len, lines)), y + LINE * height * len(lines))
+    if not math.isfinite(left):
+        raise MeasureError(f"{path} has nothing drawn")
+    left, top, right, bottom = left - margin, top - margin, right + margin, bottom + margin
+    # one page width for every sheet, so that lines come out equally thick in the trimmed pictures
+    scale = pixels / (right - left)
+    return (pixels, round(scale * (bottom - top)), left, top, right, bottom)
+
+
 def trim(path, margin=20, longest=2000, colours=64):
     """Crops the white border of a rendered sheet, since xschem exports the whole window, then
     scales it to a longest side and a palette that keep the file small."""
@@ -165,13 +203,20 @@ def trim(path, margin=20, longest=2000, colours=64):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots into doc/plots/.")
     parser.add_argument("--trim", type=Path, help="crop the border of one rendered sheet and stop")
+    parser.add_argument("--sheet-area", type=Path, help="print the area of one sheet for xschem's print svg and stop")
     parser.add_argument("--run", type=Path, default=ROOT, help="tree whose build/signoff/duiker holds a whole sign-off run")
     parser.add_argument("--model-run", type=Path, default=ROOT, help="tree that ran make sweep and make range")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
-    if arguments.trim:
-        trim(arguments.trim)
-        return
+    try:
+        if arguments.trim:
+            trim(arguments.trim)
+            return
+        if arguments.sheet_area:
+            print(" ".join(f"{value:g}" for value in sheet_area(arguments.sheet_area)))
+            return
+    except (MeasureError, OSError) as error:
+        sys.exit(f"plots: {error}")
     spec = arguments.run.resolve() / "build" / "signoff" / "duiker" / "spec"
     model_tree = arguments.model_run.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)
