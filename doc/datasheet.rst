@@ -63,7 +63,7 @@ Pins
    * - g3, g2, g1, g0
      - digital in
      - gain code, g3 the most significant bit, CMOS levels on vdd. Code 15 is the highest gain.
-       Static: a code change moves the summing-node charge and needs the loop to settle again.
+       Static: the code was simulated only as a held state.
 
 Operating conditions
 --------------------
@@ -117,7 +117,7 @@ Gain codes
 C_f is 2 (18 - code) units of 25.87 fF, and C_in is 80 units for the ratio. The ratio column takes
 in the sensor and the coupling capacitor in series with C_in, and the buffer's gain of 2. Measured
 gains are at 300 kHz, transistors with the core extracted, from the gain bench of the clean-clone CI
-run of commit 9feaf0e.
+run of commit 2b9905a.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ Code 12 is the 20 dB code of the specification.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 9feaf0e (2026-12-21, 09:31 to 09:50
+Every figure below comes from the clean-clone CI run of commit 2b9905a (2026-12-21, 10:51 to 11:12
 UTC, ``signoff run signoff/duiker.toml``, SIGNOFF PASS). The transistor rows simulate fbarray,
 lna_ota and lna_cmfb from their extracted layouts and bias, lshift, pseudores, buf_amp and
 buf_cmfb from their schematics (source "extracted"). The model rows compare the Verilog-A model,
@@ -254,7 +254,7 @@ samples at slow_cold.
      - 0.033
      - 0.144
      - 0.089
-     - 0.123 to 0.167
+     - 0.124 to 0.168
      - extracted
    * - gain at code 15 (dB)
      - at least 26
@@ -296,7 +296,7 @@ samples at slow_cold.
      - 0.022
      - 0.033
      - 0.130
-     - 0.020 to 0.229
+     - 0.021 to 0.211
      - extracted
    * - phase margin, LNA differential / common mode (deg)
      - at least 50
@@ -337,7 +337,7 @@ samples at slow_cold.
      - at most 200
      - 12.4
      - 25.8
-     - 9.1
+     - 5.8
      -
      - extracted
    * - OTA DC gain in place (dB), own row
@@ -431,18 +431,19 @@ Limits a user must know
 - The gain peaks below the band, where the LNA's and the buffer's DC paths meet: at code 15 by
   1.5 dB near 2.5 kHz at tt and 2.3 dB at fast_hot, and at code 0 by 4.8 dB near 2 kHz (gain bench,
   same run). Low-frequency interference at these frequencies is amplified by that much more.
-- Recovery from overload is not specified and was not simulated. An input that drives the outputs
-  into their limits charges the summing nodes through the pseudo-resistors, whose time constants are
-  of the order of the lower -3 dB corner.
-- A gain-code change is not glitch-free and was not simulated as a transient. Change the code
-  between echoes.
+- Recovery from overload is not specified and was not simulated.
+- A gain-code change during an echo was not simulated. The code should be changed between
+  echoes.
 - The buffer is rated into the mixer load of the testbench only. A resistive load below 50 kOhm per
   side, or a voltage-mode mixer, has not been run.
-- The crossed corners (fast NMOS with slow PMOS and the reverse) are outside CI. Their last runs are
-  in doc/crossed_corners.rst.
+- The sign-off corners pair slow devices with cold, low supply and high-resistance passives, and
+  fast devices with the opposite. Four crossings of these (slow devices with low-resistance
+  passives, fast and hot at 1.08 V, fast and cold, slow and hot at 1.32 V) are outside CI. Their
+  last runs, on commit e666f1b with only the feedback array extracted, are in the note "Crossed
+  corners".
 - The model's distortion is that of its output limiters, not fitted to the transistors: at code 12
-  and 30 mV it reads 0.30% at tt against the transistors' 0.022%. The model's THD is an upper
-  estimate.
+  and 30 mV it reads 0.30% at tt against the transistors' 0.022%, so the model's THD does not
+  predict the transistors'.
 
 Using the IP
 ------------
@@ -465,16 +466,15 @@ Curves
 ------
 
 The curves were drawn by one run of ``make plots RUN=... MODEL_RUN=...`` (``tools/plots.py``) from
-the run folders of the clean-clone CI run of commit 9feaf0e and from ``make sweep`` and ``make
-range`` in a fresh clone of commit 83735e4. model/duiker.va is the same at both commits, the
-fitting code changed only in form (its output on that CI run's fast_hot model folder was identical
-before and after), and the redrawn schematics give the same netlists. Each plot's footer names the commit and time of the
-run that made its data.
+the run folders of the clean-clone CI run of commit 2b9905a and from ``make sweep`` and ``make
+range`` in a fresh clone of commit 83735e4. Between the two commits the leaf schematics were redrawn
+(netgen finds each unchanged), and the model, the benches and the measurement code are the same. Each
+plot's footer names the commit and time of the run that made its data.
 
 .. figure:: plots/gain.png
 
    Gain against frequency at every code, tt. Transistors with fbarray, lna_ota and lna_cmfb
-   extracted, gain bench of the clean-clone CI run of commit 9feaf0e.
+   extracted, gain bench of the clean-clone CI run of commit 2b9905a.
 
 .. figure:: plots/sweep.png
 
@@ -486,7 +486,7 @@ run that made its data.
 .. figure:: plots/noise.png
 
    Input-referred noise density at code 15 at the three corners. Transistors with the core
-   extracted, .noise of the model bench in the clean-clone CI run of commit 9feaf0e, referred to
+   extracted, .noise of the model bench in the clean-clone CI run of commit 2b9905a, referred to
    the source through the same bench's AC gain.
 
 .. figure:: plots/thd.png
@@ -494,13 +494,13 @@ run that made its data.
    THD at code 12 against the input amplitude. The line is the model at tt with its own noise added
    (``make range`` in a fresh clone of commit 83735e4, 2026-12-21 10:40 UTC), so below 10 mV the
    harmonic bins hold noise. The squares are the transistors at 30 mV and 1.08 V with the core
-   extracted (thd bench, clean-clone CI run of commit 9feaf0e).
+   extracted (thd bench, clean-clone CI run of commit 2b9905a).
 
 .. figure:: plots/powerup.png
 
    Supply, reference (voltage across the constant-Gm resistor) and differential output during
    power-up with a 1 us supply ramp at code 12 and 1 mV at 300 kHz. Transistors with the core
-   extracted, startup bench of the clean-clone CI run of commit 9feaf0e.
+   extracted, startup bench of the clean-clone CI run of commit 2b9905a.
 
 Schematics
 ----------

@@ -270,7 +270,11 @@ the latest CI run, with the whole core extracted.
        per cell in the design failures; device names are kept; the circuits are compared by netgen,
        schematic against schematic.
      - ``make compare-schematics BASE=7de3de6``; LVS of the drawn cells; the whole sign-off
-     - same run as R4-2; the sign-off of the redrawn sheets is the final clean-clone CI run
+     - same run as R4-2; clean-clone CI run of commit 2b9905a (2026-12-21 10:51 to 11:12 UTC): SIGNOFF
+       PASS for duiker (27 of 27 rows, both faults caught) and core (LVS of the three drawn cells), so
+       the probes and the thd bench's mapping found their nets. The corner figures are the 9feaf0e
+       run's to three or more significant digits, and the mismatch samples and one ready time moved
+       (design failures, Schematics)
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.

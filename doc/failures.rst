@@ -504,6 +504,19 @@ Schematics
        - none (no internal nets)
        -
 
+- **Mismatch samples drawn anew.** The clean-clone CI run of commit 2b9905a, the first with the
+  redrawn sheets, gave the corner figures of the 9feaf0e run to three or more significant digits,
+  apart from one ready time, but the 20 slow_cold samples moved (THD 0.021 to 0.211% against 0.020
+  to 0.229%, sample 3 from 0.070 to 0.087%, gain error up to 0.168 dB against 0.167). The redraw
+  changed the order of the device lines in bias's netlist, and bias runs from its schematic, so the
+  seeded mismatch draws fell on other devices. ``signoff sim signoff/duiker.toml thd --corner
+  slow_cold --samples 3`` on commit 2b9905a with the old bias.sch put back gave THD from 0.019955
+  to 0.069519% over samples 1 to 3, the values of samples 1 and 3 in the 9feaf0e run. The samples
+  are still seeded and as many as before, and every one meets its rows.
+- **Ready time moves by a period.** The same run read ready_us 5.8 us at fast_hot against 9.1 us in
+  the 9feaf0e run. The figure is the start of the first 300 kHz period from which every period's gain
+  is within 0.5 dB, so it moves in steps of 3.33 us, and one period near the edge of the window
+  changed sides.
 - **Planted fault on a redrawn sheet.** The mirror fault's patch carried the old sheet's lines as
   context and no longer applied to bias.sch. Its hunk now carries the new context and still changes
   only MO1 from m=4 to m=2.
