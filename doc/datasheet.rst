@@ -505,8 +505,9 @@ plot's footer names the commit and time of the run that made its data.
 Schematics
 ----------
 
-Each sheet is drawn by ``xschem --svg`` from ``xschem/`` by ``make plots``. They are schematics, the
-source of the netlists that the benches simulate for the cells that are not drawn.
+Each sheet was exported by xschem from ``xschem/`` by ``make plots`` on 2026-12-21 between 10:48 and 10:50 UTC,
+from the sheets as they are in commit 2b9905a. They are schematics, the source of the netlists that
+the benches simulate for the cells that are not drawn and that LVS compares with the drawn ones.
 
 .. figure:: schematics/duiker_example.png
 
@@ -550,7 +551,8 @@ Layout
 ------
 
 The drawn core is one Magic script, ``layout/core.tcl``, drawn by ``make layout`` and pictured by
-``make pictures``. The pictures show the drawn layout.
+``make pictures`` (part of ``make plots``) on 2026-12-21 at 10:44 UTC, from the layout script as it
+is in commit 2b9905a. The pictures show the drawn layout, which the extracted rows simulate.
 
 .. figure:: fbarray.png
 
