@@ -505,9 +505,10 @@ plot's footer names the commit and time of the run that made its data.
 Schematics
 ----------
 
-Each sheet was exported by xschem from ``xschem/`` by ``make plots`` on 2026-12-21 between 10:48 and 10:50 UTC,
-from the sheets as they are in commit 2b9905a. They are schematics, the source of the netlists that
-the benches simulate for the cells that are not drawn and that LVS compares with the drawn ones.
+Each sheet was exported by xschem from ``xschem/`` by ``make plots`` on 2026-12-21 between 10:48
+and 10:50 UTC, from the sheets as they are in commit 2b9905a. They are schematics, the source of the
+netlists that the benches simulate for the cells that are not drawn and that LVS compares with the
+drawn ones.
 
 .. figure:: schematics/duiker_example.png
 
