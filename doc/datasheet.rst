@@ -390,8 +390,9 @@ samples at slow_cold.
      -
      - extracted
 
-An own row is the project's, with its reason in the sign-off configuration, and the others are the specification's. The output common mode and the supply current at each
-corner, from the model bench's DC point in the same run (extracted):
+An own row is the project's, with its reason in the sign-off configuration, and the others are the
+specification's. The output common mode and the supply current at each corner come from the model
+bench's DC point in the same run (extracted):
 
 .. list-table::
    :header-rows: 1
