@@ -3,7 +3,6 @@ import argparse
 import datetime
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,14 +33,9 @@ DPI = 100
 
 def provenance(tree, marker):
     """Commit of a run tree and the time of one of its outputs, for the footer of a plot."""
-    commit = subprocess.run(["git", "-C", str(tree), "log", "-1", "--format=%h"], capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise MeasureError(f"{tree} is not a git tree: {commit.stderr.strip()}")
-    changed = subprocess.run(["git", "-C", str(tree), "status", "--porcelain", "--untracked-files=no", "--", ".", *sweep.NOTES_EXCLUDED],
-                             capture_output=True, text=True).stdout.strip()
+    commit, changed, _ = sweep.provenance(tree)
     stamp = datetime.datetime.fromtimestamp(marker.stat().st_mtime, datetime.timezone.utc)
-    dirty = " with uncommitted changes" if changed else ""
-    return f"commit {commit.stdout.strip()}{dirty}, {stamp:%Y-%m-%d %H:%M} UTC"
+    return f"{sweep.commit_phrase(commit, changed)}, {stamp:%Y-%m-%d %H:%M} UTC"
 
 
 def finish(figure, path, footer):

@@ -170,13 +170,13 @@ def write_figures(path, results):
 
 # PROVENANCE
 
-def provenance():
+def provenance(tree=ROOT):
     """(short commit, whether the tree differs from it, UTC date and time) of this run."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True, check=True).stdout.strip()
         # make sweep and make range rewrite their own notes, so those two files do not count
         status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *NOTES_EXCLUDED],
-                                cwd=ROOT, capture_output=True, text=True, check=True).stdout
+                                cwd=tree, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise MeasureError(f"no commit from git ({error})") from None
     if not commit:
