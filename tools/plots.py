@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import range as dynamic_range  # noqa: E402
 import sweep  # noqa: E402
 from measure import MeasureError, fit, wrdata  # noqa: E402
+from measure.gain import magnitude_db  # noqa: E402
 from measure.post_model import SPECTRUM, SWEEP  # noqa: E402
 from measure.ratio import CODES  # noqa: E402
 
@@ -44,10 +45,6 @@ def finish(figure, path, footer):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path}")
-
-
-def magnitude_db(values):
-    return 20 * np.log10(np.abs(values))
 
 
 # GAIN AT EVERY CODE
@@ -80,8 +77,8 @@ def noise_plot(spec, out, run):
     for corner in CORNERS:
         folder = spec / "model" / corner
         noise = wrdata.read(folder / "noise_out.txt", SPECTRUM)
-        sweep = wrdata.read(folder / "sweep.txt", SWEEP)
-        chain = np.array([abs(fit.interpolate(sweep["frequency"], sweep["out"] / sweep["source"], frequency))
+        response = wrdata.read(folder / "sweep.txt", SWEEP)
+        chain = np.array([abs(fit.interpolate(response["frequency"], response["out"] / response["source"], frequency))
                           for frequency in noise["frequency"]])
         axes.loglog(noise["frequency"], 1e9 * noise["onoise_spectrum"] / chain, color=COLOURS[corner], label=corner)
     axes.axhline(25, color="0.3", linestyle="--", linewidth=0.8)
@@ -202,6 +199,8 @@ def main():
     parser.add_argument("--model-run", type=Path, default=ROOT, help="tree that ran make sweep and make range")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
+    spec = arguments.run.resolve() / "build" / "signoff" / "duiker" / "spec"
+    model_tree = arguments.model_run.resolve()
     try:
         if arguments.trim:
             trim(arguments.trim)
@@ -209,12 +208,7 @@ def main():
         if arguments.sheet_area:
             print(" ".join(f"{value:g}" for value in sheet_area(arguments.sheet_area)))
             return
-    except (MeasureError, OSError) as error:
-        sys.exit(f"plots: {error}")
-    spec = arguments.run.resolve() / "build" / "signoff" / "duiker" / "spec"
-    model_tree = arguments.model_run.resolve()
-    arguments.out.mkdir(parents=True, exist_ok=True)
-    try:
+        arguments.out.mkdir(parents=True, exist_ok=True)
         run = provenance(arguments.run, spec.parent / "report.json")
         model_run = provenance(model_tree, model_tree / "build" / "sweep" / "figures.csv")
         gain_plot(spec, arguments.out, run)
