@@ -78,8 +78,9 @@ bench-%: netlists layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing of benches/crossed.toml
-CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high
-CROSSED_BENCHES := ota_open gain thd stability startup
+CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high fast_cold_low fast_cold_passives \
+  fast_cold_high fast_room_high fast_cold_high_typical
+CROSSED_BENCHES := ota_open gain noise thd stability startup
 
 crossed: netlists layout
 	@mkdir -p build/crossed
