@@ -81,6 +81,8 @@ bench-%: netlists layout model
 CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high fast_cold_low fast_cold_passives \
   fast_cold_high fast_room_high fast_cold_high_typical
 CROSSED_BENCHES := ota_open gain noise thd stability startup
+# the follower-current clamp's step, where it acts
+CLAMPED := fast_cold_low fast_cold_passives fast_cold_high fast_cold_high_typical fast_cold fast_room_high
 
 crossed: netlists layout
 	@mkdir -p build/crossed
@@ -89,6 +91,10 @@ crossed: netlists layout
 	    > build/crossed/$$bench.$$corner.log 2>&1; \
 	  grep -E "^$$bench $$corner|^row " build/crossed/$$bench.$$corner.log; \
 	done; done
+	@for corner in $(CLAMPED); do \
+	  signoff sim benches/crossed.toml clamp --corner $$corner --samples 0 > build/crossed/clamp.$$corner.log 2>&1; \
+	  grep -E "^clamp $$corner|^row " build/crossed/clamp.$$corner.log; \
+	done
 
 # MODEL SWEEPS
 # The model is fitted again from the transistors first, so the notes follow the design as it stands.

@@ -299,7 +299,7 @@ T {rhigh unit of the supply divider} 1435 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 2070 0 0 {name=RD1 model=rhigh w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
 T {rhigh unit of the supply divider} 1435 2060 0 0 0.2 0.2 {}
 T {PSEUDO-RESISTOR FOLLOWER BIAS} -560 1540 0 0 0.4 0.4 {}
-T {One gate bias per group, so a fault in one group leaves the others. Each pseudores copies a quarter of a 5 nA unit into its gate follower.} -560 1580 0 0 0.25 0.25 {}
+T {One gate bias per group, so a fault in one group leaves the others. Each pseudores copies a quarter of its group's diode unit into its gate follower.} -560 1580 0 0 0.25 0.25 {}
 N -560 1700 -400 1700 {lab=vdd}
 N -400 1700 -160 1700 {lab=vdd}
 N -160 1700 80 1700 {lab=vdd}
@@ -415,6 +415,91 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 T {copy of MA2} 520 2115 0 0 0.2 0.2 {}
 T {POWER-ON RESET} -560 2380 0 0 0.4 0.4 {}
 N -560 2500 -400 2500 {lab=vdd}
+T {FOLLOWER CURRENT CLAMP} 2060 1460 0 0 0.4 0.4 {}
+T {Fast devices when cold make the pseudo-resistor channels conduct about five times more at the same
+follower current. A replica at the summing-path followers' current density holds each of its eight channels
+to an eighth of the target, and above that the thieves take current from each group's diode. At the other
+corners the clamp node sits near vdd and the thieves are off.} 2060 1500 0 0 0.25 0.25 {}
+N 2060 1700 2180 1700 {lab=vdd}
+N 2180 1700 2360 1700 {lab=vdd}
+N 2360 1700 2540 1700 {lab=vdd}
+N 2540 1700 2700 1700 {lab=vdd}
+N 2700 1700 2920 1700 {lab=vdd}
+N 2920 1700 3060 1700 {lab=vdd}
+N 2060 2100 2700 2100 {lab=vss}
+N 2700 2100 2950 2100 {lab=vss}
+C {lab_pin.sym} 2060 1700 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 2100 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {thieves on the three group diodes} 2140 1630 0 0 0.2 0.2 {}
+N 2180 1700 2180 1750 {lab=vdd}
+N 2180 1750 2180 1780 {lab=vdd}
+N 2180 1810 2180 1850 {lab=vctls}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1780 0 0 {name=MCS l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2140 1780 0 0 {name=l33 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2180 1850 0 1 {name=l34 sig_type=std_logic lab=vctls}
+N 2360 1700 2360 1750 {lab=vdd}
+N 2360 1750 2360 1780 {lab=vdd}
+N 2360 1810 2360 1850 {lab=vctlb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1780 0 0 {name=MCB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 1780 0 0 {name=l35 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2360 1850 0 1 {name=l36 sig_type=std_logic lab=vctlb}
+N 2540 1700 2540 1750 {lab=vdd}
+N 2540 1750 2540 1780 {lab=vdd}
+N 2540 1810 2540 1850 {lab=vctln}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1780 0 0 {name=MCN l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2500 1780 0 0 {name=l37 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2540 1850 0 1 {name=l38 sig_type=std_logic lab=vctln}
+N 2700 1700 2700 1750 {lab=vdd}
+N 2700 1750 2700 1780 {lab=vdd}
+N 2700 1810 2700 1870 {lab=replica_gate}
+N 2700 1870 2700 1930 {lab=replica_gate}
+N 2700 1960 2710 1960 {lab=replica_gate}
+N 2710 1960 2710 1930 {lab=replica_gate}
+N 2710 1930 2700 1930 {lab=replica_gate}
+N 2700 1990 2700 2100 {lab=vss}
+N 2700 1870 2880 1870 {lab=replica_gate}
+N 2880 1870 2880 1960 {lab=replica_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1780 0 0 {name=MCX l=8u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2660 1780 0 0 {name=l39 sig_type=std_logic lab=vctls}
+T {eight pseudores M4} 2640 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1960 0 0 {name=MCF l=0.5u w=10u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.7u pd=20.7u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2660 1960 0 0 {name=l40 sig_type=std_logic lab=vbn}
+T {eight pseudores M3, midpoint at vbn} 2620 2115 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2790 1870 0 0 {name=l41 sig_type=std_logic lab=replica_gate}
+N 2920 1700 2920 1750 {lab=vdd}
+N 2920 1750 2920 1780 {lab=vdd}
+N 2920 1810 2920 1870 {lab=clamp}
+N 2920 1870 2920 1930 {lab=clamp}
+N 2920 1990 2920 2040 {lab=vbn}
+N 2920 1960 2950 1960 {lab=vss}
+N 2950 1960 2950 2100 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1780 0 0 {name=MCT l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 1780 0 0 {name=l42 sig_type=std_logic lab=plow}
+T {target, a quarter unit} 2860 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1960 0 0 {name=MCR l=20u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2920 2040 0 1 {name=l43 sig_type=std_logic lab=vbn}
+T {eight pseudores M1 channels} 2860 2115 0 0 0.2 0.2 {}
+N 3060 1700 3060 1770 {lab=vdd}
+N 3060 1830 3060 1870 {lab=clamp}
+N 3060 1870 2920 1870 {lab=clamp}
+C {sg13g2_pr/cap_cmim.sym} 3060 1800 0 0 {name=CX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X mm_ok=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
+T {loop pole, off at power-up} 3090 1750 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2970 1870 0 0 {name=l44 sig_type=std_logic lab=clamp}
 N -400 2500 -100 2500 {lab=vdd}
 N -100 2500 200 2500 {lab=vdd}
 N 200 2500 680 2500 {lab=vdd}

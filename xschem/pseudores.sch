@@ -63,7 +63,7 @@ and the resistance stays between 0.1 and 1 GOhm} 30 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -300 0 0 {name=M4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {a quarter of the 5 nA unit, about 1.5 nA} 290 -320 0 0 0.2 0.2 {}
+T {a quarter of its group's diode unit} 290 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -120 -100 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m"}
 T {carries the midpoint's swing onto the gate above
