@@ -79,7 +79,7 @@ bench-%: netlists layout model
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing of benches/crossed.toml
 CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high fast_cold_low fast_cold_passives \
-  fast_cold_high fast_room_high fast_cold_high_typical
+  fast_cold_high fast_room_high fast_cold_high_typical fast_hot_low_typical fast_hot_typical
 CROSSED_BENCHES := ota_open gain noise thd stability startup
 # the follower-current clamp's step, where it acts
 CLAMPED := fast_cold_low fast_cold_passives fast_cold_high fast_cold_high_typical fast_cold fast_room_high
