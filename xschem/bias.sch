@@ -496,7 +496,7 @@ T {twelve pseudores M1 channels} 2860 2115 0 0 0.2 0.2 {}
 N 3060 1700 3060 1770 {lab=vdd}
 N 3060 1830 3060 1870 {lab=clamp}
 N 3060 1870 2920 1870 {lab=clamp}
-C {sg13g2_pr/cap_cmim.sym} 3060 1800 0 0 {name=CX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X mm_ok=1
+C {sg13g2_pr/cap_cmim.sym} 3060 1800 0 0 {name=CX model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X mm_ok=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=@mm_ok"}
 T {loop pole, off at power-up} 3090 1750 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2970 1870 0 0 {name=l44 sig_type=std_logic lab=clamp}
