@@ -367,10 +367,10 @@ N 80 1890 120 1890 {lab=vctls}
 N 40 1960 40 2040 {lab=nlow}
 N 80 1960 80 1990 {lab=vss}
 N 80 1990 80 2100 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1780 0 0 {name=MRS2 l=4u w=1u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1780 0 0 {name=MRS2 l=4u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {fifteen units, noise against node error} 40 1655 0 0 0.2 0.2 {}
+T {ten 5 nA units, as MA4} 40 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 1960 0 0 {name=MRS1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -417,8 +417,8 @@ T {POWER-ON RESET} -560 2380 0 0 0.4 0.4 {}
 N -560 2500 -400 2500 {lab=vdd}
 T {FOLLOWER CURRENT CLAMP} 2060 1460 0 0 0.4 0.4 {}
 T {Fast devices when cold make the pseudo-resistor channels conduct about five times more at the same
-follower current. A replica at the summing-path followers' current density holds each of its twelve channels
-to a twelfth of the target, and above that the thieves take current from each group's diode. At the other
+follower current. A replica at the summing-path followers' current density holds each of its eight channels
+to an eighth of the target, and above that the thieves take current from each group's diode. At the other
 corners the clamp node sits near vdd and the thieves are off.} 2060 1500 0 0 0.25 0.25 {}
 N 2060 1700 2180 1700 {lab=vdd}
 N 2180 1700 2360 1700 {lab=vdd}
@@ -488,11 +488,11 @@ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2880 1780 0 0 {name=l42 sig_type=std_logic lab=plow}
 T {target, a quarter unit} 2860 1715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1960 0 0 {name=MCR l=20u w=0.15u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1960 0 0 {name=MCR l=20u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2920 2040 0 1 {name=l43 sig_type=std_logic lab=vbn}
-T {twelve pseudores M1 channels} 2860 2115 0 0 0.2 0.2 {}
+T {eight pseudores M1 channels} 2860 2115 0 0 0.2 0.2 {}
 N 3060 1700 3060 1770 {lab=vdd}
 N 3060 1830 3060 1870 {lab=clamp}
 N 3060 1870 2920 1870 {lab=clamp}
