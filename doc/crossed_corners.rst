@@ -2,138 +2,240 @@ Crossed corners
 ===============
 
 The locked corners pair slow devices with cold, low supply and high-resistance passives, and fast
-devices with hot, high supply and low-resistance passives. We also ran each block's short bench at
-four crossings of the specification's ranges, outside CI, with ``make crossed`` (the corners are in
-``benches/crossed.toml``, which includes the locked configuration, so every row is judged there too).
+devices with hot, high supply and low-resistance passives. We also run each block's short bench and
+the noise bench at eleven crossings of the specification's ranges, outside CI, with ``make crossed``.
+The corners are in ``benches/crossed.toml``, which includes the locked configuration, so every row is
+judged there too. ``make crossed`` also steps the follower-current clamp in bias at the six
+crossings where it acts and reads the overshoot of vctls (row ``clamp_overshoot``, at most 16%).
+
 The runs below are ``signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0`` on commit
-e666f1b of 2026-12-20, between 08:08 and 08:40 UTC, with the feedback array extracted and the other
-cells from their schematics. THD is at 1.08 V at every corner.
+e80cb50 of 2026-12-21, between 21:37 and 21:58 UTC, with fbarray, lna_ota and lna_cmfb extracted and
+the other cells from their schematics. THD is at 1.08 V at every corner, so crossings that differ
+only in supply share their THD figures.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - devices, supply, temperature, passives
-   * - slow_fast_passives
-     - ss, 1.08 V, -40 C, res and cap bcs
-   * - fast_hot_low
-     - ff, 1.08 V, 85 C, res and cap bcs
+   * - fast_cold_low
+     - ff, 1.08 V, -40 C, res and cap bcs
+   * - fast_cold_passives
+     - ff, 1.2 V, -40 C, res and cap bcs
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res and cap bcs
+   * - fast_cold_high_typical
+     - ff, 1.32 V, -40 C, typical passives
    * - fast_cold
      - ff, 1.2 V, -40 C, typical passives
+   * - fast_room_high
+     - ff, 1.32 V, 27 C, res and cap bcs
+   * - fast_hot_low
+     - ff, 1.08 V, 85 C, res and cap bcs
+   * - fast_hot_low_typical
+     - ff, 1.08 V, 85 C, typical passives
+   * - fast_hot_typical
+     - ff, 1.32 V, 85 C, typical passives
+   * - slow_fast_passives
+     - ss, 1.08 V, -40 C, res and cap bcs
    * - slow_hot_high
      - ss, 1.32 V, 85 C, res and cap wcs
 
-Results
--------
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - slow_fast_passives
-     - fast_hot_low
-     - fast_cold
-     - slow_hot_high
-   * - gain error, dB (at most 0.5)
-     - 0.192
-     - 0.092
-     - 0.096
-     - 0.164
-   * - gain at code 15 / code 0, dB
-     - 26.97 / 11.44
-     - 26.87 / 11.34
-     - 26.91 / 11.31
-     - 26.65 / 11.12
-   * - upper -3 dB, MHz / lower -3 dB, kHz
-     - 8.61 / 2.28
-     - 9.28 / 1.43
-     - 9.01 / 7.98
-     - 7.48 / 0.25
-   * - THD, % (at most 1)
-     - 0.049
-     - 0.129
-     - 0.035
-     - 0.051
-   * - LNA output CM error, mV
-     - -22.0
-     - 7.7
-     - -4.2
-     - -2.2
-   * - lna_headroom_mv
-     - 35
-     - -15
-     - 27
-     - -23
-   * - phase margin LNA DM / CM, deg
-     - 72.9 / 61.5
-     - 68.1 / 58.5
-     - 71.4 / 62.0
-     - 71.4 / 63.4
-   * - phase margin buffer DM / CM, deg
-     - 67.7 / 61.1
-     - 66.6 / 61.3
-     - 68.6 / 66.9
-     - 68.1 / 67.3
-   * - OTA DC gain, dB / GBW, MHz
-     - 84.9 / 108
-     - 80.3 / 101
-     - no DC point
-     - 83.3 / 88
-   * - pseudo-resistor node error, mV (at most 20)
-     - 2.4
-     - 60.3
-     - 12.4
-     - 50.6
-   * - start-up and ready, us
-     - solver stopped
-     - 0 / 5.8
-     - 0.13 / 12.4
-     - not finished
-
-Failures and what was done
---------------------------
-
-- The gain, THD and stability rows hold at all four crossings.
-- The pseudo-resistor node error misses 20 mV at both hot crossings (60 and 51 mV), as it does at
-  fast_hot. The cause is gate current of the switched-on array switches and the PMOS pair flowing
-  through the summing node's T network, which grows with temperature. It stays listed in
-  signoff/pending under the locked corners' row.
-- The LNA output CM error reaches -22 mV with slow devices and fast passives, against 20 mV at the
-  locked corners. THD is still 0.05%. Not mended, recorded here.
-- lna_headroom_mv is negative at both hot crossings, as at fast_hot. The bench figure is required
-  only at slow_cold, and THD stays at 0.13% or less.
-- The ota_open power-up transient at fast_cold stopped with a solver error, so that crossing has no
-  OTA figure. The startup bench at slow_fast_passives stopped with a 2.5e-20 s step at 648 us, at the
-  reset's release on the 1 ms ramp, as the locked corners did before the 20 ns step limit. The
-  startup run at slow_hot_high had not ended when these results were written.
-- The DC path's share of THD at the hot crossings reads 8 to 10% of the signal current through C_f
-  while the whole THD is 0.13% or less, so that figure is not trusted above room temperature. At
-  slow_fast_passives it is 0.0002%.
-
-Second pass
+Signal rows
 -----------
 
-After the summing-node leakage was cut (narrow array switches, R1 split four ways) and every bench
-was held 20 ms before its DC solve, the crossings that had failed were run again with
-``signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0 -j 1`` on commit a0e0238, with
-the array, lna_ota and lna_cmfb extracted, on 2026-12-20 between 17:40 and 18:02 UTC.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - noise, nV/rtHz (25)
+     - gain error, dB (0.5)
+     - gain at code 15 / 0, dB
+     - upper -3 dB, MHz / lower, kHz
+     - THD, % (1)
+     - clamp overshoot, % (16)
+   * - fast_cold_low
+     - 18.80
+     - 0.195
+     - 26.97 / 11.44
+     - 8.89 / 3.08
+     - 0.018
+     - 0.00041
+   * - fast_cold_passives
+     - 18.65
+     - 0.195
+     - 26.97 / 11.44
+     - 9.47 / 2.82
+     - 0.018
+     - 0.00072
+   * - fast_cold_high
+     - 19.40
+     - 0.204
+     - 27.00 / 11.45
+     - 11.55 / 4.07
+     - 0.018
+     - 0.00065
+   * - fast_cold_high_typical
+     - 22.94
+     - 0.080
+     - 26.89 / 11.31
+     - 10.18 / 5.29
+     - 0.018
+     - 0.0014
+   * - fast_cold
+     - 18.39
+     - 0.042
+     - 26.82 / 11.29
+     - 8.52 / 2.79
+     - 0.018
+     - 0.00024
+   * - fast_room_high
+     - 22.00
+     - 0.171
+     - 26.94 / 11.42
+     - 9.56 / 1.97
+     - 0.036
+     - 0.44
+   * - fast_hot_low
+     - **25.37**
+     - 0.057
+     - 26.75 / 11.25
+     - 8.15 / 1.69
+     - 0.130
+     - clamp off
+   * - fast_hot_low_typical
+     - **27.40**
+     - 0.203
+     - 26.61 / 11.10
+     - 7.01 / 1.38
+     - 0.118
+     - clamp off
+   * - fast_hot_typical
+     - **26.67**
+     - 0.236
+     - 26.58 / 11.06
+     - 7.80 / 1.18
+     - 0.118
+     - clamp off
+   * - slow_fast_passives
+     - 20.18
+     - 0.197
+     - 26.97 / 11.45
+     - 7.95 / 2.76
+     - 0.032
+     - clamp off
+   * - slow_hot_high
+     - 23.52
+     - 0.177
+     - 26.63 / 11.11
+     - 6.76 / 0.31
+     - 0.043
+     - clamp off
+
+Operating rows
+--------------
 
 .. list-table::
    :header-rows: 1
 
-   * - bench, corner
-     - result
-   * - gain, fast_hot_low
-     - node error 11.5 mV, gain error 0.091 dB, 26.86 / 11.34 dB, 8.18 MHz, 1.68 kHz
-   * - gain, slow_hot_high
-     - node error 8.8 mV, gain error 0.173 dB, 26.64 / 11.12 dB, 6.76 MHz, 0.30 kHz
-   * - ota_open, fast_cold
-     - 88.6 dB, 103.3 MHz
-   * - startup, slow_fast_passives
-     - start-up 7.0 us; the 1 ms ramp runs to its end, and the output is not within 0.5 dB of the
-       ratio by then, as at slow_cold
-   * - startup, slow_fast_passives, commit 1291b0c (buffer reset to vcmb), 18:05 to 18:20 UTC
-     - start-up 7.0 us, ready 19.1 us
+   * - corner
+     - LNA CM error, mV / headroom, mV
+     - phase margin LNA DM / CM, deg (50)
+     - phase margin buffer DM / CM, deg (50)
+     - OTA DC gain, dB (75) / GBW, MHz (80)
+     - node error, mV (20)
+     - start-up / ready, us (100 / 200)
+   * - fast_cold_low
+     - 40.2 / 46
+     - 67.2 / 77.7
+     - 69.1 / 65.6
+     - 86.7 / 110
+     - 4.4
+     - 0.55 / 59.1
+   * - fast_cold_passives
+     - 40.2 / 46
+     - 67.2 / 75.7
+     - 67.1 / 66.0
+     - 88.9 / 111
+     - 4.6
+     - 0.15 / 12.4
+   * - fast_cold_high
+     - 40.2 / 46
+     - 66.8 / 74.1
+     - 63.6 / 68.2
+     - 88.9 / 134
+     - 3.5
+     - 71.99 / 32.4
+   * - fast_cold_high_typical
+     - 21.6 / 29
+     - 64.2 / 84.3
+     - 63.2 / 72.2
+     - 80.9 / 115
+     - 4.6
+     - 73.35 / 9.1
+   * - fast_cold
+     - 21.6 / 29
+     - 68.7 / 82.9
+     - 69.8 / 69.3
+     - 88.6 / 105
+     - 4.3
+     - 0.14 / 12.4
+   * - fast_room_high
+     - 70.7 / -31
+     - 67.6 / 73.3
+     - 65.5 / 65.8
+     - 86.9 / 110
+     - 7.8
+     - 0.14 / 9.1
+   * - fast_hot_low
+     - 95.1 / -94
+     - 67.0 / 86.8
+     - 69.1 / 67.6
+     - **74.5** / 100
+     - 11.6
+     - 0.00 / 5.8
+   * - fast_hot_low_typical
+     - 91.2 / -84
+     - 66.5 / 88.9
+     - 71.3 / 70.9
+     - **74.0** / 86
+     - 15.6
+     - 0.00 / 9.1
+   * - fast_hot_typical
+     - 91.2 / -84
+     - 66.6 / 78.1
+     - 69.4 / 72.8
+     - 79.8 / 89
+     - 15.7
+     - 0.00 / 9.1
+   * - slow_fast_passives
+     - 26.5 / 37
+     - 66.8 / 78.9
+     - 69.3 / 64.8
+     - 83.9 / 102
+     - 0.9
+     - 6.97 / 19.1
+   * - slow_hot_high
+     - 57.4 / -67
+     - 70.4 / 83.8
+     - 70.2 / 70.3
+     - 82.9 / 88
+     - 8.8
+     - 0.39 / 12.4
 
-The node error now holds at both hot crossings, the two solver stops are gone, and with the buffer's
-inputs reset to vcmb the ready row holds at slow_fast_passives as it does at slow_cold.
+Misses
+------
+
+- Noise at code 15 misses 25 nV/rtHz with fast devices when hot: 25.37 nV/rtHz at 1.08 V with
+  best-case passives, and 27.40 and 26.67 with typical ones. The OTA makes 75% of the output noise
+  power at 1.08 V with best-case passives and 83% with typical ones, because the reference current
+  that sets its bias falls with the resistors. The summing-path pseudo-resistors cannot run on less
+  current there without the summing node's DC error at fast_hot passing 20 mV (doc/failures.rst).
+  It is listed in signoff/pending.
+- The OTA's DC gain in place misses 75 dB at ff, 1.08 V, 85 C (74.5 and 74.0 dB). It read 74.52 dB
+  at fast_hot_low before the clamp went in (commit 28f4374), so the clamp did not move it. It is
+  listed in signoff/pending.
+- The ready time at fast_cold_low is 59.1 us, against 9.1 to 32.4 us at the other crossings. It
+  holds the 200 us row and read the same before the clamp went in (commit 28f4374).
+- The LNA output CM error and the negative headroom at the hot crossings are those of the locked
+  corners' open item (signoff/pending, lna_cm_window). THD stays at 0.13% or less.

@@ -31,7 +31,10 @@ The LNA's OTA is a current-reused folded cascode with both input pairs in weak i
 pair sits on the summing node and the NMOS pair is AC-coupled to it, so one bias current serves
 both. A replica of the output branch sets the fixed load and the CMFB only trims it. Every
 AC-coupled node takes its DC through MOS pseudo-resistors, and a power-on reset shorts them for about
-10 us after the reference settles. The schematics of the leaf cells are in ``xschem/`` and drawn in
+10 us after the reference settles. Each pseudo-resistor's gate follows its own midpoint through a
+PMOS follower. With fast devices when cold the channels would conduct about five times more at the
+same follower current, so a clamp in bias holds a replica channel to a fixed current and takes the
+excess from the followers' bias. The schematics of the leaf cells are in ``xschem/`` and drawn in
 the figures at the end of this note. The port note gives each change from the 180 nm design that
 this front end follows.
 
@@ -424,7 +427,11 @@ Limits a user must know
 
 - The stretch rows are missed. Noise at code 15 is 19.0 to 24.9 nV/rtHz against 15, and THD at
   code 15 and 30 mV is 1.2 to 4.8% against 1%. At code 15 a 30 mV echo should be avoided.
-- Noise at fast_hot is 24.90 nV/rtHz against the 25 nV/rtHz limit, a margin of 0.4%.
+- Input noise misses 25 nV/rtHz with fast devices when hot: 25.37 nV/rtHz at 1.08 V and 85 C with
+  best-case passives, and 27.40 at 1.08 V and 26.67 at 1.32 V with typical passives (``make
+  crossed`` on commit e80cb50). The OTA makes most of it there, because its bias current falls with
+  the resistors. At the sign-off corners the largest is 24.89 at fast_hot, and every other crossing
+  in the note "Crossed corners" meets the limit.
 - The LNA output common mode sits 48 mV above vcml at tt and 95 mV above it at fast_hot (-5 mV at
   slow_cold), and the stacked output devices then run out of headroom over part of the cycle at
   those corners, although THD holds (thd bench ``cm_error_mv`` and ``lna_headroom_mv``). This
@@ -438,10 +445,9 @@ Limits a user must know
 - The buffer is rated into the mixer load of the testbench only. A resistive load below 50 kOhm per
   side, or a voltage-mode mixer, has not been run.
 - The sign-off corners pair slow devices with cold, low supply and high-resistance passives, and
-  fast devices with the opposite. Four crossings of these (slow devices with low-resistance
-  passives, fast and hot at 1.08 V, fast and cold, slow and hot at 1.32 V) are outside CI. Their
-  last runs, on commit e666f1b with only the feedback array extracted, are in the note "Crossed
-  corners".
+  fast devices with the opposite. Eleven crossings of these are outside CI. Their last runs, on
+  commit e80cb50 with the core extracted, are in the note "Crossed corners". Besides the noise
+  above, the OTA's DC gain in place reads 74.5 dB against 75 with fast devices at 1.08 V and 85 C.
 - The model's distortion is that of its output limiters, not fitted to the transistors: at code 12
   and 30 mV it reads 0.30% at tt against the transistors' 0.022%, so the model's THD does not
   predict the transistors'.

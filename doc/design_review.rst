@@ -7,7 +7,7 @@ cases R2-1 to R2-3. Each row gives the failing case, its severity, the fix or th
 test or run that covers it, and that run's result. The first chain was
 reviewed again from its simulated figures, which added R3-1 to R3-9. The drawn core's clean-clone
 sign-off and its rendered schematics added R4-1 to R4-3, and a reading of the work that followed
-added R4-4 to R4-8. A result without its own run
+added R4-4 to R4-9. A result without its own run
 comes from the corner runs of commit e666f1b of 2026-12-20 (``signoff sim`` one bench at a time,
 feedback array extracted, the other cells from their schematics); the README gives the figures of
 the latest CI run, with the whole core extracted.
@@ -275,6 +275,13 @@ the latest CI run, with the whole core extracted.
        the probes and the thd bench's mapping found their nets. The corner figures are the 9feaf0e
        run's to three or more significant digits, and the mismatch samples and one ready time moved
        (design failures, Schematics)
+   * - R4-9
+     - At ff, 1.32 V, -40 C the pseudo-resistors conduct five times more and noise reads 27.5
+       nV/rtHz, with no noise run there.
+     - high
+     - Clamp on the followers' current
+     - make crossed, noise and clamp
+     - 18.4 to 22.9 nV/rtHz when cold (e80cb50)
 
 duiker-amp has no logic, so the specification's logic rows, logic bench, slack and logic fault do not
 apply.

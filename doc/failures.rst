@@ -49,6 +49,65 @@ Bias and pseudo-resistors
   switches' resistance costs the LNA's differential loop some margin, worst at code 3: 68.2, 70.8
   and 64.2 degrees at tt, slow_cold and fast_hot (stability bench on cf7f2f2), against 71.6, 75.6
   and 67.0 in the README's corner runs.
+- **Noise over 25 nV/rtHz with fast devices when cold.** The noise bench ran only at the locked
+  corners. At ff, 1.32 V and -40 C it read 27.5 nV/rtHz with best-case passives and 28.8 with
+  typical ones. The PMOS follower's source-gate drop grows faster on cooling than the NMOS channel's
+  threshold, so with fast devices when cold a pseudo-resistor channel conducts about five times more
+  at the same follower current (lower -3 dB corner 12.9 kHz at fast_cold_high, gain error 0.53 dB).
+  The LNA's summing-node pseudo-resistors then made 28% of the output noise power at 300 kHz, the
+  NMOS-gate ones 26% and the buffer's 10%, with the followers' own noise, coupled through the gates,
+  as large as the channels'. A quarter of the follower current everywhere (pseudores M4 four times
+  longer) brought fast_cold_high to 19.7 nV/rtHz but the node error at fast_hot from 11.6 to 61 mV,
+  since a pseudo-resistor's current saturates near its channel current and the hot leakage is close
+  to it. The fix is a clamp in bias: a replica pseudo-resistor at the summing-path followers' current
+  density is held to a fixed channel current, and above it thieves take current from the three group
+  diodes. It acts only where the channels are strong, so fast_hot and slow_cold keep their bias. Its
+  loop capacitor was first 1 pF, and its step then overshot by 25% at fast_cold_low. It is now
+  2.3 pF.
+
+  The crossing ff, 1.08 V, 85 C with best-case passives read 25.38 nV/rtHz before the clamp and
+  25.37 with it, with the summing-path pseudo-resistors 8% of the noise power. Two more attempts at
+  it:
+
+  - The summing-path group at half current (twenty units in its diode) gave 24.65, but the summing
+    node's error at code 0 at fast_hot rose to 22.1 mV, over its 20 mV.
+  - Fifteen units gave 24.83 and 16.2 mV, but the stability bench then lost its operating point at
+    ss, 1.32 V, 85 C with worst-case passives. The common-mode probe's 0.16 V split failed Newton,
+    gmin and source stepping and the transient fallback at code 8, alone or in the whole deck, and
+    the same deck without the clamp failed in the same places. With ten units it gave 70.4 and 83.8
+    degrees there.
+
+  So that crossing stays in signoff/pending with 25.37. The figures are from ``signoff sim
+  benches/crossed.toml BENCH --corner CORNER --samples 0``, on commit 28f4374 before the change and
+  on e80cb50 after it (doc/crossed_corners.rst). The fifteen-unit attempt ran on ebca13e, and the
+  twenty-unit one on that design's netlist with the group diode edited:
+
+  +---------------------------------------+--------+-------+
+  | noise at code 15, nV/rtHz             | before | after |
+  +=======================================+========+=======+
+  | fast_cold_high (ff, 1.32 V, -40 C)    | 27.55  | 19.40 |
+  +---------------------------------------+--------+-------+
+  | fast_cold_high_typical                | 28.76  | 22.94 |
+  +---------------------------------------+--------+-------+
+  | fast_cold_low (1.08 V)                | 26.26  | 18.80 |
+  +---------------------------------------+--------+-------+
+  | fast_cold_passives (1.2 V)            | 26.25  | 18.65 |
+  +---------------------------------------+--------+-------+
+  | fast_room_high (1.32 V, 27 C)         | 25.21  | 22.00 |
+  +---------------------------------------+--------+-------+
+  | fast_hot_low (ff, 1.08 V, 85 C)       | 25.38  | 25.37 |
+  +---------------------------------------+--------+-------+
+  | tt                                    | 21.86  | 21.87 |
+  +---------------------------------------+--------+-------+
+  | slow_cold                             | 19.02  | 19.02 |
+  +---------------------------------------+--------+-------+
+  | fast_hot                              | 24.90  | 24.89 |
+  +---------------------------------------+--------+-------+
+
+  Fast and hot with typical passives the noise stays over the limit as well (27.40 at 1.08 V and
+  26.67 at 1.32 V, against 27.37 and 26.64 before). The OTA makes 83% of it there, because the
+  reference current that sets the OTA's falls with the typical resistors. Both are listed in
+  signoff/pending.
 
 LNA
 ---

@@ -11,9 +11,9 @@ model's own.
 Run
 ---
 
-The card was fitted at tt (27 C, 1.2 V) on 2026-12-21 10:40 UTC by ``signoff sim signoff/duiker.toml
+The card was fitted at tt (27 C, 1.2 V) on 2026-12-21 21:39 UTC by ``signoff sim signoff/duiker.toml
 model --corner tt --samples 0 -j 1 --out build/range/fit``. ``tools/range.py`` then ran on
-2026-12-21 10:40 UTC, on commit 83735e4. Every figure in this note comes from that model.
+2026-12-21 21:39 UTC, on commit e80cb50. Every figure in this note comes from that model.
 
 - A noise run at code 12 (``noise v(outp,outn) vsp dec 20 1k 20meg``) gives the output noise, and
   an AC run on the same grid refers it to the differential source.

@@ -11,7 +11,7 @@ band figure that the model bench holds to the transistors.
 The cards were fitted at every corner by one run of ``signoff sim signoff/duiker.toml model --corner
 tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sweep/fit``, at the times in the table below.
 ``tools/sweep.py`` then swept each corner's model with ``ac dec 50 100 100meg`` at all 16 codes on
-2026-12-21 10:33 UTC, on commit 83735e4. Every figure in this note comes from the model, none from
+2026-12-21 21:38 UTC, on commit e80cb50. Every figure in this note comes from the model, none from
 the transistors.
 
 .. list-table::
@@ -24,15 +24,15 @@ the transistors.
    * - tt
      - 27
      - 1.2
-     - 2026-12-21 10:33 UTC
+     - 2026-12-21 21:38 UTC
    * - slow_cold
      - -40
      - 1.08
-     - 2026-12-21 10:33 UTC
+     - 2026-12-21 21:38 UTC
    * - fast_hot
      - 85
      - 1.32
-     - 2026-12-21 10:33 UTC
+     - 2026-12-21 21:38 UTC
 
 The -3 dB points are taken against the gain at 300 kHz. The last column is the gain less the
 capacitor ratio, which is the source capacitance over the feedback capacitance times the buffer's
@@ -127,7 +127,7 @@ Model at tt
    * - 15
      - 26.80
      - 1.62
-     - 7.99
+     - 7.98
      - -0.012
 
 Model at slow_cold
@@ -208,7 +208,7 @@ Model at slow_cold
      - -0.125
    * - 13
      - 22.25
-     - 1.58
+     - 1.59
      - 9.89
      - -0.129
    * - 14
@@ -240,12 +240,12 @@ Model at fast_hot
      - -0.047
    * - 1
      - 11.70
-     - 1.08
+     - 1.07
      - 34.14
      - -0.047
    * - 2
      - 12.22
-     - 1.08
+     - 1.07
      - 33.41
      - -0.049
    * - 3
@@ -260,7 +260,7 @@ Model at fast_hot
      - -0.050
    * - 5
      - 14.02
-     - 1.09
+     - 1.08
      - 30.67
      - -0.051
    * - 6
@@ -270,7 +270,7 @@ Model at fast_hot
      - -0.053
    * - 7
      - 15.47
-     - 1.10
+     - 1.09
      - 28.44
      - -0.054
    * - 8
@@ -285,12 +285,12 @@ Model at fast_hot
      - -0.054
    * - 10
      - 18.23
-     - 1.13
+     - 1.12
      - 23.42
      - -0.058
    * - 11
      - 19.39
-     - 1.15
+     - 1.14
      - 21.42
      - -0.060
    * - 12
@@ -300,7 +300,7 @@ Model at fast_hot
      - -0.064
    * - 13
      - 22.31
-     - 1.22
+     - 1.21
      - 16.09
      - -0.069
    * - 14

@@ -10,7 +10,8 @@ The LNA's OTA is a current-reused folded cascode with both input pairs in weak i
 pair sits on the summing node, the NMOS pair is AC-coupled to it, and the NMOS pair carries the PMOS
 pair's current as well as the output branches'. A replica of the output branch sets the fixed load,
 so the CMFB only trims. Every AC-coupled node is biased by a MOS pseudo-resistor whose gate follows its
-own midpoint, and a power-on reset shorts them at start-up. The LNA takes half the chain's gain and the
+own midpoint, a clamp in bias holds their channels down with fast devices when cold, and a power-on
+reset shorts them at start-up. The LNA takes half the chain's gain and the
 buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow and cold.
 
 ```
@@ -108,7 +109,7 @@ that every failure stands in `signoff/pending` with its reason.
 | `make model` | compiles the behavioural model (model/duiker.va) with OpenVAF into build/model/duiker.osdi |
 | `make sweep` | fits the model at the three corners and sweeps its gain at every code from 100 Hz to 100 MHz (outside CI, results in doc/sweep.rst) |
 | `make range` | the model's dynamic-range spectrum at code 12, 1 to 30 mV peak at 300 kHz (outside CI, results in doc/range.rst) |
-| `make crossed` | runs the short benches at the crossed corners of benches/crossed.toml (outside CI, results in doc/crossed_corners.rst) |
+| `make crossed` | runs the short benches and the noise bench at the crossed corners of benches/crossed.toml, and the clamp's step where the clamp acts (outside CI, results in doc/crossed_corners.rst) |
 | `make pictures` | draws the PNG of each drawn cell into doc/ |
 | `make plots RUN=DIR MODEL_RUN=DIR` | the datasheet's curves into doc/plots/ from a tree that ran the whole sign-off (RUN) and one that ran `make sweep` and `make range` (MODEL_RUN), each leaf sheet into doc/schematics/ by `xschem --svg` and Debian's `rsvg-convert` (librsvg2-bin), and the layout pictures (outside CI) |
 | `make compare-schematics BASE=REV` | netlists each leaf schematic as it was at REV and compares it with the working tree's, device lines as text and connections in netgen |
@@ -123,7 +124,7 @@ that every failure stands in `signoff/pending` with its reason.
 | `model/` | `duiker.va`, the Verilog-A model with the IP's pins, whose parameters the model bench fits at each corner |
 | `layout/` | `core.tcl`, the Magic script that draws fbarray, lna_cmfb and lna_ota; the coupling measurement, the kit resistor PCells and the picture script |
 | `benches/` | ngspice decks, the testbed subcircuit (sources, sensor, code pins, mixer), the crossed-corner configuration |
-| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets; `fit.py` and `post_model.py` fit the model from the model bench's block runs and compare it with the transistors |
+| `measure/` | measurement code (THD, burst gain, loop gain, band edges, noise shares, start-up, step overshoot) and `twopass.py`, which powers the chip up once, holds each code 20 ms from that state and runs the deck, whose operating points solve from the held states; `powerup.py` runs the startup deck with the same step caps; `extracted.py` finds a drawn device by its nets; `fit.py` and `post_model.py` fit the model from the model bench's block runs and compare it with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `tools/` | `probe_netlist.py`, which writes the probed netlists of the stability bench into build/; `compare_dc.py`, which compares the DC points of two sign-off run trees node by node; `sweep.py` and `range.py`, which run the fitted model for `make sweep` and `make range`; `plots.py`, which draws the datasheet's curves; `compare_schematic.sh`, which compares each leaf's netlist with that of an earlier revision |
 | `signoff/` | the sign-off configurations (duiker, kind models; core, kind analog), the locked limits and the pending list |
