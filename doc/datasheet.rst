@@ -58,7 +58,8 @@ Pins
      - analog in
      - differential input from the coupling capacitors. The pins carry the bottom plates of C_in and
        have no DC bias of their own, so the board must hold them (the testbench uses 1 GOhm to
-       ground for the clamp diodes' leakage). Count 1 pF of pad, ESD and clamp capacitance on each.
+       ground for the clamp diodes' leakage). The gain table takes 1 pF of pad, ESD and clamp
+       capacitance on each.
    * - outp, outn
      - analog out
      - differential output, in phase with inp minus inn, common mode 0.34 to 0.41 V over the
@@ -118,9 +119,11 @@ Gain codes
 ----------
 
 C_f is 2 (18 - code) units of 25.87 fF, and C_in is 80 units for the ratio. The ratio column takes
-in the sensor and the coupling capacitor in series with C_in, and the buffer's gain of 2. Measured
-gains are at 300 kHz, transistors with the core extracted, from the gain bench of the clean-clone CI
-run of commit 2b9905a.
+in the sensor and the coupling capacitor in series with C_in, and the buffer's gain of 2. The ratio
+and the measured gains hold with 1 pF on each pin, as in the testbench. The pin capacitance divides
+the signal ahead of C_in, so another value moves every gain. Measured gains are at 300 kHz,
+transistors with the core extracted, from the gain bench of the clean-clone CI run of commit
+2b9905a.
 
 .. list-table::
    :header-rows: 1
