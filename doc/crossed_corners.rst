@@ -9,7 +9,7 @@ judged there too. ``make crossed`` also steps the follower-current clamp in bias
 crossings where it acts and reads the overshoot of vctls (row ``clamp_overshoot``, at most 16%).
 
 The runs below are ``signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0`` on commit
-e80cb50 of 2026-12-21, between 21:37 and 21:58 UTC, with fbarray, lna_ota and lna_cmfb extracted and
+e80cb50 of 2026-12-21, between 21:37 and 21:54 UTC, with fbarray, lna_ota and lna_cmfb extracted and
 the other cells from their schematics. THD is at 1.08 V at every corner, so crossings that differ
 only in supply share their THD figures.
 

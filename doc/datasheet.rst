@@ -123,7 +123,7 @@ in the sensor and the coupling capacitor in series with C_in, and the buffer's g
 and the measured gains hold with 1 pF on each pin, as in the testbench. The pin capacitance divides
 the signal ahead of C_in, so another value moves every gain. Measured gains are at 300 kHz,
 transistors with the core extracted, from the gain bench of the clean-clone CI run of commit
-2b9905a.
+96425b1.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ transistors with the core extracted, from the gain bench of the clean-clone CI r
      - 14.07
      - 14.10
      - 13.96
-     - 14.02
+     - 14.03
    * - 6
      - 24
      - 14.77
@@ -236,7 +236,7 @@ Code 12 is the 20 dB code of the specification.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 2b9905a (2026-12-21, 10:51 to 11:12
+Every figure below comes from the clean-clone CI run of commit 96425b1 (2026-12-21, 21:57 to 22:07
 UTC, ``signoff run signoff/duiker.toml``, SIGNOFF PASS). The transistor rows simulate fbarray,
 lna_ota and lna_cmfb from their extracted layouts and bias, lshift, pseudores, buf_amp and
 buf_cmfb from their schematics (source "extracted"). The model rows compare the Verilog-A model,
@@ -260,7 +260,7 @@ samples at slow_cold.
      - 0.033
      - 0.144
      - 0.089
-     - 0.124 to 0.168
+     - 0.125 to 0.167
      - extracted
    * - gain at code 15 (dB)
      - at least 26
@@ -280,21 +280,21 @@ samples at slow_cold.
      - at least 2
      - 7.77
      - 6.36
-     - 9.03
+     - 9.02
      -
      - extracted
    * - lower -3 dB, worst code (kHz)
      - at most 30
      - 1.63
      - 1.96
-     - 1.44
+     - 1.43
      -
      - extracted
    * - input-referred noise at 300 kHz, code 15 (nV/rtHz)
      - at most 25
-     - 21.86
+     - 21.87
      - 19.02
-     - 24.90
+     - 24.89
      -
      - extracted
    * - THD, code 12, 30 mV peak, 1.08 V (%)
@@ -302,12 +302,12 @@ samples at slow_cold.
      - 0.022
      - 0.033
      - 0.130
-     - 0.021 to 0.211
+     - 0.017 to 0.103
      - extracted
    * - phase margin, LNA differential / common mode (deg)
      - at least 50
      - 69.4 / 81.0
-     - 70.6 / 92.9
+     - 70.6 / 93.0
      - 67.4 / 75.3
      -
      - extracted
@@ -343,7 +343,7 @@ samples at slow_cold.
      - at most 200
      - 12.4
      - 25.8
-     - 5.8
+     - 9.1
      -
      - extracted
    * - OTA DC gain in place (dB), own row
@@ -363,8 +363,8 @@ samples at slow_cold.
    * - pseudo-resistor node error (mV), own row
      - at most 20
      - 3.5
-     - 1.3
-     - 11.6
+     - 1.4
+     - 11.7
      -
      - extracted
    * - model gain against transistors, 16 codes (dB)
@@ -408,7 +408,7 @@ bench's DC point in the same run (extracted):
      - slow_cold
      - fast_hot
    * - LNA output common mode (V)
-     - 0.701
+     - 0.700
      - 0.659
      - 0.749
    * - buffer output common mode (V)
@@ -476,47 +476,46 @@ Curves
 ------
 
 The curves were drawn by one run of ``make plots RUN=... MODEL_RUN=...`` (``tools/plots.py``) from
-the run folders of the clean-clone CI run of commit 2b9905a and from ``make sweep`` and ``make
-range`` in a fresh clone of commit 83735e4. Between the two commits the leaf schematics were redrawn
-(netgen finds each unchanged), and the model, the benches and the measurement code are the same. Each
+the run folders of the clean-clone CI run of commit 96425b1 and from ``make sweep`` and ``make
+range`` in a fresh clone of commit e80cb50. Between the two commits only documents changed. Each
 plot's footer names the commit and time of the run that made its data.
 
 .. figure:: plots/gain.png
 
    Gain against frequency at every code, tt. Transistors with fbarray, lna_ota and lna_cmfb
-   extracted, gain bench of the clean-clone CI run of commit 2b9905a.
+   extracted, gain bench of the clean-clone CI run of commit 96425b1.
 
 .. figure:: plots/sweep.png
 
    Gain of the behavioural model at codes 0 and 15 at the three corners, from 100 Hz to 100 MHz.
-   Model, fitted at each corner by ``make sweep`` in a fresh clone of commit 83735e4 (2026-12-21
-   10:33 UTC). Its DC paths are single poles, so it does not show the transistors' peaking below
+   Model, fitted at each corner by ``make sweep`` in a fresh clone of commit e80cb50 (2026-12-21
+   21:38 UTC). Its DC paths are single poles, so it does not show the transistors' peaking below
    the band.
 
 .. figure:: plots/noise.png
 
    Input-referred noise density at code 15 at the three corners. Transistors with the core
-   extracted, .noise of the model bench in the clean-clone CI run of commit 2b9905a, referred to
+   extracted, .noise of the model bench in the clean-clone CI run of commit 96425b1, referred to
    the source through the same bench's AC gain.
 
 .. figure:: plots/thd.png
 
    THD at code 12 against the input amplitude. The line is the model at tt with its own noise added
-   (``make range`` in a fresh clone of commit 83735e4, 2026-12-21 10:40 UTC), so below 10 mV the
+   (``make range`` in a fresh clone of commit e80cb50, 2026-12-21 21:39 UTC), so below 10 mV the
    harmonic bins hold noise. The squares are the transistors at 30 mV and 1.08 V with the core
-   extracted (thd bench, clean-clone CI run of commit 2b9905a).
+   extracted (thd bench, clean-clone CI run of commit 96425b1).
 
 .. figure:: plots/powerup.png
 
    Supply, reference (voltage across the constant-Gm resistor) and differential output during
    power-up with a 1 us supply ramp at code 12 and 1 mV at 300 kHz. Transistors with the core
-   extracted, startup bench of the clean-clone CI run of commit 2b9905a.
+   extracted, startup bench of the clean-clone CI run of commit 96425b1.
 
 Schematics
 ----------
 
-Each sheet was exported by xschem from ``xschem/`` by ``make plots`` on 2026-12-21 between 10:48
-and 10:50 UTC, from the sheets as they are in commit 2b9905a. They are schematics, the source of the
+Each sheet was exported by xschem from ``xschem/`` by ``make plots`` on 2026-12-21 between 20:33
+and 22:15 UTC, from the sheets as they are in commit 96425b1. They are schematics, the source of the
 netlists that the benches simulate for the cells that are not drawn and that LVS compares with the
 drawn ones.
 
@@ -527,7 +526,7 @@ drawn ones.
 .. figure:: schematics/bias.png
 
    bias: constant-Gm reference, start-up, current mirrors to the blocks, common-mode references,
-   pseudo-resistor controls and power-on reset.
+   pseudo-resistor controls with the follower-current clamp, and power-on reset.
 
 .. figure:: schematics/lna_ota.png
 
@@ -562,8 +561,8 @@ Layout
 ------
 
 The drawn core is one Magic script, ``layout/core.tcl``, drawn by ``make layout`` and pictured by
-``make pictures`` (part of ``make plots``) on 2026-12-21 at 10:44 UTC, from the layout script as it
-is in commit 2b9905a. The pictures show the drawn layout, which the extracted rows simulate.
+``make pictures`` (part of ``make plots``) on 2026-12-21 at 22:14 UTC, from the layout script as it
+is in commit 96425b1. The pictures show the drawn layout, which the extracted rows simulate.
 
 .. figure:: fbarray.png
 

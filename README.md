@@ -28,35 +28,35 @@ buffer the other half, so the LNA output keeps its swing margin at 1.08 V, slow 
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 2b9905a (2026-12-21, 10:51 to 11:12 UTC, on
+The figures come from the clean-clone CI run of commit 96425b1 (2026-12-21, 21:57 to 22:07 UTC, on
 8 cores, `signoff run signoff/duiker.toml`, which ended in SIGNOFF PASS), with fbarray, lna_ota and
 lna_cmfb simulated from their extracted layouts and the other cells from their schematics. THD is
 taken at 1.08 V at every corner. Every bench powers the chip up once, holds each code 20 ms from that
 state and solves its DC point from there. The model rows compare the Verilog-A model, fitted at each
 corner from the model bench's own block runs, with the transistors of the same run. In that run make
-test took 1237 s of wall time and 138 CPU-minutes, and both planted circuit faults were caught.
+test took 576 s of wall time and 59 CPU-minutes, and both planted circuit faults were caught.
 
 doc/datasheet.rst holds the same rows with the source of each figure, the gain at every code, the
 pins, the operating conditions and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | 20 samples, slow_cold | status |
 |---|---|---|---|---|---|---|
-| gain error, 16 codes | at most 0.5 dB | 0.033 | 0.144 | 0.089 | 0.124 to 0.168 | met |
+| gain error, 16 codes | at most 0.5 dB | 0.033 | 0.144 | 0.089 | 0.125 to 0.167 | met |
 | gain at code 15 | at least 26 dB | 26.80 | 26.67 | 26.72 | 26.64 to 26.69 | met |
 | gain at code 0 | at most 12 dB | 11.28 | 11.14 | 11.20 | 11.12 to 11.16 | met |
-| upper -3 dB at code 15 | at least 2 MHz | 7.77 | 6.36 | 9.03 | | met |
-| lower -3 dB, worst code | at most 30 kHz | 1.63 | 1.96 | 1.44 | | met |
-| input-referred noise, code 15 | at most 25 nV/rtHz | 21.86 | 19.02 | 24.90 | | met |
-| THD, code 12, 30 mV peak | at most 1% | 0.022 | 0.033 | 0.130 | 0.021 to 0.211 | met |
-| phase margin, LNA DM / CM | at least 50 deg | 69.4 / 81.0 | 70.6 / 92.9 | 67.4 / 75.3 | | met |
+| upper -3 dB at code 15 | at least 2 MHz | 7.77 | 6.36 | 9.02 | | met |
+| lower -3 dB, worst code | at most 30 kHz | 1.63 | 1.96 | 1.43 | | met |
+| input-referred noise, code 15 | at most 25 nV/rtHz | 21.87 | 19.02 | 24.89 | | met |
+| THD, code 12, 30 mV peak | at most 1% | 0.022 | 0.033 | 0.130 | 0.017 to 0.103 | met |
+| phase margin, LNA DM / CM | at least 50 deg | 69.4 / 81.0 | 70.6 / 93.0 | 67.4 / 75.3 | | met |
 | phase margin, buffer DM / CM | at least 50 deg | 69.7 / 68.4 | 74.7 / 70.2 | 67.1 / 69.5 | | met |
 | power | at most 100 uW | 96.9 | | | | met |
 | chain echo gain error, code 12, 10 mV | at most 0.5 dB | 0.018 | 0.122 | 0.065 | | met |
 | reference start-up | at most 100 us | 0.58 | 7.05 | 0 | | met |
-| ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 5.8 | | met |
+| ready after power-up (own row) | at most 200 us | 12.4 | 25.8 | 9.1 | | met |
 | OTA DC gain in place (own row) | at least 75 dB | 84.7 | 84.8 | 83.2 | | met |
 | OTA unity-gain frequency (own row) | at least 80 MHz | 99.2 | 89.8 | 104.7 | | met |
-| pseudo-resistor node error (own row) | at most 20 mV | 3.5 | 1.3 | 11.6 | | met |
+| pseudo-resistor node error (own row) | at most 20 mV | 3.5 | 1.4 | 11.7 | | met |
 | model gain match, 16 codes | at most 0.3 dB | 0.005 | 0.009 | 0.005 | | met |
 | model upper -3 dB at code 15 against transistors (own row) | at most 10% | 2.6 | 0.8 | 6.9 | | met |
 | model input noise at code 15 against transistors (own row) | at most 1 dB | 0.008 | 0.005 | 0.031 | | met |
