@@ -77,7 +77,8 @@ chain: netlists layout
 bench-%: netlists layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-# Crossed corners, outside CI: each block's shortest bench at every crossing of benches/crossed.toml
+# Crossed corners, outside CI: each block's shortest bench and the noise bench at every crossing of
+# benches/crossed.toml
 CROSSED := slow_fast_passives fast_hot_low fast_cold slow_hot_high fast_cold_low fast_cold_passives \
   fast_cold_high fast_room_high fast_cold_high_typical fast_hot_low_typical fast_hot_typical
 CROSSED_BENCHES := ota_open gain noise thd stability startup
